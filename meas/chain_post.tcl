@@ -1,0 +1,79 @@
+source [file join [file dirname [file normalize [info script]]] irr.tcl]
+
+set intermediate 16e6
+set wantedRf 2.456e9
+set imageRf 2.424e9
+set duration 250e-9
+
+proc readWindows {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set windows [dict create]
+    foreach line $lines {
+        if {[string index [string trimleft $line] 0] eq "*"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || [lindex $fields 0] ni {wanted image}
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unparsed line \"$line\""
+        }
+        dict set windows {*}$fields
+    }
+    foreach tone {wanted image} {
+        if {![dict exists $windows $tone]} {
+            error "$path: no $tone window"
+        }
+    }
+    return $windows
+}
+
+proc amplitude {record plus minus frequency t0} {
+    set fit [irr::fit_tone $record [irr::difference $record $plus $minus] \
+        $frequency $t0 $::duration]
+    return $fit
+}
+
+proc measure {directory} {
+    set windows [readWindows [file join $directory window.txt]]
+    set wanted [irr::read_record [file join $directory wanted.txt]]
+    set image [irr::read_record [file join $directory image.txt]]
+    set t0 [dict get $windows wanted]
+    set t0Image [dict get $windows image]
+
+    set ifWanted [dict get [amplitude $wanted ifp ifn $::intermediate $t0] amplitude]
+    set rfWanted [dict get [amplitude $wanted rfp rfn $::wantedRf $t0] amplitude]
+    set ifImage [dict get [amplitude $image ifp ifn $::intermediate $t0Image] amplitude]
+    set rfImage [dict get [amplitude $image rfp rfn $::imageRf $t0Image] amplitude]
+    foreach value [list $rfWanted $ifWanted $rfImage $ifImage] {
+        if {!($value > 0)} {
+            error "zero amplitude in a fit"
+        }
+    }
+
+    set fitI [amplitude $wanted ifip ifin $::intermediate $t0]
+    set fitQ [amplitude $wanted ifqp ifqn $::intermediate $t0]
+    set iq [irr::expression [dict get $fitI amplitude] [dict get $fitI phase_deg] \
+        [dict get $fitQ amplitude] [dict get $fitQ phase_deg]]
+
+    return [list \
+        irr_db [expr {20.0 * log10(($ifWanted / $rfWanted) / ($ifImage / $rfImage))}] \
+        gain_db [expr {20.0 * log10($ifWanted / $rfWanted)}] \
+        irr_iq_db [dict get $iq irr_db] \
+        mismatch_db [dict get $iq mismatch_db] \
+        phase_error_deg [dict get $iq phase_error_deg] \
+        combiner_loss_db [expr {20.0 * log10($ifWanted / [dict get $fitI amplitude])}]]
+}
+
+# print only when every figure is in hand
+if {[catch {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set figures [measure $env(SIGNOFF_DIR)]
+} message]} {
+    puts stderr "chain_post: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.4f" $name $value]
+}

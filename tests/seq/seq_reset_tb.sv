@@ -1,0 +1,86 @@
+`timescale 1ns/1ps
+
+module seq_reset_tb;
+
+    logic       clk;
+    logic       rst_n;
+    logic       sen;
+    logic       sdi;
+    logic       sdo;
+    logic [7:0] ret_on;
+    logic [7:0] ret_off;
+    logic [4:0] mux_sel;
+
+    integer unknown_outputs = 0;
+    integer reset_errors = 0;
+
+    sulharmix_seq dut (
+        .CLK(clk), .RST_N(rst_n), .SEN(sen), .SDI(sdi), .SDO(sdo),
+        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
+    );
+
+    always #10 clk = (clk === 1'b0);
+
+    task automatic check(input string when);
+        logic [21:0] outputs;
+        outputs = {sdo, ret_on, ret_off, mux_sel};
+        for (int i = 0; i < $bits(outputs); i = i + 1)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+                unknown_outputs = unknown_outputs + 1;
+                $display("UNKNOWN %s: output bit %0d is %b", when, i, outputs[i]);
+            end
+        if (ret_on !== 8'd0 || ret_off !== 8'd0 || mux_sel !== 5'd0 || sdo !== 1'b0) begin
+            reset_errors = reset_errors + 1;
+            $display("RESET %s: sdo %b ret_on %b ret_off %b mux_sel %b", when, sdo, ret_on, ret_off, mux_sel);
+        end
+    endtask
+
+    initial begin
+        // inputs unknown until 1 ns, then reset asserted with every input driven
+        #1;
+        rst_n = 1'b0;
+        clk = 1'b0;
+        sen = 1'b1;
+        sdi = 1'b1;
+        #1 check("reset at start");
+
+        // clock running, serial pins busy
+        repeat (12) begin
+            @(negedge clk);
+            sdi = ~sdi;
+            check("reset with clock");
+        end
+
+        // release with sen low, nothing loaded
+        sen = 1'b0;
+        sdi = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (20) begin
+            @(negedge clk);
+            check("after release");
+        end
+
+        // load test mode, then reset mid-sequence
+        sen = 1'b1;
+        for (int i = 7; i >= 0; i = i - 1) begin
+            sdi = (8'hE1 >> i) & 1;
+            @(negedge clk);
+        end
+        sen = 1'b0;
+        repeat (5) @(negedge clk);
+        if (ret_on === 8'd0)
+            $display("RESET test mode did not start before the second reset");
+        #3 rst_n = 1'b0;
+        #1 check("asynchronous reset");
+        repeat (4) begin
+            @(negedge clk);
+            check("second reset");
+        end
+
+        $display("reset_errors = %0d", reset_errors);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
