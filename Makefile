@@ -4,7 +4,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists seq
 
 netlists: $(NETLISTS)
 
@@ -17,3 +17,17 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+include mk/seq.mk
+
+.PHONY: check core
+CONFIGS := $(wildcard signoff/*.toml)
+
+core: netlists
+	signoff sim signoff/sulharmix.toml core --corner tt --samples 0
+
+check: netlists seq
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending:"
+	@cat signoff/pending
+	tclsh tests/all.tcl

@@ -1,0 +1,68 @@
+Design review
+=============
+
+Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - R1. Gain budget could not close with VBIAS above threshold
+     - serious
+     - VBIAS about 100 mV below the replica threshold, Rin at least four times the mixer source, block gain budget
+     - chain gain_db (pending)
+   * - R2. Test-mode reference taken at the reset state
+     - serious
+     - eight .ac analyses, one per state, by alterparam in the same run
+     - testmode agreement_db (pending)
+   * - R3. IF amplifier input pair had no headroom at ss
+     - serious
+     - pfet_01v8_lvt input and CMFB pairs
+     - loop tail_margin_mv (pending)
+   * - R4. A chain stuck at a rail passes every row
+     - serious
+     - idle prints startup_mv, held to 50 mV
+     - idle startup (pending)
+   * - R5. High-impedance octature network and no layout term in the IRR budget
+     - serious
+     - 0.38 V at the gates from about 700 ohm, phase nets matched within 1 fF, taps and midpoints drawn alike
+     - core irr_db and phase_spread_deg (schematic run at tt, no row yet)
+   * - R6. CI did not fit two cores
+     - serious
+     - short settling from the operating point, 170 CPU-minute budget
+     - CPU time recorded in the README (pending)
+   * - R7. Output stage compressed into the combiner
+     - minor
+     - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm
+     - model iip3_dbm (pending)
+   * - R8. Even and odd phases had unequal source resistance
+     - minor
+     - odd arms of 120/17 units
+     - core phase_spread_deg (schematic run at tt)
+   * - R9. Test mux not gated by TEST_EN, code 7 undefined
+     - minor
+     - mux enabled only with TEST_EN, code 7 open
+     - sequencer bench cases (met)
+   * - R10. Crossings of the ranges not planned
+     - minor
+     - make targets for each block's shortest bench at the crossings
+     - crossings (pending)
+   * - R11. IRR expression blind to the I/Q order
+     - minor
+     - phase error signed against the upper-sideband sequence
+     - IRR measurement tests with I and Q swapped (pass)
+   * - R12. Combiner IRR share overstated
+     - minor
+     - budget carries 38.8 dB
+     - combiner sequence response (scratch .ac run at tt, 38.8 dB)
+   * - Second review, case 1. Test mux on the mixer nodes cannot see the IF path
+     - serious
+     - the mux taps the amplifier outputs IFIP, IFIN, IFQP and IFQN, and the .ac reference is taken differentially there
+     - testmode agreement_db (pending, mux not built)
+   * - Second review, case 2. Tester cannot know the active state
+     - serious
+     - all fields update together on the first CLK edge after SEN falls, which restarts state 0
+     - sequencer bench restart cases (met); testmode bench timing from the pins (pending)
