@@ -21,7 +21,7 @@ clean:
 include mk/seq.mk
 
 .PHONY: check core
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 core: netlists
 	signoff sim signoff/sulharmix.toml core --corner tt --samples 0
