@@ -27,10 +27,8 @@ proc readWindows {path} {
     return $windows
 }
 
-proc amplitude {record plus minus frequency t0} {
-    set fit [irr::fit_tone $record [irr::difference $record $plus $minus] \
-        $frequency $t0 $::duration]
-    return $fit
+proc fit {record plus minus frequency t0} {
+    return [irr::fit_tone $record [irr::difference $record $plus $minus] $frequency $t0 $::duration]
 }
 
 proc measure {directory} {
@@ -40,18 +38,18 @@ proc measure {directory} {
     set t0 [dict get $windows wanted]
     set t0Image [dict get $windows image]
 
-    set ifWanted [dict get [amplitude $wanted ifp ifn $::intermediate $t0] amplitude]
-    set rfWanted [dict get [amplitude $wanted rfp rfn $::wantedRf $t0] amplitude]
-    set ifImage [dict get [amplitude $image ifp ifn $::intermediate $t0Image] amplitude]
-    set rfImage [dict get [amplitude $image rfp rfn $::imageRf $t0Image] amplitude]
+    set ifWanted [dict get [fit $wanted ifp ifn $::intermediate $t0] amplitude]
+    set rfWanted [dict get [fit $wanted rfp rfn $::wantedRf $t0] amplitude]
+    set ifImage [dict get [fit $image ifp ifn $::intermediate $t0Image] amplitude]
+    set rfImage [dict get [fit $image rfp rfn $::imageRf $t0Image] amplitude]
     foreach value [list $rfWanted $ifWanted $rfImage $ifImage] {
         if {!($value > 0)} {
             error "zero amplitude in a fit"
         }
     }
 
-    set fitI [amplitude $wanted ifip ifin $::intermediate $t0]
-    set fitQ [amplitude $wanted ifqp ifqn $::intermediate $t0]
+    set fitI [fit $wanted ifip ifin $::intermediate $t0]
+    set fitQ [fit $wanted ifqp ifqn $::intermediate $t0]
     set iq [irr::expression [dict get $fitI amplitude] [dict get $fitI phase_deg] \
         [dict get $fitQ amplitude] [dict get $fitQ phase_deg]]
 

@@ -1,5 +1,4 @@
 SEQ_RTL   := rtl/sulharmix_seq.sv
-SEQ_TESTS := tests/seq/seq_tb.sv tests/seq/seq_reset_tb.sv
 
 .PHONY: seq seq-test
 

@@ -13,7 +13,7 @@ This is a first cut. The octature network, switch array, bias block and combiner
 
 | figure | value | corner | view | run |
 |---|---|---|---|---|
-| IRR expression at the mixer outputs, wanted tone | 35.7 dB | tt | schematic | `make core`, amplifier inputs as 2 kohm res_high_po loads to VCM |
+| IRR expression at the mixer outputs, wanted tone | 35.7 dB | tt | schematic | `make core` (fit by meas/irr.tcl), amplifier inputs as 2 kohm res_high_po loads to VCM |
 | I/Q amplitude mismatch at the mixer outputs | 0.03 dB | tt | schematic | `make core` |
 | I/Q phase error at the mixer outputs | -1.87 degrees | tt | schematic | `make core` |
 | phase spread of the eight gates against 45 degree steps | 1.34 degrees | tt | schematic | `make core` |
