@@ -20,11 +20,18 @@ clean:
 
 include mk/seq.mk
 
-.PHONY: check core
+.PHONY: check core chain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_BENCHES := chain idle loop testmode noise
 
 core: netlists
-	signoff sim signoff/sulharmix.toml core --corner tt --samples 0
+	signoff sim signoff/sulharmix.toml core --corner tt --samples 0 --out build/typical/core
+
+# each bench at tt on the schematic, in its own folder
+chain: netlists seq
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim signoff/sulharmix.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
+	done
 
 check: netlists seq
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -58,11 +58,23 @@ Findings on the plan, with the fix taken into the architecture and the test or r
      - minor
      - budget carries 38.8 dB
      - combiner sequence response (scratch .ac run at tt, 38.8 dB)
-   * - Second review, case 1. Test mux on the mixer nodes cannot see the IF path
+   * - R13. Test mux on the mixer nodes cannot see the IF path
      - serious
-     - the mux taps the amplifier outputs IFIP, IFIN, IFQP and IFQN, and the .ac reference is taken differentially there
-     - testmode agreement_db (pending, mux not built)
-   * - Second review, case 2. Tester cannot know the active state
+     - the mixer outputs are MIP to MQN and the amplifier outputs IFIP to IFQN, the mux taps IFIP to IFQN, and the .ac reference is read differentially there
+     - testmode agreement_db, and one run outside CI with one Q-path Rf 5% low
+   * - R14. Tester cannot know the active state
      - serious
-     - all fields update together on the first CLK edge after SEN falls, which restarts state 0
-     - sequencer bench restart cases (met); testmode bench timing from the pins (pending)
+     - bit order fixed, all fields update together on the first CLK edge after SEN falls, which clears the dwell counter and restarts state 0, readings timed from the pins
+     - sequencer bench restart cases, testmode bench timing its readings from CLK edges after the load
+   * - R15. Loops inside the amplifier would not cross the break
+     - serious
+     - CMFB acts on the first-stage loads, the output stage has no bias loop, Rin and Rf sit in their own cell so every loop passes through OUTP and OUTN
+     - loop dm_margin_deg and cm_margin_deg, broken at OUTP and OUTN
+   * - R16. A reset might draw a new mismatch sample
+     - serious if so
+     - the testmode bench prints VBIAS in the transient and in each .ac and fails when they differ by more than 0.1 mV
+     - testmode bench on 12 samples
+   * - R17. A reload with a smaller DWELL could leave state 0 running
+     - minor
+     - the load edge clears the dwell counter
+     - sequencer bench case reloading from DWELL 15 after 30000 cycles to DWELL 3, checked on each of the next 80 edges

@@ -49,6 +49,7 @@ proc measure {directory} {
     }
 
     set fitI [fit $wanted ifip ifin $::intermediate $t0]
+    set mixerI [dict get [fit $wanted mip min $::intermediate $t0] amplitude]
     set fitQ [fit $wanted ifqp ifqn $::intermediate $t0]
     set iq [irr::expression [dict get $fitI amplitude] [dict get $fitI phase_deg] \
         [dict get $fitQ amplitude] [dict get $fitQ phase_deg]]
@@ -59,6 +60,8 @@ proc measure {directory} {
         irr_iq_db [dict get $iq irr_db] \
         mismatch_db [dict get $iq mismatch_db] \
         phase_error_deg [dict get $iq phase_error_deg] \
+        mixer_db [expr {20.0 * log10($mixerI / $rfWanted)}] \
+        ifamp_db [expr {20.0 * log10([dict get $fitI amplitude] / $mixerI)}] \
         combiner_loss_db [expr {20.0 * log10($ifWanted / [dict get $fitI amplitude])}]]
 }
 

@@ -108,7 +108,9 @@ proc irr::fit_tone {record values frequency t0 duration} {
     set step [dict get $record step]
     set tolerance [expr {1e-3 * $step}]
     set t1 [expr {$t0 + $duration}]
-    if {$t0 < [dict get $record start] - $tolerance || $t1 > [dict get $record stop] + $tolerance} {
+
+    # the window is half-open, so its last sample lies one step before t1
+    if {$t0 < [dict get $record start] - $tolerance || $t1 - $step > [dict get $record stop] + $tolerance} {
         error "[dict get $record path]: window $t0 to $t1 s is not inside the record\
             ([dict get $record start] to [dict get $record stop] s)"
     }

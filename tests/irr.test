@@ -89,6 +89,18 @@ test irr-4.7 {unknown vector is refused} -body {
     irr::column $record ifqp
 } -returnCodes error -match glob -result {*no column ifqp*}
 
+test irr-4.8 {half-open window of whole cycles, last sample one step before its end} -body {
+    set record [irr::read_record [case half_open.txt]]
+    set fit [irr::fit_tone $record [irr::column $record i] 16e6 0.0 250e-9]
+    list [dict get $fit samples] [near [dict get $fit amplitude] 0.3 1e-6] \
+        [near [dict get $fit phase_deg] 25.0 1e-4] [near [dict get $fit offset] 0.5 1e-6]
+} -result {5000 1 1 1}
+
+test irr-4.9 {record one step short of the half-open window is refused} -body {
+    set record [irr::read_record [case short_by_one.txt]]
+    irr::fit_tone $record [irr::column $record i] 16e6 0.0 250e-9
+} -returnCodes error -match glob -result {*not inside the record*}
+
 test irr-5.1 {phase wraps into (-180, 180]} -body {
     list [irr::wrap_deg 180.0] [irr::wrap_deg -180.0] [irr::wrap_deg 270.0] [irr::wrap_deg -450.0]
 } -result {180.0 180.0 -90.0 -90.0}
@@ -113,8 +125,10 @@ test chain-1.1 {chain_post on a run with gain 5 dB and IRR 30 dB} -body {
         [near [dict get $figures irr_iq_db] 30.8154 0.01] \
         [near [dict get $figures mismatch_db] -0.4455 0.001] \
         [near [dict get $figures phase_error_deg] 1.5 0.001] \
-        [near [dict get $figures combiner_loss_db] -1.0 0.001]
-} -result {0 6 1 1 1 1 1 1}
+        [near [dict get $figures combiner_loss_db] -1.0 0.001] \
+        [near [dict get $figures ifamp_db] 13.9794 0.001] \
+        [near [dict get $figures mixer_db] -7.9794 0.001]
+} -result {0 8 1 1 1 1 1 1 1 1}
 
 test chain-1.2 {chain_post without an image record fails with no figure} -setup {
     set directory [makeDirectory chain_partial]

@@ -64,7 +64,7 @@ foreach row $rows {
 }
 close $channel
 
-# chain run folder: gain 5 dB, IRR 30 dB, combiner -1 dB, I/Q g 0.95 and +1.5 degrees
+# chain run folder: gain 5 dB, IRR 30 dB, combiner -1 dB, amplifier x5, I/Q g 0.95 and +1.5 degrees
 proc chainRows {start rfFrequency rfAmplitude ifAmplitude} {
     set ifI [expr {$ifAmplitude / pow(10.0, -1.0 / 20.0)}]
     set rows {}
@@ -74,17 +74,19 @@ proc chainRows {start rfFrequency rfAmplitude ifAmplitude} {
         set i [tone [expr {$ifI / 2.0}] 16e6 -40 $t]
         set q [tone [expr {0.95 * $ifI / 2.0}] 16e6 51.5 $t]
         set out [tone [expr {$ifAmplitude / 2.0}] 16e6 -45 $t]
+        set mixer [tone [expr {$ifI / 10.0}] 16e6 -37 $t]
         set leak [tone 1e-3 $rfFrequency 0 $t]
         lappend rows [list $t \
             [expr {0.6 + $i + $leak}] [expr {0.6 - $i}] [expr {0.6 + $q}] [expr {0.6 - $q}] \
-            [expr {0.6 + $out}] [expr {0.6 - $out}] [expr {$rf + 0.01}] [expr {-$rf + 0.01}]]
+            [expr {0.6 + $out}] [expr {0.6 - $out}] [expr {$rf + 0.01}] [expr {-$rf + 0.01}] \
+            [expr {0.6 + $mixer}] [expr {0.6 - $mixer}]]
     }
     return $rows
 }
 
 set run [file join $cases chain_run]
 file mkdir $run
-set names {time ifip ifin ifqp ifqn ifp ifn rfp rfn}
+set names {time ifip ifin ifqp ifqn ifp ifn rfp rfn mip min}
 set channel [open [file join $run window.txt] w]
 puts $channel "* $banner"
 puts $channel "wanted 200e-9"
@@ -94,3 +96,67 @@ set wantedIf [expr {0.05 * pow(10.0, 5.0 / 20.0)}]
 set imageIf [expr {0.04 * pow(10.0, -25.0 / 20.0)}]
 writeRecord chain_run/wanted.txt $names [chainRows 199e-9 2.456e9 0.05 $wantedIf]
 writeRecord chain_run/image.txt $names [chainRows 549e-9 2.424e9 0.04 $imageIf]
+
+# half-open window of exactly four IF cycles, 0 to 249.95 ns at 50 ps, and one step shorter
+proc halfOpenRows {count} {
+    set rows {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$k * 50e-12}]
+        lappend rows [list $t [expr {0.5 + [tone 0.3 16e6 25 $t]}]]
+    }
+    return $rows
+}
+writeRecord half_open.txt {time v(i)} [halfOpenRows 5000]
+writeRecord short_by_one.txt {time v(i)} [halfOpenRows 4999]
+
+# idle run folder: offset 12 mV, LO at the RF port -40 and -31 dBm, power 4.2 mW,
+# amplifier common modes 3 mV above and 7 mV below VCM
+set run [file join $cases idle_run]
+file mkdir $run
+set channel [open [file join $run window.txt] w]
+puts $channel "* $banner"
+puts $channel "start 600e-9"
+close $channel
+set leakFundamental [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -40.0 / 10.0))}]
+set leakSecond [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -31.0 / 10.0))}]
+set rows {}
+for {set k 0} {$k < 2500} {incr k} {
+    set t [expr {600e-9 + $k * 100e-12}]
+    set rf [expr {[tone $leakFundamental 1.22e9 10 $t] + [tone $leakSecond 2.44e9 -70 $t]}]
+    set ripple [tone 2e-3 2.44e9 0 $t]
+    set vcm [expr {0.6 + [tone 1e-4 1.22e9 0 $t]}]
+    lappend rows [list $t $rf \
+        [expr {0.6 + 0.006 + $ripple}] [expr {0.6 - 0.006 + $ripple}] \
+        [expr {0.603 + 0.004 + $ripple}] [expr {0.603 - 0.004 + $ripple}] \
+        [expr {0.593 + 0.002}] [expr {0.593 - 0.002}] \
+        $vcm [expr {4.2e-3 + [tone 1e-3 2.44e9 30 $t]}]]
+}
+writeRecord idle_run/idle.txt {time rfin ifp ifn ifip ifin ifqp ifqn vcm power} $rows
+
+# static-state noise records: IF response a e^(j2 theta) + b e^(-j2 theta), added noise for a DSB NF of 10 dB at 27 C
+proc noiseLines {a b count} {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set source [expr {4.0 * $kt * 100.0}]
+    set onoise [expr {sqrt($source * ($a * $a + $b * $b) * 9.0)}]
+    set lines [list "vbias 1.1" "poly 2000 [expr {sqrt(4.0 * $kt * 2000.0)}]"]
+    for {set n 0} {$n < 8} {incr n} {
+        lappend lines "gate $n 0.39 [expr {-$n * $::pi / 4.0}]"
+    }
+    for {set j 0} {$j < $count} {incr j} {
+        set theta [expr {2.0 * $::pi * $j / 16.0}]
+        set hre [expr {($a + $b) * cos(2.0 * $theta)}]
+        set him [expr {($a - $b) * sin(2.0 * $theta)}]
+        lappend lines [format "state %.12g %.12g %.12g %.12g" $theta $hre $him $onoise]
+    }
+    return $lines
+}
+
+proc writeLines {name lines} {
+    set channel [open [file join $::cases $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+writeLines noise_upper.txt [noiseLines 2.0 0.05 16]
+writeLines noise_lower.txt [noiseLines 0.05 2.0 16]
+writeLines noise_fifteen.txt [noiseLines 2.0 0.05 15]
+writeLines noise_garbled.txt [lreplace [noiseLines 2.0 0.05 16] 12 12 "state 0.5 x 0.1 1e-8"]

@@ -160,6 +160,19 @@ module seq_tb;
         if (ret_on !== 8'd1 || mux_sel !== 5'b00100)
             fail("reload with a new mux code did not restart at state 0");
 
+        // reload mid-dwell with a smaller dwell restarts the count too
+        load(1'b1, 3'd6, 4'd15);
+        repeat (30000) @(negedge clk);
+        if (ret_on !== 8'd1)
+            fail("dwell 15 left state 0 before 30000 cycles");
+        load(1'b1, 3'd6, 4'd3);
+        for (k = 0; k < 80; k = k + 1) begin
+            if (ret_on !== 8'd1 << ((k >> 3) % 8))
+                fail($sformatf("cycle %0d after the dwell 3 reload: ret_on %b, expected state %0d",
+                               k, ret_on, (k >> 3) % 8));
+            @(negedge clk);
+        end
+
         // readback of the previous word on sdo
         shift_in(8'hA7, readback);
         shift_in(8'h5C, readback);

@@ -1,0 +1,90 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] irr.tcl]
+
+namespace eval idle {
+    variable oscillator 1.22e9
+    variable intermediate 16e6
+    variable duration 250e-9
+    variable sourceResistance 50.0
+    variable availableLoDbm 10.0
+}
+
+proc idle::read_start {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set start {}
+    foreach line $lines {
+        if {[string index [string trimleft $line] 0] eq "*"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || [lindex $fields 0] ne "start"
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unparsed line \"$line\""
+        }
+        set start [lindex $fields 1]
+    }
+    if {$start eq ""} {
+        error "$path: no start"
+    }
+    return $start
+}
+
+# mean over the window, taken as the constant term of a fit over whole IF cycles
+proc idle::mean {record values t0} {
+    variable intermediate
+    variable duration
+    return [dict get [irr::fit_tone $record $values $intermediate $t0 $duration] offset]
+}
+
+proc idle::leakage_db {record t0 harmonic} {
+    variable oscillator
+    variable duration
+    variable sourceResistance
+    variable availableLoDbm
+    set fit [irr::fit_tone $record [irr::column $record rfin] [expr {$harmonic * $oscillator}] $t0 $duration]
+    set power [expr {[dict get $fit amplitude] ** 2 / (2.0 * $sourceResistance)}]
+    if {!($power > 0)} {
+        error "no LO tone at harmonic $harmonic in the RF port record"
+    }
+    return [expr {$availableLoDbm - 10.0 * log10($power / 1e-3)}]
+}
+
+# the worse leakage is the one least far below the available LO power
+proc idle::worst_leakage {first second} {
+    return [expr {min($first, $second)}]
+}
+
+proc idle::worst_distance {first second} {
+    return [expr {max(abs($first), abs($second))}]
+}
+
+proc idle::measure {directory} {
+    set t0 [read_start [file join $directory window.txt]]
+    set record [irr::read_record [file join $directory idle.txt]]
+
+    set offset [mean $record [irr::difference $record ifp ifn] $t0]
+    set vcm [mean $record [irr::column $record vcm] $t0]
+    set distances {}
+    foreach {plus minus} {ifip ifin ifqp ifqn} {
+        set common {}
+        foreach a [irr::column $record $plus] b [irr::column $record $minus] {
+            lappend common [expr {0.5 * ($a + $b)}]
+        }
+        lappend distances [expr {[mean $record $common $t0] - $vcm}]
+    }
+    set fundamental [leakage_db $record $t0 1]
+    set second [leakage_db $record $t0 2]
+
+    return [list \
+        offset_mv [expr {1e3 * abs($offset)}] \
+        lo_leakage_db [worst_leakage $fundamental $second] \
+        lo_leakage_flo_db $fundamental \
+        lo_leakage_2flo_db $second \
+        power_mw [expr {1e3 * [mean $record [irr::column $record power] $t0]}] \
+        startup_mv [expr {1e3 * [worst_distance {*}$distances]}] \
+        cm_i_mv [expr {1e3 * [lindex $distances 0]}] \
+        cm_q_mv [expr {1e3 * [lindex $distances 1]}] \
+        vcm_v $vcm]
+}
+
+package provide idle 1.0
