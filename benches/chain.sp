@@ -36,7 +36,7 @@ set wr_vecnames
 set numdgt=15
 
 * wanted window 200 to 450 ns, image window 550 to 800 ns
-tran 20p 800n 200n 5p
+tran 20p 800n 200n 10p
 linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.mip) v(xdut.min)
 let ifip = v(xdut.ifip)
 let ifin = v(xdut.ifin)

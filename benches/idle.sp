@@ -33,7 +33,7 @@ set wr_vecnames
 set numdgt=15
 
 * window 600 to 850 ns, after VBIAS has settled through its 100 ns filter
-tran 20p 850n 600n 5p
+tran 20p 850n 600n 10p
 linearize v(vdd) v(rfin) v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.vcm) i(vdd)
 let rfin = v(rfin)
 let ifp = v(ifp)

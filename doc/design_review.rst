@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list.
+Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists, with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -13,31 +13,31 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R1. Gain budget could not close with VBIAS above threshold
      - serious
      - VBIAS about 100 mV below the replica threshold, Rin at least four times the mixer source, block gain budget
-     - chain gain_db (pending)
+     - chain gain_db at every corner, with mixer_db, ifamp_db and combiner_loss_db beside it (met on the schematic)
    * - R2. Test-mode reference taken at the reset state
      - serious
-     - eight .ac analyses, one per state, by alterparam in the same run
-     - testmode agreement_db (pending)
+     - eight .ac analyses, one per state, each with one gate at VDD and seven at VSS, read differentially at the amplifier outputs
+     - testmode agreement_db on 12 samples, with each state's return voltages printed (met on the schematic)
    * - R3. IF amplifier input pair had no headroom at ss
      - serious
      - pfet_01v8_lvt input and CMFB pairs
-     - loop tail_margin_mv (pending)
+     - loop tail_margin_mv at every corner, and chain gain_db at ss_cold (met on the schematic)
    * - R4. A chain stuck at a rail passes every row
      - serious
      - idle prints startup_mv, held to 50 mV
-     - idle startup (pending)
+     - idle startup_mv at every corner (met on the schematic)
    * - R5. High-impedance octature network and no layout term in the IRR budget
      - serious
      - 0.38 V at the gates from about 700 ohm, phase nets matched within 1 fF, taps and midpoints drawn alike
-     - core irr_db and phase_spread_deg (schematic run at tt, no row yet)
+     - core irr_db and phase_spread_deg (schematic run at tt, no row yet), chain irr_db at every corner on the schematic; the extracted core is pending
    * - R6. CI did not fit two cores
      - serious
      - short settling from the operating point, 170 CPU-minute budget
-     - CPU time recorded in the README (pending)
+     - CPU time of each bench and of the whole run, recorded in the README from the CI run
    * - R7. Output stage compressed into the combiner
      - minor
      - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm
-     - model iip3_dbm (pending)
+     - model iip3_dbm (pending, the model is not written)
    * - R8. Even and odd phases had unequal source resistance
      - minor
      - odd arms of 120/17 units
@@ -45,7 +45,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R9. Test mux not gated by TEST_EN, code 7 undefined
      - minor
      - mux enabled only with TEST_EN, code 7 open
-     - sequencer bench cases (met)
+     - sequencer bench cases (met), chain bench with the tester load on TEST (met on the schematic)
    * - R10. Crossings of the ranges not planned
      - minor
      - make targets for each block's shortest bench at the crossings
@@ -57,24 +57,24 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R12. Combiner IRR share overstated
      - minor
      - budget carries 38.8 dB
-     - combiner sequence response (scratch .ac run at tt, 38.8 dB)
+     - combiner bench (signoff sim, tt, schematic): 38.8 dB
    * - R13. Test mux on the mixer nodes cannot see the IF path
      - serious
      - the mixer outputs are MIP to MQN and the amplifier outputs IFIP to IFQN, the mux taps IFIP to IFQN, and the .ac reference is read differentially there
-     - testmode agreement_db, and one run outside CI with one Q-path Rf 5% low
+     - testmode agreement_db on 12 samples (met on the schematic), and one run outside CI with the Q-path Rf pair 5% low, where TEST and the reference both read -0.436 dB
    * - R14. Tester cannot know the active state
      - serious
      - bit order fixed, all fields update together on the first CLK edge after SEN falls, which clears the dwell counter and restarts state 0, readings timed from the pins
-     - sequencer bench restart cases, testmode bench timing its readings from CLK edges after the load
+     - sequencer bench restart cases (met), testmode bench timing its readings from CLK edges after the load (met on the schematic)
    * - R15. Loops inside the amplifier would not cross the break
      - serious
      - CMFB acts on the first-stage loads, the output stage has no bias loop, Rin and Rf sit in their own cell so every loop passes through OUTP and OUTN
-     - loop dm_margin_deg and cm_margin_deg, broken at OUTP and OUTN
+     - loop dm_margin_deg and cm_margin_deg at every corner, broken at OUTP and OUTN (met on the schematic), and the schematic split into sulharmix_ifamp and sulharmix_iffb
    * - R16. A reset might draw a new mismatch sample
      - serious if so
-     - the testmode bench prints VBIAS in the transient and in each .ac and fails when they differ by more than 0.1 mV
-     - testmode bench on 12 samples
+     - the transient and the .ac reference run as two decks of one testmode run, with the same corner and seed, because Icarus cannot restart within one ngspice process. VBIAS is printed in the transient and in each .ac, and the run fails when they differ by more than 0.1 mV
+     - testmode bench on 12 samples, largest difference 10 uV
    * - R17. A reload with a smaller DWELL could leave state 0 running
      - minor
      - the load edge clears the dwell counter
-     - sequencer bench case reloading from DWELL 15 after 30000 cycles to DWELL 3, checked on each of the next 80 edges
+     - sequencer bench case reloading from DWELL 15 after 30000 cycles to DWELL 3, checked on each of the next 80 edges (met)

@@ -1,5 +1,7 @@
 # IF amplifier loop break
 
-The differential and common-mode loops of sulharmix_ifamp close entirely inside the cell, because Rin, Rf and the common-mode sense sit between internal nets and the pins are fixed (`INP INN OUTP OUTN VCM IBIAS VDD VSS`). A Tian probe needs a series voltage injection at the break point, and a testbench cannot cut an internal net from outside the subcircuit.
-ngspice does accept a top-level element on an internal net written as `xamp.net` (a current source into `x1.mid` of a two-resistor test subcircuit moved that node by the expected 0.5 V), so the shunt current injection of the method can reach the loop.
-The series injection is still open. One way is a break at a pin, which would need the pin list to change. The other is an equivalent injection across the feedback resistor, which depends on its corner value.
+The IF amplifier is split into two cells so that every loop can be broken from the testbench. sulharmix_ifamp holds the transistors, the Miller capacitors and the CMFB error amplifier, and sulharmix_iffb holds Rin, Rf and the common-mode sense resistors. The CMFB acts on the first-stage loads and the class-A output stage is biased from a fixed mirror, so the differential loop and the common-mode loop both leave the amplifier at OUTP and OUTN and return through sulharmix_iffb.
+
+The loop bench therefore breaks both loops at the output pins. A 0 V source in series with each output and a current source at the far side of each break form the Tian probe, and the product netlist carries no probe element. An earlier plan placed Rin and Rf inside the amplifier, where the loops closed within the cell and no series injection could reach them from outside.
+
+A capacitor or resistor added inside sulharmix_ifamp between an output and CMS, or between the two outputs, would close a path that does not cross the break and that the bench would not see. Parts of the sense network therefore belong in sulharmix_iffb.

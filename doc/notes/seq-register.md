@@ -5,7 +5,7 @@ The sequencer holds one 8-bit shift register. Bits are shifted in on the rising 
 | bits | field | meaning |
 |---|---|---|
 | 7 | TEST_EN | 0 normal operation, 1 test mode |
-| 6:4 | MUX | 0 open, 1 IFI+, 2 IFI-, 3 IFQ+, 4 IFQ-, 5 VBIAS, 6 path of the active gate, 7 open |
+| 6:4 | MUX | 0 open, 1 IFIP, 2 IFIN, 3 IFQP, 4 IFQN, 5 VBIAS, 6 path of the active gate, 7 open |
 | 3:0 | DWELL | each state lasts 2^DWELL CLK cycles |
 
 In test mode state k (0 to 7) sets ret_on[k] and the other seven ret_off bits. With MUX = 6 the mux follows the active gate: states 0 and 4 select IFIP, 1 and 5 IFQP, 2 and 6 IFIN, 3 and 7 IFQN. With TEST_EN clear every output is low, whatever MUX holds, so the returns sit at VBIAS and the mux is open. RST_N is asynchronous and clears the shift register and every field, which is normal operation.
