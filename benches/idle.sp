@@ -24,7 +24,7 @@ cload IFP IFN 1p
 rtest TEST 0 1meg
 ctest TEST 0 10p
 
-.save v(vdd) v(rfin) v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.vcm) i(vdd)
+.save v(vdd) v(rfin) v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.vcm) v(xdut.vbias) i(vdd)
 
 .control
 set num_threads=1
@@ -32,9 +32,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* window 600 to 850 ns, after VBIAS has settled through its 100 ns filter
-tran 20p 850n 600n 10p
-linearize v(vdd) v(rfin) v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.vcm) i(vdd)
+* window 0.9 to 1.15 us, once VBIAS has charged the gate-coupling caps
+tran 20p 1150n 900n 20p
+linearize v(vdd) v(rfin) v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn) v(xdut.vcm) v(xdut.vbias) i(vdd)
 let rfin = v(rfin)
 let ifp = v(ifp)
 let ifn = v(ifn)
@@ -43,8 +43,9 @@ let ifin = v(xdut.ifin)
 let ifqp = v(xdut.ifqp)
 let ifqn = v(xdut.ifqn)
 let vcm = v(xdut.vcm)
+let vbias = v(xdut.vbias)
 let power = -v(vdd) * i(vdd)
-wrdata idle.txt rfin ifp ifn ifip ifin ifqp ifqn vcm power
-echo "start 600e-9" > window.txt
+wrdata idle.txt rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power
+echo "start 900e-9" > window.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 # Icarus starts once per process, so the sequencer transient and the .ac reference run as two decks
-source [file join [file dirname [file normalize [info script]]] .. meas testmode_post.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas testmode.tcl]
 
 proc compose {root body deck} {
     set channel [open [file join $root benches $body] r]

@@ -13,12 +13,12 @@ C {ipin.sym} -300 -200 0 0 {name=p6 lab=VCM}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=IBIAS}
 C {iopin.sym} -300 -160 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -140 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {10 uA diode at low overdrive, so TAIL and CTAIL stay out of triode at ss_cold} -40 45 0 0 0.15 0.15 {}
+T {19 uA diode at low overdrive, so TAIL and CTAIL stay out of triode at ss_cold. Twice the first current, to charge the wide source gates twice as fast at power-up} -40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MTAIL L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] irr.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 set intermediate 16e6
 set wantedRf 2.456e9
@@ -65,16 +66,4 @@ proc measure {directory} {
         combiner_loss_db [expr {20.0 * log10($ifWanted / [dict get $fitI amplitude])}]]
 }
 
-# print only when every figure is in hand
-if {[catch {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set figures [measure $env(SIGNOFF_DIR)]
-} message]} {
-    puts stderr "chain_post: $message"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.4f" $name $value]
-}
+post::main chain_post SIGNOFF_DIR {measure $env(SIGNOFF_DIR)}

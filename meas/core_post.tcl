@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] irr.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 set intermediate 16e6
 set oscillator 1.22e9
@@ -29,15 +30,4 @@ proc measure {path} {
     return $figures
 }
 
-if {[catch {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set figures [measure [file join $env(SIGNOFF_DIR) core.txt]]
-} message]} {
-    puts stderr "core_post: $message"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.4f" $name $value]
-}
+post::main core_post SIGNOFF_DIR {measure [file join $env(SIGNOFF_DIR) core.txt]}

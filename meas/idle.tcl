@@ -7,6 +7,8 @@ namespace eval idle {
     variable duration 250e-9
     variable sourceResistance 50.0
     variable availableLoDbm 10.0
+    variable powerDrift 0.01
+    variable vbiasDrift 1e-3
 }
 
 proc idle::read_start {path} {
@@ -49,6 +51,33 @@ proc idle::leakage_db {record t0 harmonic} {
     return [expr {$availableLoDbm - 10.0 * log10($power / 1e-3)}]
 }
 
+# change of the mean from the first half of the window to the second
+proc idle::drift {record values t0} {
+    variable intermediate
+    variable duration
+    set half [expr {$duration / 2.0}]
+    set first [dict get [irr::fit_tone $record $values $intermediate $t0 $half] offset]
+    set second [dict get [irr::fit_tone $record $values $intermediate [expr {$t0 + $half}] $half] offset]
+    return [expr {$second - $first}]
+}
+
+# a window taken while the bias still moves gives no figure
+proc idle::check_settled {record t0} {
+    variable powerDrift
+    variable vbiasDrift
+    set power [irr::column $record power]
+    set mean [mean $record $power $t0]
+    set powerChange [expr {[drift $record $power $t0] / $mean}]
+    if {abs($powerChange) > $powerDrift} {
+        error [format "supply power moves by %.2f%% across the window, not settled" [expr {100.0 * $powerChange}]]
+    }
+    set vbiasChange [drift $record [irr::column $record vbias] $t0]
+    if {abs($vbiasChange) > $vbiasDrift} {
+        error [format "VBIAS moves by %.2f mV across the window, not settled" [expr {1e3 * $vbiasChange}]]
+    }
+    return [list power_drift_pct [expr {100.0 * $powerChange}] vbias_drift_mv [expr {1e3 * $vbiasChange}]]
+}
+
 # the worse leakage is the one least far below the available LO power
 proc idle::worst_leakage {first second} {
     return [expr {min($first, $second)}]
@@ -61,6 +90,7 @@ proc idle::worst_distance {first second} {
 proc idle::measure {directory} {
     set t0 [read_start [file join $directory window.txt]]
     set record [irr::read_record [file join $directory idle.txt]]
+    set settling [check_settled $record $t0]
 
     set offset [mean $record [irr::difference $record ifp ifn] $t0]
     set vcm [mean $record [irr::column $record vcm] $t0]
@@ -84,7 +114,9 @@ proc idle::measure {directory} {
         startup_mv [expr {1e3 * [worst_distance {*}$distances]}] \
         cm_i_mv [expr {1e3 * [lindex $distances 0]}] \
         cm_q_mv [expr {1e3 * [lindex $distances 1]}] \
-        vcm_v $vcm]
+        vcm_v $vcm \
+        vbias_v [mean $record [irr::column $record vbias] $t0] \
+        {*}$settling]
 }
 
 package provide idle 1.0

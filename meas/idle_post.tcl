@@ -1,15 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] idle.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
-# print only when every figure is in hand
-if {[catch {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set figures [idle::measure $env(SIGNOFF_DIR)]
-} message]} {
-    puts stderr "idle_post: $message"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.4f" $name $value]
-}
+post::main idle_post SIGNOFF_DIR {idle::measure $env(SIGNOFF_DIR)}

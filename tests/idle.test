@@ -40,8 +40,22 @@ test idle-2.1 {figures of a run with known offset, leakage, power and common mod
         [near [dict get $figures power_mw] 4.2 0.001] \
         [near [dict get $figures startup_mv] 7.0 0.01] \
         [near [dict get $figures cm_i_mv] 3.0 0.01] \
-        [near [dict get $figures cm_q_mv] -7.0 0.01]
-} -result {0 1 1 1 1 1 1 1 1}
+        [near [dict get $figures cm_q_mv] -7.0 0.01] \
+        [near [dict get $figures vbias_v] 1.13 1e-4] \
+        [near [dict get $figures power_drift_pct] 0.0 0.01] \
+        [near [dict get $figures vbias_drift_mv] 0.0 0.01]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1}
+
+# a slope of 4% across the window moves the mean of the second half 2% above the first
+test idle-2.2 {supply power still rising by 2% across the window fails with no figure} -body {
+    lassign [idlePost [file join $cases idle_power_rising]] status figures output
+    list $status [dict size $figures] [string match "*moves by 2.00%*not settled*" $output]
+} -result {1 0 1}
+
+test idle-2.3 {VBIAS still rising by 2 mV across the window fails with no figure} -body {
+    lassign [idlePost [file join $cases idle_vbias_rising]] status figures output
+    list $status [dict size $figures] [string match "*VBIAS moves by 2.00 mV*" $output]
+} -result {1 0 1}
 
 test idle-3.1 {run without its record fails with no figure} -setup {
     set directory [makeDirectory idle_partial]
@@ -67,7 +81,7 @@ test idle-3.2 {garbled window file fails with no figure} -setup {
 test idle-3.3 {window outside the record fails with no figure} -setup {
     set directory [makeDirectory idle_late]
     file copy -force [file join $cases idle_run idle.txt] $directory
-    makeFile "start 700e-9\n" window.txt $directory
+    makeFile "start 1300e-9\n" window.txt $directory
 } -body {
     lassign [idlePost $directory] status figures
     list $status [dict size $figures]

@@ -109,29 +109,37 @@ proc halfOpenRows {count} {
 writeRecord half_open.txt {time v(i)} [halfOpenRows 5000]
 writeRecord short_by_one.txt {time v(i)} [halfOpenRows 4999]
 
-# idle run folder: offset 12 mV, LO at the RF port -40 and -31 dBm, power 4.2 mW,
-# amplifier common modes 3 mV above and 7 mV below VCM
-set run [file join $cases idle_run]
-file mkdir $run
-set channel [open [file join $run window.txt] w]
-puts $channel "* $banner"
-puts $channel "start 600e-9"
-close $channel
-set leakFundamental [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -40.0 / 10.0))}]
-set leakSecond [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -31.0 / 10.0))}]
-set rows {}
-for {set k 0} {$k < 2500} {incr k} {
-    set t [expr {600e-9 + $k * 100e-12}]
-    set rf [expr {[tone $leakFundamental 1.22e9 10 $t] + [tone $leakSecond 2.44e9 -70 $t]}]
-    set ripple [tone 2e-3 2.44e9 0 $t]
-    set vcm [expr {0.6 + [tone 1e-4 1.22e9 0 $t]}]
-    lappend rows [list $t $rf \
-        [expr {0.6 + 0.006 + $ripple}] [expr {0.6 - 0.006 + $ripple}] \
-        [expr {0.603 + 0.004 + $ripple}] [expr {0.603 - 0.004 + $ripple}] \
-        [expr {0.593 + 0.002}] [expr {0.593 - 0.002}] \
-        $vcm [expr {4.2e-3 + [tone 1e-3 2.44e9 30 $t]}]]
+# idle run folders: offset 12 mV, LO at the RF port -40 and -31 dBm, power 4.2 mW,
+# amplifier common modes 3 mV above and 7 mV below VCM, VBIAS 1.13 V; the unsettled
+# copies let the power rise by 2% or VBIAS by 2 mV over the window
+proc idleRun {name powerSlope vbiasSlope} {
+    set run [file join $::cases $name]
+    file mkdir $run
+    set channel [open [file join $run window.txt] w]
+    puts $channel "* $::banner"
+    puts $channel "start 1200e-9"
+    close $channel
+    set leakFundamental [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -40.0 / 10.0))}]
+    set leakSecond [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, -31.0 / 10.0))}]
+    set rows {}
+    for {set k 0} {$k < 2500} {incr k} {
+        set t [expr {1200e-9 + $k * 100e-12}]
+        set ramp [expr {($k - 1250) / 2500.0}]
+        set rf [expr {[tone $leakFundamental 1.22e9 10 $t] + [tone $leakSecond 2.44e9 -70 $t]}]
+        set ripple [tone 2e-3 2.44e9 0 $t]
+        set vcm [expr {0.6 + [tone 1e-4 1.22e9 0 $t]}]
+        lappend rows [list $t $rf \
+            [expr {0.6 + 0.006 + $ripple}] [expr {0.6 - 0.006 + $ripple}] \
+            [expr {0.603 + 0.004 + $ripple}] [expr {0.603 - 0.004 + $ripple}] \
+            [expr {0.593 + 0.002}] [expr {0.593 - 0.002}] \
+            $vcm [expr {1.13 + $vbiasSlope * $ramp + [tone 1e-3 1.22e9 0 $t]}] \
+            [expr {4.2e-3 * (1.0 + $powerSlope * $ramp) + [tone 1e-3 2.44e9 30 $t]}]]
+    }
+    writeRecord $name/idle.txt {time rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power} $rows
 }
-writeRecord idle_run/idle.txt {time rfin ifp ifn ifip ifin ifqp ifqn vcm power} $rows
+idleRun idle_run 0.0 0.0
+idleRun idle_power_rising 0.04 0.0
+idleRun idle_vbias_rising 0.0 4e-3
 
 # static-state noise records: IF response a e^(j2 theta) + b e^(-j2 theta), added noise for a DSB NF of 10 dB at 27 C
 proc noiseLines {a b count} {

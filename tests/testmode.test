@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root meas testmode_post.tcl]
+source [file join $root meas testmode.tcl]
 
 # synthetic run folders: states of 2 us from 1.125 us, each read over its second microsecond,
 # with half the state's amplitude in the first microsecond so that a shifted window shows

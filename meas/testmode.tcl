@@ -111,18 +111,4 @@ proc testmode::measure {directory} {
     return $figures
 }
 
-# run as a post script, not when sourced by the tests
-if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "SIGNOFF_DIR is not set"
-        }
-        set figures [testmode::measure $env(SIGNOFF_DIR)]
-    } message]} {
-        puts stderr "testmode_post: $message"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
+package provide testmode 1.0

@@ -29,29 +29,29 @@ Every figure below is from the schematic netlists with estimated wire loads, fro
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | status |
 |---|---|---|---|---|---|---|---|
-| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.50 | 33.04 | 33.41 | 36.45 | 31.00 | met on the schematic, extraction pending |
-| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 7.69 | 7.21 | 7.41 | 7.98 | | met on the schematic, extraction pending |
-| IF output offset (idle offset_mv) | at most 40 mV | | | | | 4.50 | met on the schematic |
-| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 117.2 | 138.8 | 122.8 | 116.1 | | met on the schematic, extraction pending |
-| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.52 | 2.23 | 2.82 | 3.23 | | met on the schematic |
-| supply power (idle power_mw) | at most 5 mW | 3.67 | | | | | met on the schematic |
-| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0048 | met on the schematic |
-| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.3 | 62.8 | 62.0 | 60.2 | | met on the schematic |
-| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.3 | 62.9 | 58.0 | | met on the schematic |
+| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.50 | 33.15 | 33.43 | 36.42 | 30.19 | met on the schematic, extraction pending |
+| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 7.67 | 7.97 | 7.50 | 7.85 | | met on the schematic, extraction pending |
+| IF output offset (idle offset_mv) | at most 40 mV | | | | | 6.38 | met on the schematic |
+| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 121.9 | 136.6 | 125.8 | 123.3 | | met on the schematic, extraction pending |
+| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.64 | 1.38 | 2.49 | 3.62 | | met on the schematic |
+| supply power (idle power_mw) | at most 5 mW | 4.30 | | | | | met on the schematic |
+| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0038 | met on the schematic |
+| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.2 | 62.5 | 62.0 | 60.2 | | met on the schematic |
+| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.4 | 62.8 | 58.0 | | met on the schematic |
 | sequencer bench failures, unknown outputs after reset | 0 | 0 | | | | | met (RTL, Icarus) |
-| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 26.2 | 27.2 | 26.5 | 25.9 | | unmet, stretch |
+| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 26.2 | 26.0 | 26.4 | 26.1 | | unmet, stretch |
 | model rows, in-band IIP3, stock flow rows | | | | | | | not built, pending |
 
-The LO leakage figures come from a perfectly symmetric schematic, where the octature phases cancel at the RF port. On the 12 mismatch samples at tt, which the same run makes for the offset row, the same bench read 90.1 to 102.8 dB.
+The LO leakage figures come from a perfectly symmetric schematic, where the octature phases cancel at the RF port. On the 12 mismatch samples at tt, which the same run makes for the offset row, the same bench read 90.4 to 100.2 dB. Power at the other corners, which the specification does not bound, read 3.92 mW (ss_cold), 4.00 mW (ss_hot) and 4.62 mW (ff_cold).
 
 The figures printed beside the rows show where the gain and the image rejection come from.
 
 | figure (chain, tt) | value | meaning |
 |---|---|---|
-| mixer_db | -6.69 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin into the virtual ground |
+| mixer_db | -6.71 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin into the virtual ground |
 | ifamp_db | 15.24 dB | IFIP-IFIN over MIP-MIN |
 | combiner_loss_db | -0.86 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
-| irr_iq_db | 35.58 dB | IRR expression of the amplifier outputs |
+| irr_iq_db | 35.56 dB | IRR expression of the amplifier outputs |
 | mismatch_db, phase_error_deg | 0.029 dB, -1.90 degrees | I/Q amplitude and phase error at the amplifier outputs |
 
 | figure (loop, tt) | value |
@@ -59,12 +59,12 @@ The figures printed beside the rows show where the gain and the image rejection 
 | differential and common-mode unity-gain frequency | 34.0 and 36.7 MHz |
 | differential loop gain at 10 kHz | 38.5 dB |
 | closed-loop IF gain at 16 MHz, and its change from 100 kHz | 14.18 dB, +0.29 dB |
-| tail source margin (ss_cold, the lowest) | 323 mV |
-| amplifier supply current from the operating point | 1.05 mA |
+| tail source margin (ss_cold, the lowest) | 331 mV |
+| amplifier supply current from the operating point | 1.06 mA |
 
-The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). The core bench (`make core`) still loads the mixer with 2 kohm resistors in place of the amplifiers, and gave 35.7 dB from the IRR expression and 1.34 degrees of gate phase spread at tt on the schematic. signoff does not run it, because no locked row uses it.
+The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches because no locked row uses them, and `signoff sim signoff/sulharmix.toml BENCH --corner tt --samples 0` runs each of them. The core bench still loads the mixer with 2 kohm resistors in place of the amplifiers, and gives 35.7 dB from the IRR expression, 1.34 degrees of gate phase spread and 0.394 to 0.403 V at the gates at tt on the schematic.
 
-The planted fault (tests/faults/ifamp_miller.patch, Miller capacitors cut tenfold) is caught by the differential margin row, which falls to 28.5 to 29.8 degrees at the four corners.
+The planted fault (tests/faults/ifamp_miller.patch, Miller capacitors cut tenfold) is caught by the differential margin row, which falls to 27.8 to 29.8 degrees at the four corners.
 
 ## Set-up and use
 
@@ -84,7 +84,8 @@ CI calls `make all` and `make check` through .ci/run.
 | chain | benches/chain.sp, meas/chain_post.tcl | LO on, wanted tone (2.456 GHz, -30 dBm) from the operating point with 0.2 us settling, then the image (2.424 GHz) with 0.1 us, each read over a 250 ns window |
 | idle | benches/idle.sp, meas/idle_post.tcl | supply ramp in 100 ns with the LO on and RF terminated, read over 600 to 850 ns |
 | loop | benches/loop.sp | Tian probes at OUTP and OUTN of the I amplifier, with the Q amplifier, the combiner and its load (doc/notes/ifamp-loop-method.md) |
-| testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp and testmode_circuit.spice | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
+| loop_check | benches/loop_check.sp | the loop bench's probes on a two-pole loop of controlled sources and kit passives, against its exact return ratio |
+| testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp, testmode_circuit.spice and meas/testmode.tcl | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states, an estimate (doc/notes/noise-estimate.md) |
 | core | benches/core.sp, meas/core_post.tcl | octature network and switch array alone |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |

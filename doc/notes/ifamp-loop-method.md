@@ -18,7 +18,7 @@ The formulas were checked once on a fully differential two-stage loop built from
 | feedback | 11.5 kohm from each output to the opposite input, 2 kohm from each input to ground |
 | sense | 19.9 kohm from each output to the midpoint |
 
-The reference is the return ratio of the two second-stage sources, taken in a copy of the circuit where those sources are controlled by test sources and the returned voltage is read at their control nodes. For a loop through those sources this is exact, so the two answers must agree at every frequency. The run was `signoff sim` at tt with no mismatch, on a scratch deck that is not kept in the project.
+The reference is the return ratio of the two second-stage sources, taken in a copy of the circuit where those sources are controlled by test sources and the returned voltage is read at their control nodes. For a loop through those sources this is exact, so the two answers must agree at every frequency. The deck is benches/loop_check.sp, run with `signoff sim signoff/sulharmix.toml loop_check --corner tt --samples 0`. No locked row uses it, so `signoff run` does not run it.
 
 | figure | Tian probe | return ratio | hand calculation |
 |---|---|---|---|
