@@ -106,14 +106,14 @@ CI calls `make all` and `make check` through .ci/run.
 
 ## CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in the CI run on an eight-core machine, where every run takes one core, so they stand for CPU time.
+Each ngspice run uses one thread. The times below are the wall time of each run in one run of .ci/run on a clean clone on an eight-core machine, where every run takes one core, so they stand for CPU time.
 
 | bench | runs | time a run |
 |---|---|---|
-| chain | 4 corners and 12 samples | 90 s |
-| idle | 4 corners and 12 samples | 92 s |
-| testmode | 12 samples | 21 s |
-| noise | 4 corners | 16 s |
+| chain | 4 corners and 12 samples | 103 s |
+| idle | 4 corners and 12 samples | 72 s |
+| testmode | 12 samples | 26 s |
+| noise | 4 corners | 19 s |
 | loop | 4 corners, and 4 more for the planted fault | 1 s |
 
-The whole `signoff run` took 6.8 minutes of wall time and 53.5 CPU-minutes. The chain and idle benches take their transient with a 10 ps step limit. At tt the chain gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time.
+The whole .ci/run took 6.8 minutes of wall time and 53 CPU-minutes, almost all of it in `signoff run`, so a two-core machine needs about 27 minutes. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB.
