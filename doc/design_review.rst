@@ -33,7 +33,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R6. CI did not fit two cores
      - serious
      - short settling from the operating point, 170 CPU-minute budget
-     - CPU time of each bench and of the whole run, recorded in the README from the CI run
+     - CPU time of each bench and of the whole run, recorded in the README from the CI run, and one chain run at tt with 0.5 us of settling before each window (IRR within 0.005 dB, gain within 0.001 dB)
    * - R7. Output stage compressed into the combiner
      - minor
      - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm

@@ -116,4 +116,4 @@ Each ngspice run uses one thread. The times below are the wall time of each run 
 | noise | 4 corners | 19 s |
 | loop | 4 corners, and 4 more for the planted fault | 1 s |
 
-The whole .ci/run took 6.8 minutes of wall time and 53 CPU-minutes, almost all of it in `signoff run`, so a two-core machine needs about 27 minutes. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB.
+The whole .ci/run took 6.8 minutes of wall time and 53 CPU-minutes, almost all of it in `signoff run`, so a two-core machine needs about 27 minutes. The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch folder) gave 33.502 dB and 7.6688 dB against 33.497 dB and 7.6689 dB. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB.
