@@ -6,34 +6,12 @@ set wantedRf 2.456e9
 set imageRf 2.424e9
 set duration 250e-9
 
-proc readWindows {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set windows [dict create]
-    foreach line $lines {
-        if {[string index [string trimleft $line] 0] eq "*"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || [lindex $fields 0] ni {wanted image}
-                || ![string is double -strict [lindex $fields 1]]} {
-            error "$path: unparsed line \"$line\""
-        }
-        dict set windows {*}$fields
-    }
-    foreach tone {wanted image} {
-        if {![dict exists $windows $tone]} {
-            error "$path: no $tone window"
-        }
-    }
-    return $windows
-}
-
 proc fit {record plus minus frequency t0} {
     return [irr::fit_tone $record [irr::difference $record $plus $minus] $frequency $t0 $::duration]
 }
 
 proc measure {directory} {
-    set windows [readWindows [file join $directory window.txt]]
+    set windows [irr::read_values [file join $directory window.txt] {wanted image}]
     set wanted [irr::read_record [file join $directory wanted.txt]]
     set image [irr::read_record [file join $directory image.txt]]
     set t0 [dict get $windows wanted]

@@ -11,26 +11,6 @@ namespace eval idle {
     variable vbiasDrift 1e-3
 }
 
-proc idle::read_start {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set start {}
-    foreach line $lines {
-        if {[string index [string trimleft $line] 0] eq "*"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || [lindex $fields 0] ne "start"
-                || ![string is double -strict [lindex $fields 1]]} {
-            error "$path: unparsed line \"$line\""
-        }
-        set start [lindex $fields 1]
-    }
-    if {$start eq ""} {
-        error "$path: no start"
-    }
-    return $start
-}
-
 # mean over the window, taken as the constant term of a fit over whole IF cycles
 proc idle::mean {record values t0} {
     variable intermediate
@@ -88,7 +68,7 @@ proc idle::worst_distance {first second} {
 }
 
 proc idle::measure {directory} {
-    set t0 [read_start [file join $directory window.txt]]
+    set t0 [dict get [irr::read_values [file join $directory window.txt] start] start]
     set record [irr::read_record [file join $directory idle.txt]]
     set settling [check_settled $record $t0]
 

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval irr {
-    namespace export read_record column difference fit_tone wrap_deg expression
+    namespace export read_record read_values column difference fit_tone wrap_deg expression
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -72,6 +72,30 @@ proc irr::read_record {path} {
 
     return [dict create path $path names $names columns $columns step $mean \
         start [lindex $time 0] stop [lindex $time end]]
+}
+
+# small files of "name value" lines, as the benches write window starts and levels
+proc irr::read_values {path names} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set values [dict create]
+    foreach line $lines {
+        if {[string index [string trimleft $line] 0] eq "*"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || [lindex $fields 0] ni $names
+                || [dict exists $values [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unparsed line \"$line\""
+        }
+        dict set values {*}$fields
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path: no $name"
+        }
+    }
+    return $values
 }
 
 # v(ifip) and ifip name the same column

@@ -7,18 +7,6 @@ namespace eval testmode {
     variable vbiasTolerance 1e-4
 }
 
-# the transient and the .ac reference run in two ngspice processes, so VBIAS shows that they hold one sample
-proc testmode::read_vbias {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] != 1 || ![regexp {^vbias (\S+)$} [lindex $lines 0] -> value]
-            || ![string is double -strict $value]} {
-        error "$path: unparsed VBIAS \"[join $lines { }]\""
-    }
-    return $value
-}
-
 # rows of numbers keyed by state, one row for each of the eight states
 proc testmode::read_table {path width} {
     variable states
@@ -78,7 +66,8 @@ proc testmode::measure {directory} {
     variable duration
     set windows [read_table [file join $directory testmode_windows.txt] 2]
     set references [read_table [file join $directory testmode_reference.txt] 4]
-    set vbias [read_vbias [file join $directory testmode_vbias.txt]]
+    # the transient and the .ac reference run in two ngspice processes, so VBIAS shows that they hold one sample
+    set vbias [dict get [irr::read_values [file join $directory testmode_vbias.txt] vbias] vbias]
     set record [irr::read_record [file join $directory testmode.txt]]
     set test [irr::column $record test]
 
