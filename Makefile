@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 all: netlists seq
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/sulharmix_core.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
@@ -14,6 +14,11 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
+
+# schematic of the drawn core, the leaf netlists under its own level
+build/core/sulharmix_core.spice: build/xschem/sulharmix_octature.spice build/xschem/sulharmix_mixer.spice spice/sulharmix_core.spice
+	@mkdir -p build/core
+	cat $^ > $@
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 sulharmix chain, wanted then image tone
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/sulharmix_core.spice
 .include $ROOT/spice/sulharmix.spice
 .option num_threads=1
 

@@ -1,6 +1,5 @@
 sulharmix core bench
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/sulharmix_core.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
@@ -10,7 +9,8 @@ vampi IAMPI 0 0.9
 vampq IAMPQ 0 0.9
 
 xlo LOP LON lo_source
-xcore LOP LON VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS RFP RFN MIP MIN MQP MQN 0 sulharmix_core
+xcore LOP LON VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS RFP RFN MIP MIN MQP MQN
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 G0 G1 G2 G3 G4 G5 G6 G7 0 sulharmix_core
 
 * wanted tone, -30 dBm available, through the balun
 vrf rfsrc 0 sin(0 0.02 2.456e9)
@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 10p 450n 0 5p
-linearize v(mip) v(min) v(mqp) v(mqn) v(xcore.xmixer.g0) v(xcore.xmixer.g1) v(xcore.xmixer.g2) v(xcore.xmixer.g3) v(xcore.xmixer.g4) v(xcore.xmixer.g5) v(xcore.xmixer.g6) v(xcore.xmixer.g7)
-wrdata core.txt v(mip) v(min) v(mqp) v(mqn) v(xcore.xmixer.g0) v(xcore.xmixer.g1) v(xcore.xmixer.g2) v(xcore.xmixer.g3) v(xcore.xmixer.g4) v(xcore.xmixer.g5) v(xcore.xmixer.g6) v(xcore.xmixer.g7)
+linearize v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
+wrdata core.txt v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
 .endc
 .end

@@ -1,6 +1,5 @@
 sulharmix idle, supply ramp with the LO on and RF terminated
 .include $ROOT/benches/sources.spice
-.include $ROOT/spice/sulharmix_core.spice
 .include $ROOT/spice/sulharmix.spice
 .option num_threads=1
 

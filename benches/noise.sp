@@ -1,5 +1,4 @@
 sulharmix noise figure estimate from .noise at static LO states
-.include $ROOT/spice/sulharmix_core.spice
 .include $ROOT/spice/sulharmix.spice
 .option num_threads=1
 
@@ -43,14 +42,14 @@ vforce4 gforce4 0 dc 0
 vforce5 gforce5 0 dc 0
 vforce6 gforce6 0 dc 0
 vforce7 gforce7 0 dc 0
-rforce0 gforce0 xdut.xcore.xmixer.g0 1e12 noisy=0
-rforce1 gforce1 xdut.xcore.xmixer.g1 1e12 noisy=0
-rforce2 gforce2 xdut.xcore.xmixer.g2 1e12 noisy=0
-rforce3 gforce3 xdut.xcore.xmixer.g3 1e12 noisy=0
-rforce4 gforce4 xdut.xcore.xmixer.g4 1e12 noisy=0
-rforce5 gforce5 xdut.xcore.xmixer.g5 1e12 noisy=0
-rforce6 gforce6 xdut.xcore.xmixer.g6 1e12 noisy=0
-rforce7 gforce7 xdut.xcore.xmixer.g7 1e12 noisy=0
+rforce0 gforce0 xdut.g0 1e12 noisy=0
+rforce1 gforce1 xdut.g1 1e12 noisy=0
+rforce2 gforce2 xdut.g2 1e12 noisy=0
+rforce3 gforce3 xdut.g3 1e12 noisy=0
+rforce4 gforce4 xdut.g4 1e12 noisy=0
+rforce5 gforce5 xdut.g5 1e12 noisy=0
+rforce6 gforce6 xdut.g6 1e12 noisy=0
+rforce7 gforce7 xdut.g7 1e12 noisy=0
 
 * poly resistor check, the Rin size alone, fed a current
 icheck 0 rcheck dc 10u ac 1
@@ -73,22 +72,22 @@ echo "poly $rpoly $&polynoise" >> noise.txt
 
 * gate phasors at the LO
 ac lin 1 1.22g 1.22g
-let m0 = mag(v(xdut.xcore.xmixer.g0))
-let m1 = mag(v(xdut.xcore.xmixer.g1))
-let m2 = mag(v(xdut.xcore.xmixer.g2))
-let m3 = mag(v(xdut.xcore.xmixer.g3))
-let m4 = mag(v(xdut.xcore.xmixer.g4))
-let m5 = mag(v(xdut.xcore.xmixer.g5))
-let m6 = mag(v(xdut.xcore.xmixer.g6))
-let m7 = mag(v(xdut.xcore.xmixer.g7))
-let p0 = ph(v(xdut.xcore.xmixer.g0))
-let p1 = ph(v(xdut.xcore.xmixer.g1))
-let p2 = ph(v(xdut.xcore.xmixer.g2))
-let p3 = ph(v(xdut.xcore.xmixer.g3))
-let p4 = ph(v(xdut.xcore.xmixer.g4))
-let p5 = ph(v(xdut.xcore.xmixer.g5))
-let p6 = ph(v(xdut.xcore.xmixer.g6))
-let p7 = ph(v(xdut.xcore.xmixer.g7))
+let m0 = mag(v(xdut.g0))
+let m1 = mag(v(xdut.g1))
+let m2 = mag(v(xdut.g2))
+let m3 = mag(v(xdut.g3))
+let m4 = mag(v(xdut.g4))
+let m5 = mag(v(xdut.g5))
+let m6 = mag(v(xdut.g6))
+let m7 = mag(v(xdut.g7))
+let p0 = ph(v(xdut.g0))
+let p1 = ph(v(xdut.g1))
+let p2 = ph(v(xdut.g2))
+let p3 = ph(v(xdut.g3))
+let p4 = ph(v(xdut.g4))
+let p5 = ph(v(xdut.g5))
+let p6 = ph(v(xdut.g6))
+let p7 = ph(v(xdut.g7))
 set m0 = "$&m0"
 set p0 = "$&p0"
 set m1 = "$&m1"

@@ -8,7 +8,7 @@ proc compose {root body deck} {
 
     set text [lindex $lines 0]\n
     foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-            [file join $root spice sulharmix_core.spice] [file join $root spice sulharmix.spice] \
+            [file join $root spice sulharmix.spice] \
             [file join $root benches testmode_circuit.spice]] {
         append text ".include $path\n"
     }

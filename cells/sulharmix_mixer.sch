@@ -26,7 +26,15 @@ C {iopin.sym} -300 160 0 0 {name=p19 lab=MIP}
 C {iopin.sym} -300 180 0 0 {name=p20 lab=MIN}
 C {iopin.sym} -300 200 0 0 {name=p21 lab=MQP}
 C {iopin.sym} -300 220 0 0 {name=p22 lab=MQN}
-C {iopin.sym} -300 240 0 0 {name=p23 lab=VSS}
+C {opin.sym} -300 240 0 0 {name=p24 lab=G0}
+C {opin.sym} -300 260 0 0 {name=p25 lab=G1}
+C {opin.sym} -300 280 0 0 {name=p26 lab=G2}
+C {opin.sym} -300 300 0 0 {name=p27 lab=G3}
+C {opin.sym} -300 320 0 0 {name=p28 lab=G4}
+C {opin.sym} -300 340 0 0 {name=p29 lab=G5}
+C {opin.sym} -300 360 0 0 {name=p30 lab=G6}
+C {opin.sym} -300 380 0 0 {name=p31 lab=G7}
+C {iopin.sym} -300 400 0 0 {name=p23 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CG0 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l24 sig_type=std_logic lab=PH0}
 C {lab_pin.sym} 0 30 0 0 {name=l25 sig_type=std_logic lab=G0}
@@ -195,19 +203,67 @@ C {lab_pin.sym} 280 1000 0 0 {name=l125 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 sig_type=std_logic lab=MQP}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {same as its pair} 260 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CSMIP model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CSMIP0 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 970 0 0 {name=l128 sig_type=std_logic lab=MIP}
 C {lab_pin.sym} 600 1030 0 0 {name=l129 sig_type=std_logic lab=VSS}
-T {2 pF, pole near 200 MHz with the mixer source} 560 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=CSMIN model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 970 0 0 {name=l130 sig_type=std_logic lab=MIN}
-C {lab_pin.sym} 900 1030 0 0 {name=l131 sig_type=std_logic lab=VSS}
-T {2 pF, pole near 200 MHz with the mixer source} 860 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CSMQP model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l132 sig_type=std_logic lab=MQP}
-C {lab_pin.sym} 1200 1030 0 0 {name=l133 sig_type=std_logic lab=VSS}
-T {2 pF, pole near 200 MHz with the mixer source} 1160 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=CSMQN model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 0 {name=l134 sig_type=std_logic lab=MQN}
-C {lab_pin.sym} 1500 1030 0 0 {name=l135 sig_type=std_logic lab=VSS}
-T {2 pF, pole near 200 MHz with the mixer source} 1460 1045 0 0 0.15 0.15 {}
+T {2 pF in four units, pole near 200 MHz with the mixer source} 560 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=CSMIP1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l130 sig_type=std_logic lab=MIP}
+C {lab_pin.sym} 600 1230 0 0 {name=l131 sig_type=std_logic lab=VSS}
+T {unit of the array} 560 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=CSMIP2 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l132 sig_type=std_logic lab=MIP}
+C {lab_pin.sym} 600 1430 0 0 {name=l133 sig_type=std_logic lab=VSS}
+T {unit of the array} 560 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=CSMIP3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 0 {name=l134 sig_type=std_logic lab=MIP}
+C {lab_pin.sym} 600 1630 0 0 {name=l135 sig_type=std_logic lab=VSS}
+T {unit of the array} 560 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=CSMIN0 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 970 0 0 {name=l136 sig_type=std_logic lab=MIN}
+C {lab_pin.sym} 900 1030 0 0 {name=l137 sig_type=std_logic lab=VSS}
+T {2 pF in four units, pole near 200 MHz with the mixer source} 860 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CSMIN1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 0 {name=l138 sig_type=std_logic lab=MIN}
+C {lab_pin.sym} 900 1230 0 0 {name=l139 sig_type=std_logic lab=VSS}
+T {unit of the array} 860 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=CSMIN2 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l140 sig_type=std_logic lab=MIN}
+C {lab_pin.sym} 900 1430 0 0 {name=l141 sig_type=std_logic lab=VSS}
+T {unit of the array} 860 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CSMIN3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1570 0 0 {name=l142 sig_type=std_logic lab=MIN}
+C {lab_pin.sym} 900 1630 0 0 {name=l143 sig_type=std_logic lab=VSS}
+T {unit of the array} 860 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CSMQP0 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l144 sig_type=std_logic lab=MQP}
+C {lab_pin.sym} 1200 1030 0 0 {name=l145 sig_type=std_logic lab=VSS}
+T {2 pF in four units, pole near 200 MHz with the mixer source} 1160 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CSMQP1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l146 sig_type=std_logic lab=MQP}
+C {lab_pin.sym} 1200 1230 0 0 {name=l147 sig_type=std_logic lab=VSS}
+T {unit of the array} 1160 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=CSMQP2 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l148 sig_type=std_logic lab=MQP}
+C {lab_pin.sym} 1200 1430 0 0 {name=l149 sig_type=std_logic lab=VSS}
+T {unit of the array} 1160 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CSMQP3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l150 sig_type=std_logic lab=MQP}
+C {lab_pin.sym} 1200 1630 0 0 {name=l151 sig_type=std_logic lab=VSS}
+T {unit of the array} 1160 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=CSMQN0 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 0 {name=l152 sig_type=std_logic lab=MQN}
+C {lab_pin.sym} 1500 1030 0 0 {name=l153 sig_type=std_logic lab=VSS}
+T {2 pF in four units, pole near 200 MHz with the mixer source} 1460 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSMQN1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 0 {name=l154 sig_type=std_logic lab=MQN}
+C {lab_pin.sym} 1500 1230 0 0 {name=l155 sig_type=std_logic lab=VSS}
+T {unit of the array} 1460 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=CSMQN2 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 0 {name=l156 sig_type=std_logic lab=MQN}
+C {lab_pin.sym} 1500 1430 0 0 {name=l157 sig_type=std_logic lab=VSS}
+T {unit of the array} 1460 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CSMQN3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 0 {name=l158 sig_type=std_logic lab=MQN}
+C {lab_pin.sym} 1500 1630 0 0 {name=l159 sig_type=std_logic lab=VSS}
+T {unit of the array} 1460 1645 0 0 0.15 0.15 {}

@@ -18,7 +18,7 @@ proc measure {path} {
     # gate k lags gate 0 by 45k degrees at the LO
     set spread 0.0
     for {set k 0} {$k < 8} {incr k} {
-        set fit [irr::fit_tone $record [irr::column $record xcore.xmixer.g$k] $::oscillator $::start $::duration]
+        set fit [irr::fit_tone $record [irr::column $record g$k] $::oscillator $::start $::duration]
         if {$k == 0} {
             set reference [dict get $fit phase_deg]
         }

@@ -9,7 +9,8 @@
 xbias IREF VCM VBIAS IAMPI IAMPQ VDD VSS sulharmix_bias
 
 * octature network and switch array
-xcore LOP LON RET0 RET1 RET2 RET3 RET4 RET5 RET6 RET7 RFP RFN MIP MIN MQP MQN VSS sulharmix_core
+xcore LOP LON RET0 RET1 RET2 RET3 RET4 RET5 RET6 RET7 RFP RFN MIP MIN MQP MQN
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 G0 G1 G2 G3 G4 G5 G6 G7 VSS sulharmix_core
 
 * IF amplifiers
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI VSS sulharmix_iffb
