@@ -4,7 +4,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS) build/core/sulharmix_core.spice
 
@@ -24,6 +24,9 @@ clean:
 	rm -rf build
 
 include mk/seq.mk
+include mk/layout.mk
+include mk/montecarlo.mk
+include mk/crossings.mk
 
 .PHONY: check core chain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -38,7 +41,7 @@ chain: netlists seq
 		signoff sim signoff/sulharmix.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
 	done
 
-check: netlists seq
+check: netlists seq layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"
 	@cat signoff/pending

@@ -168,3 +168,26 @@ writeLines noise_upper.txt [noiseLines 2.0 0.05 16]
 writeLines noise_lower.txt [noiseLines 0.05 2.0 16]
 writeLines noise_fifteen.txt [noiseLines 2.0 0.05 15]
 writeLines noise_garbled.txt [lreplace [noiseLines 2.0 0.05 16] 12 12 "state 0.5 x 0.1 1e-8"]
+
+# extracted-style netlists for meas/netcap.tcl: PHk gets 20 + k fF to VSS and 22.5 fF to Gk,
+# Gk gets 9 + 0.1k fF to VSS and 0.25 fF to each neighbour in the ring, so the totals are
+# PHk = 42.5 + k, Gk = 32.0 + 0.1k and VSS 262.8; the reversed copy swaps k for 7 - k
+proc netcapLines {reversed} {
+    set lines [list "* $::banner" ".subckt sulharmix_core PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 G0 G1 G2 G3 G4 G5 G6 G7 VSS"]
+    set index 0
+    for {set k 0} {$k < 8} {incr k} {
+        set step [expr {$reversed ? 7 - $k : $k}]
+        lappend lines [format "Cw%d PH%d VSS %.6ge-15" [incr index] $k [expr {20.0 + $step}]]
+        lappend lines [format "Cw%d G%d PH%d 22.5f" [incr index] $k $k]
+        lappend lines [format "Cw%d G%d VSS %.6ge-15" [incr index] $k [expr {9.0 + 0.1 * $step}]]
+        lappend lines [format "Cw%d G%d G%d 2.5e-16" [incr index] $k [expr {($k + 1) % 8}]]
+    }
+    lappend lines "Cw0 VSS VSS 1e-15"
+    lappend lines "X1 PH0 G0 sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5"
+    lappend lines ".ends sulharmix_core"
+    return $lines
+}
+writeLines netcap_rising.spice [netcapLines 0]
+writeLines netcap_falling.spice [netcapLines 1]
+writeLines netcap_garbled.spice [lreplace [netcapLines 0] 7 7 "Cw6 G1 PH1 22.5x"]
+writeLines netcap_short.spice [lreplace [netcapLines 0] 7 7 "Cw6 G1 PH1"]
