@@ -1,5 +1,10 @@
 sulharmix core bench, drawn core with its real load
 .include $ROOT/benches/sources.spice
+* the load stays schematic, and the core configuration judges the drawn core alone
+.include $ROOT/build/xschem/sulharmix_bias.spice
+.include $ROOT/build/xschem/sulharmix_iffb.spice
+.include $ROOT/build/xschem/sulharmix_ifamp.spice
+.include $ROOT/build/xschem/sulharmix_combiner.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
