@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists, with estimated wire loads.
+Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists, with estimated wire loads on the undrawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R5. High-impedance octature network and no layout term in the IRR budget
      - serious
      - 0.38 V at the gates from about 700 ohm, phase nets matched within 1 fF, taps and midpoints drawn alike
-     - core irr_db and phase_spread_deg (schematic run at tt, no row yet), chain irr_db at every corner on the schematic; the extracted core is pending
+     - core_irr (core irr_db on the extracted core at every corner, with phase_spread_deg beside it), chain irr_db at every corner with the core extracted, and the phase and gate net capacitance of the extraction printed by meas/netcap.tcl (see the README for the figures and their runs)
    * - R6. CI did not fit two cores
      - serious
      - short settling from the operating point, 170 CPU-minute budget
@@ -41,7 +41,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R8. Even and odd phases had unequal source resistance
      - minor
      - odd arms of 120/17 units
-     - core phase_spread_deg (schematic run at tt)
+     - core phase_spread_deg, printed beside core_irr on the extracted core at every corner
    * - R9. Test mux not gated by TEST_EN, code 7 undefined
      - minor
      - mux enabled only with TEST_EN, code 7 open
@@ -49,7 +49,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R10. Crossings of the ranges not planned
      - minor
      - make targets for each block's shortest bench at the crossings
-     - crossings (pending)
+     - `make crossings` at ss_cold_low, ff_hot_high and ff_hot_low, on the schematic, recorded in the crossings table (doc/crossings.md)
    * - R11. IRR expression blind to the I/Q order
      - minor
      - phase error signed against the upper-sideband sequence

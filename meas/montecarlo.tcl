@@ -1,0 +1,190 @@
+package require Tcl 8.6
+
+namespace eval montecarlo {
+    variable figures {irr_db gain_db mismatch_db phase_error_deg}
+
+    # lowest is worst for a figure with a lower limit, largest magnitude for an error
+    variable worst {irr_db lowest gain_db lowest mismatch_db magnitude phase_error_deg magnitude}
+    variable limits {irr_db 22 gain_db 0}
+}
+
+proc montecarlo::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value)}} size]} {
+        return 0
+    }
+    return [expr {$size < Inf}]
+}
+
+proc montecarlo::read_lines {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split [string trim $text] \n]
+}
+
+# the mismatch samples of the row, as a list of {where value netlist}
+proc montecarlo::read_samples {path row} {
+    set lines [read_lines $path]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header \"[lindex $lines 0]\""
+    }
+    set samples {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: unparsed line \"$line\""
+        }
+        lassign $fields name where value unit netlist
+        if {$name ne $row} {
+            continue
+        }
+        if {![regexp {^\S+ sample [0-9]+$} $where] || ![finite $value]} {
+            error "$path: unparsed line \"$line\""
+        }
+        lappend samples [list $where $value $netlist]
+    }
+    if {![llength $samples]} {
+        error "$path: no mismatch sample of row $row"
+    }
+    return $samples
+}
+
+proc montecarlo::read_figures {path} {
+    variable figures
+    set values [dict create]
+    foreach line [read_lines $path] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![finite $value]
+                || [dict exists $values $name]} {
+            error "$path: unparsed line \"$line\""
+        }
+        dict set values $name $value
+    }
+    foreach name $figures {
+        if {![dict exists $values $name]} {
+            error "$path: no $name"
+        }
+    }
+    return $values
+}
+
+# one dict a sample: where, seed, netlist and the figures
+proc montecarlo::collect {folder bench row} {
+    set samples {}
+    foreach entry [read_samples [file join $folder spec values.csv] $row] {
+        lassign $entry where value netlist
+        regsub -all {[^\w.+-]} $where _ name
+        set log [file join $folder spec $bench $name post.log]
+        set values [read_figures $log]
+        if {abs([dict get $values irr_db] - $value) > 1e-9 * max(1.0, abs($value))} {
+            error "$log: irr_db [dict get $values irr_db] against $value in values.csv"
+        }
+        lappend samples [dict merge $values [dict create where $where \
+            seed [lindex $where end] netlist $netlist]]
+    }
+    return $samples
+}
+
+proc montecarlo::statistics {samples name} {
+    variable worst
+    set count [llength $samples]
+    if {$count < 2} {
+        error "$count sample, and a standard deviation needs two"
+    }
+    set sum 0.0
+    set pick {}
+    foreach sample $samples {
+        set value [dict get $sample $name]
+        set sum [expr {$sum + $value}]
+        if {$pick eq ""} {
+            set pick $sample
+            continue
+        }
+        set held [dict get $pick $name]
+        if {[dict get $worst $name] eq "lowest"} {
+            set better [expr {$value < $held}]
+        } else {
+            set better [expr {abs($value) > abs($held)}]
+        }
+        if {$better} {
+            set pick $sample
+        }
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach sample $samples {
+        set squares [expr {$squares + ([dict get $sample $name] - $mean) ** 2}]
+    }
+    return [dict create worst [dict get $pick $name] seed [dict get $pick seed] \
+        mean $mean deviation [expr {sqrt($squares / ($count - 1))}]]
+}
+
+proc montecarlo::misses {samples} {
+    variable limits
+    set found {}
+    foreach sample $samples {
+        dict for {name limit} $limits {
+            if {!([dict get $sample $name] >= $limit)} {
+                lappend found [list [dict get $sample seed] $name [dict get $sample $name] $limit]
+            }
+        }
+    }
+    return $found
+}
+
+proc montecarlo::report {samples} {
+    variable figures
+    set results [lmap name $figures {statistics $samples $name}]
+    set found [misses $samples]
+
+    set seeds [lmap sample $samples {dict get $sample seed}]
+    set views [lsort -unique [lmap sample $samples {dict get $sample netlist}]]
+    set corner [lindex [dict get [lindex $samples 0] where] 0]
+    puts "chain at $corner, [llength $samples] mismatch samples, seeds [tcl::mathfunc::min {*}$seeds]\
+        to [tcl::mathfunc::max {*}$seeds], [join $views {, }]"
+    puts [format "%-16s %10s %8s %10s %10s" figure worst seed mean "std dev"]
+    foreach name $figures result $results {
+        puts [format "%-16s %10.4f %8s %10.4f %10.4f" $name [dict get $result worst] \
+            [dict get $result seed] [dict get $result mean] [dict get $result deviation]]
+    }
+
+    if {![llength $found]} {
+        puts "samples that miss a limit: none"
+    } else {
+        puts "samples that miss a limit: [llength $found]"
+        foreach miss $found {
+            lassign $miss seed name value limit
+            puts [format "sample %s: %s = %.4f, below %s" $seed $name $value $limit]
+        }
+    }
+    return [llength $found]
+}
+
+proc montecarlo::main {arguments} {
+    set expected ""
+    if {[lindex $arguments 0] eq "-samples"} {
+        set expected [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![string is integer -strict $expected]} {
+            error "-samples takes a whole number, not \"$expected\""
+        }
+    }
+    if {[llength $arguments] != 1} {
+        error "usage: montecarlo.tcl ?-samples N? FOLDER"
+    }
+    set samples [collect [lindex $arguments 0] chain irr_mismatch]
+    if {$expected ne "" && [llength $samples] != $expected} {
+        error "[llength $samples] samples, $expected expected"
+    }
+    return [report $samples]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {montecarlo::main $argv} missed]} {
+        puts stderr "montecarlo: $missed"
+        exit 2
+    }
+    exit [expr {$missed > 0}]
+}
