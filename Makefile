@@ -32,8 +32,8 @@ include mk/crossings.mk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := chain idle loop testmode noise
 
-core: netlists
-	signoff sim signoff/sulharmix.toml core --corner tt --samples 0 --out build/typical/core
+core: netlists layout
+	signoff sim signoff/sulharmix_core.toml core --corner tt --out build/typical/core
 
 # each bench at tt on the schematic, in its own folder
 chain: netlists seq

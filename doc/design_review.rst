@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists, with estimated wire loads on the undrawn cells.
+Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists with estimated wire loads. "Met with the core extracted" means the same run with the drawn core's extracted netlist in place of its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -13,19 +13,19 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R1. Gain budget could not close with VBIAS above threshold
      - serious
      - VBIAS about 100 mV below the replica threshold, Rin at least four times the mixer source, block gain budget
-     - chain gain_db at every corner, with mixer_db, ifamp_db and combiner_loss_db beside it (met on the schematic)
+     - chain gain_db at every corner, with mixer_db, ifamp_db and combiner_loss_db beside it (met with the core extracted)
    * - R2. Test-mode reference taken at the reset state
      - serious
      - eight .ac analyses, one per state, each with one gate at VDD and seven at VSS, read differentially at the amplifier outputs
-     - testmode agreement_db on 12 samples, with each state's return voltages printed (met on the schematic)
+     - testmode agreement_db on 12 samples, with each state's return voltages printed (met with the core extracted)
    * - R3. IF amplifier input pair had no headroom at ss
      - serious
      - pfet_01v8_lvt input and CMFB pairs
-     - loop tail_margin_mv at every corner, and chain gain_db at ss_cold (met on the schematic)
+     - loop tail_margin_mv at every corner, and chain gain_db at ss_cold (loop met on the schematic, chain met with the core extracted)
    * - R4. A chain stuck at a rail passes every row
      - serious
      - idle prints startup_mv, held to 50 mV
-     - idle startup_mv at every corner (met on the schematic)
+     - idle startup_mv at every corner (met with the core extracted)
    * - R5. High-impedance octature network and no layout term in the IRR budget
      - serious
      - 0.38 V at the gates from about 700 ohm, phase nets matched within 1 fF, taps and midpoints drawn alike
@@ -45,7 +45,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R9. Test mux not gated by TEST_EN, code 7 undefined
      - minor
      - mux enabled only with TEST_EN, code 7 open
-     - sequencer bench cases (met), chain bench with the tester load on TEST (met on the schematic)
+     - sequencer bench cases (met), chain bench with the tester load on TEST (met with the core extracted)
    * - R10. Crossings of the ranges not planned
      - minor
      - make targets for each block's shortest bench at the crossings
@@ -61,11 +61,11 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R13. Test mux on the mixer nodes cannot see the IF path
      - serious
      - the mixer outputs are MIP to MQN and the amplifier outputs IFIP to IFQN, the mux taps IFIP to IFQN, and the .ac reference is read differentially there
-     - testmode agreement_db on 12 samples (met on the schematic), and one run outside CI with the Q-path Rf pair 5% low, where TEST and the reference both read -0.436 dB
+     - testmode agreement_db on 12 samples (met with the core extracted), and one run outside CI with the Q-path Rf pair 5% low, where TEST and the reference both read -0.436 dB
    * - R14. Tester cannot know the active state
      - serious
      - bit order fixed, all fields update together on the first CLK edge after SEN falls, which clears the dwell counter and restarts state 0, readings timed from the pins
-     - sequencer bench restart cases (met), testmode bench timing its readings from CLK edges after the load (met on the schematic)
+     - sequencer bench restart cases (met), testmode bench timing its readings from CLK edges after the load (met with the core extracted)
    * - R15. Loops inside the amplifier would not cross the break
      - serious
      - CMFB acts on the first-stage loads, the output stage has no bias loop, Rin and Rf sit in their own cell so every loop passes through OUTP and OUTN

@@ -7,7 +7,7 @@ LOP,LON -> octature network -> PH0..PH7 -> coupling caps -> switch array -> MIP.
 IREF -> bias: VBIAS (replica), VCM, amplifier bias        sequencer -> return selectors RET0..RET7, test mux (IFIP..IFQN, VBIAS) -> TEST
 ```
 
-The whole analog chain exists as transistor schematics and runs in ngspice at every corner. The drawn core, the real-number model and the sequencer's pass through the stock flow are not built yet, and each stands in signoff/pending, which CI prints.
+The whole analog chain runs on transistors in ngspice at every corner. The core (octature network, gate-coupling capacitors, bias resistors, switch array and IF shunt capacitors) is drawn in Magic, and every chain, idle, noise and testmode run simulates its extracted netlist. The other analog cells are simulated as schematics with estimated wire loads. The real-number model and the sequencer's pass through the stock flow are not built yet, and each stands in signoff/pending, which CI prints.
 
 ## Pins
 
@@ -25,36 +25,37 @@ The sequencer's own pins (CLK, RST_N, SEN, SDI, SDO) and its register are descri
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, from one run of `signoff run signoff/sulharmix.toml` (the CI run) unless the run column says otherwise. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. No figure is from an extracted layout or from the model yet.
+Every figure below is from one run of .ci/run on a clean clone of commit 1ec98dd (the CI run), unless the text names another run. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, and "schematic" means schematic netlists with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. No figure is from the model yet.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | status |
-|---|---|---|---|---|---|---|---|
-| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.50 | 33.15 | 33.43 | 36.42 | 30.19 | met on the schematic, extraction pending |
-| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 7.67 | 7.97 | 7.50 | 7.85 | | met on the schematic, extraction pending |
-| IF output offset (idle offset_mv) | at most 40 mV | | | | | 6.38 | met on the schematic |
-| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 121.9 | 136.6 | 125.8 | 123.3 | | met on the schematic, extraction pending |
-| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.64 | 1.38 | 2.49 | 3.62 | | met on the schematic |
-| supply power (idle power_mw) | at most 5 mW | 4.30 | | | | | met on the schematic |
-| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0038 | met on the schematic |
-| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.2 | 62.5 | 62.0 | 60.2 | | met on the schematic |
-| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.4 | 62.8 | 58.0 | | met on the schematic |
-| sequencer bench failures, unknown outputs after reset | 0 | 0 | | | | | met (RTL, Icarus) |
-| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 26.2 | 26.0 | 26.4 | 26.1 | | unmet, stretch |
-| model rows, in-band IIP3, stock flow rows | | | | | | | not built, pending |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
+|---|---|---|---|---|---|---|---|---|
+| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.83 | 33.84 | 34.12 | 37.11 | 30.28 | extracted core | met |
+| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.31 | 33.99 | 34.13 | 38.69 | | extracted core | met |
+| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 7.80 | 8.27 | 7.50 | 8.09 | | extracted core | met |
+| IF output offset (idle offset_mv) | at most 40 mV | | | | | 8.80 | extracted core | met |
+| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 100.9 | 99.8 | 103.1 | | extracted core | met |
+| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.64 | 1.40 | 2.47 | 3.62 | | extracted core | met |
+| supply power (idle power_mw) | at most 5 mW | 4.30 | | | | | extracted core | met |
+| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0035 | extracted core | met |
+| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.2 | 62.5 | 62.0 | 60.2 | | schematic | met |
+| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.4 | 62.8 | 58.0 | | schematic | met |
+| sequencer bench failures, unknown outputs after reset | 0 | 0 | | | | | RTL, Icarus | met |
+| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 25.9 | 25.4 | 26.2 | 25.6 | | extracted core | unmet, stretch |
+| model rows, in-band IIP3, stock flow rows | | | | | | | | not built, pending |
 
-The LO leakage figures come from a perfectly symmetric schematic, where the octature phases cancel at the RF port. On the 12 mismatch samples at tt, which the same run makes for the offset row, the same bench read 90.4 to 100.2 dB. Power at the other corners, which the specification does not bound, read 3.92 mW (ss_cold), 4.00 mW (ss_hot) and 4.62 mW (ff_cold).
+signoff labels every row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core row is judged in its own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction, and ends in SIGNOFF PASS. On the 12 mismatch samples the LO leakage read 87.4 to 102.8 dB.
 
 The figures printed beside the rows show where the gain and the image rejection come from.
 
-| figure (chain, tt) | value | meaning |
+| figure (chain, tt, extracted core) | value | meaning |
 |---|---|---|
-| mixer_db | -6.71 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin into the virtual ground |
+| mixer_db | -6.58 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin into the virtual ground |
 | ifamp_db | 15.24 dB | IFIP-IFIN over MIP-MIN |
 | combiner_loss_db | -0.86 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
-| irr_iq_db | 35.56 dB | IRR expression of the amplifier outputs |
-| mismatch_db, phase_error_deg | 0.029 dB, -1.90 degrees | I/Q amplitude and phase error at the amplifier outputs |
+| irr_iq_db | 36.27 dB | IRR expression of the amplifier outputs |
+| mismatch_db, phase_error_deg | 0.019 dB, -1.76 degrees | I/Q amplitude and phase error at the amplifier outputs |
 
-| figure (loop, tt) | value |
+| figure (loop, tt, schematic) | value |
 |---|---|
 | differential and common-mode unity-gain frequency | 34.0 and 36.7 MHz |
 | differential loop gain at 10 kHz | 38.5 dB |
@@ -62,18 +63,38 @@ The figures printed beside the rows show where the gain and the image rejection 
 | tail source margin (ss_cold, the lowest) | 331 mV |
 | amplifier supply current from the operating point | 1.06 mA |
 
-The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches because no locked row uses them, and `signoff sim signoff/sulharmix.toml BENCH --corner tt --samples 0` runs each of them. The core bench still loads the mixer with 2 kohm resistors in place of the amplifiers, and gives 35.7 dB from the IRR expression, 1.34 degrees of gate phase spread and 0.394 to 0.403 V at the gates at tt on the schematic.
+Two planted faults are caught in the CI run. tests/faults/ifamp_miller.patch cuts the Miller capacitors tenfold and fails the differential margin row. tests/faults/core_ph2_detour.patch takes the phase net PH2 round the block as a met1 ring, which adds about 141 fF to it, and the core row falls to 19.9 to 20.8 dB at the four corners.
 
-The planted fault (tests/faults/ifamp_miller.patch, Miller capacitors cut tenfold) is caught by the differential margin row, which falls to 27.8 to 29.8 degrees at the four corners.
+The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches in signoff/sulharmix.toml because no row of that configuration uses them.
+
+## Drawn core
+
+layout/sulharmix_core.tcl builds the core in eight columns, one for each phase, with each antiphase pair of columns placed symmetrically about the centre (doc/notes/layout-floorplan.md). Every phase net and every gate net is the same drawing shifted by one column pitch. The block is 188.8 by 200.9 um (37930 um2, signoff's sulharmix_core.area_um2).
+
+| net group | capacitance in the extraction | spread |
+|---|---|---|
+| PH0..PH7 | 27.77 to 27.83 fF | 0.06 fF |
+| G0..G7 | 35.56 to 35.68 fF | 0.12 fF |
+
+The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracted netlist of the CI run. Both spreads are well inside the 1 fF that the phase budget allows. The extraction lowers the gate amplitude from 0.40 V on the schematic to 0.36 V peak at tt, which is below the 0.38 V of the plan's budget and above its 0.30 V floor. The conversion gain did not fall with it (7.80 dB at tt against 7.67 dB on the schematic).
+
+![core layout](doc/sulharmix_core.png)
+
+The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, and a 200-sample mismatch run of the chain at tt in doc/montecarlo.md. Both were run on the schematic before the core was drawn, and every block met every row in both.
 
 ## Set-up and use
 
-The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSPICE d_cosim, Icarus Verilog (iverilog, vvp) and the sign-off command `signoff`. The kit is sky130A under $PDK_ROOT. `signoff` judges the design, and only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSPICE d_cosim, Icarus Verilog (iverilog, vvp), Magic, netgen, KLayout and the sign-off command `signoff`. The kit is sky130A under $PDK_ROOT. `signoff` judges the design, and only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make chain` | netlists the schematics and runs the chain, idle, loop, testmode and noise benches at tt on the schematic, each printing its figures |
+| `make all` | netlists the schematics, builds the sequencer and draws the core (build/layout/sulharmix_core.gds) |
+| `make chain` | runs the chain, idle, loop, testmode and noise benches at tt, each printing its figures |
+| `make core` | runs the core bench at tt |
 | `make check` | the test command: builds everything, runs `signoff run` on each configuration in signoff/, prints signoff/pending, then runs the measurement tests |
+| `make crossings` | each block's shortest bench at the three crossings, on the schematic (about 9 CPU-minutes) |
+| `make montecarlo` | the chain at tt on 200 mismatch samples, on the schematic (about 5 CPU-hours) |
+| `make plot` | renders doc/sulharmix_core.png from the GDS with KLayout's Python module |
 
 CI calls `make all` and `make check` through .ci/run.
 
@@ -82,12 +103,12 @@ CI calls `make all` and `make check` through .ci/run.
 | bench | deck | what it runs |
 |---|---|---|
 | chain | benches/chain.sp, meas/chain_post.tcl | LO on, wanted tone (2.456 GHz, -30 dBm) from the operating point with 0.2 us settling, then the image (2.424 GHz) with 0.1 us, each read over a 250 ns window |
-| idle | benches/idle.sp, meas/idle_post.tcl | supply ramp in 100 ns with the LO on and RF terminated, read over 600 to 850 ns |
+| idle | benches/idle.sp, meas/idle_post.tcl | supply ramp in 100 ns with the LO on and RF terminated, read over 0.9 to 1.15 us |
 | loop | benches/loop.sp | Tian probes at OUTP and OUTN of the I amplifier, with the Q amplifier, the combiner and its load (doc/notes/ifamp-loop-method.md) |
 | loop_check | benches/loop_check.sp | the loop bench's probes on a two-pole loop of controlled sources and kit passives, against its exact return ratio |
 | testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp, testmode_circuit.spice and meas/testmode.tcl | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states, an estimate (doc/notes/noise-estimate.md) |
-| core | benches/core.sp, meas/core_post.tcl | octature network and switch array alone |
+| core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |
 | sequencer | mk/seq.mk, tests/seq | self-checking bench and reset test in Icarus |
 
@@ -97,23 +118,28 @@ CI calls `make all` and `make check` through .ci/run.
 |---|---|
 | cells/ | leaf cells as xschem schematics, the sources of their netlists |
 | spice/ | hand-written SPICE above the leaf cells (sulharmix_core, sulharmix) |
+| layout/ | the core's Magic Tcl script and its plot script |
 | benches/ | ngspice decks and the bench sources (LO, balun) |
-| meas/ | measurement code in Tcl (IRR, idle, noise, testmode) |
+| meas/ | measurement code in Tcl (IRR, idle, noise, testmode, net capacitance, Monte Carlo summary, crossings table) |
+| mk/ | make fragments for the sequencer, the layout, the crossings and the Monte Carlo run |
 | rtl/ | the sequencer in SystemVerilog |
 | tests/ | measurement tests (tcltest), sequencer benches, planted faults in tests/faults, test inputs in tests/cases written by tests/make_cases.tcl |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, crossings and Monte Carlo records, design notes, layout picture |
 
 ## CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in one run of .ci/run on a clean clone on an eight-core machine, where every run takes one core, so they stand for CPU time.
+Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 1ec98dd, with an empty HOME, on an eight-core machine) took 10.7 minutes of wall time and 78.2 CPU-minutes of user and system time, counting the builds, both `signoff run` configurations with their planted faults, DRC, LVS and the extraction. A two-core machine would need about 40 minutes. The time of each run below is the time from its deck to its last output in the same CI run, with eight runs sharing eight cores, so it is wall time and reads above the CPU time of a lone run.
 
 | bench | runs | time a run |
 |---|---|---|
-| chain | 4 corners and 12 samples | 103 s |
-| idle | 4 corners and 12 samples | 72 s |
-| testmode | 12 samples | 26 s |
-| noise | 4 corners | 19 s |
+| chain | 4 corners and 12 samples | 150 s |
+| idle | 4 corners and 12 samples | 98 s |
+| testmode | 12 samples | 28 s |
+| noise | 4 corners | 24 s |
+| core | 4 corners, and 4 more for the planted fault | about 35 s |
 | loop | 4 corners, and 4 more for the planted fault | 1 s |
 
-The whole .ci/run took 6.8 minutes of wall time and 53 CPU-minutes, almost all of it in `signoff run`, so a two-core machine needs about 27 minutes. The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch folder) gave 33.502 dB and 7.6688 dB against 33.497 dB and 7.6689 dB. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB.
+A lone chain run at tt with the extracted core took 141 s of user time (`signoff sim signoff/sulharmix.toml chain --corner tt --samples 0`), against about 94 s on the schematic core, so the extracted core costs the chain about half as much time again. That is above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays well inside its 170 CPU-minutes.
+
+The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch folder, on the schematic before the core was drawn) gave 33.502 dB and 7.6688 dB against 33.497 dB and 7.6689 dB. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. These step and settling checks were made on the schematic and were not repeated with the extracted core.
