@@ -6,7 +6,7 @@ CROSSINGS_OUT := build/crossings
 
 # each bench at the crossings on the schematic, then one table
 # the core runs in its own configuration, where its row is judged
-crossings:
+crossings: netlists layout
 	@mkdir -p $(CROSSINGS_OUT); \
 	status=0; \
 	for bench in $(CROSSINGS_BENCHES); do \

@@ -7,7 +7,7 @@ MONTECARLO_OUT := build/montecarlo
 
 # mismatch samples of the chain at tt on the schematic
 # the summary still runs when a sample misses its row, and the target fails after it
-montecarlo:
+montecarlo: netlists layout
 	@status=0; \
 	signoff sim signoff/sulharmix.toml chain --corner tt --samples $(MONTECARLO_SAMPLES) --seed $(MONTECARLO_SEED) \
 		--schematic -j $(MONTECARLO_CORES) --out $(MONTECARLO_OUT) || status=1; \
