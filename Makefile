@@ -27,13 +27,17 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/montecarlo.mk
 include mk/crossings.mk
+include mk/twotone.mk
 
-.PHONY: check core chain
+.PHONY: check core chain model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := chain idle loop testmode noise
 
 core: netlists layout
 	signoff sim signoff/sulharmix_core.toml core --corner tt --out build/typical/core
+
+model: netlists seq layout
+	signoff sim signoff/sulharmix.toml model --corner tt --samples 0 --out build/typical/model
 
 # each bench at tt on the schematic, in its own folder
 chain: netlists seq

@@ -30,6 +30,7 @@ rload IFP IFN 10k
 cload IFP IFN 1p
 
 .save v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
++ v(rfp) v(rfn) v(ifp) v(ifn) v(vbias)
 
 .control
 set num_threads=1
@@ -37,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 20p 450n 200n 10p
-linearize v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
-wrdata core.txt v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
+linearize v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(rfp) v(rfn) v(ifp) v(ifn) v(vbias)
+wrdata core.txt v(mip) v(min) v(mqp) v(mqn) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(rfp) v(rfn) v(ifp) v(ifn) v(vbias)
 .endc
 .end

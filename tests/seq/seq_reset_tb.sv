@@ -11,6 +11,16 @@ module seq_reset_tb;
     logic [7:0] ret_off;
     logic [4:0] mux_sel;
 
+    real        vdd = 1.8;
+    real        vss = 0.0;
+    real        iref = 20e-6;
+    real        lop = 0.0;
+    real        lon = 0.0;
+    real        rfp = 0.0;
+    real        rfn = 0.0;
+    wire real   ifp, ifn, test;
+    wire logic  model_sdo;
+
     integer unknown_outputs = 0;
     integer reset_errors = 0;
 
@@ -18,6 +28,21 @@ module seq_reset_tb;
         .CLK(clk), .RST_N(rst_n), .SEN(sen), .SDI(sdi), .SDO(sdo),
         .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
     );
+
+    // the model on the same pins, at its own time step
+    sulharmix_model model (
+        .VDD(vdd), .VSS(vss), .LOP(lop), .LON(lon), .RFP(rfp), .RFN(rfn), .IREF(iref),
+        .IFP(ifp), .IFN(ifn), .TEST(test),
+        .CLK(clk), .RST_N(rst_n), .SEN(sen), .SDI(sdi), .SDO(model_sdo)
+    );
+
+    // a difference of zero rules out nan and infinity
+    task automatic check_real(input string when, input string name, input real value);
+        if (!(value - value == 0.0)) begin
+            unknown_outputs = unknown_outputs + 1;
+            $display("UNKNOWN %s: model %s is %f", when, name, value);
+        end
+    endtask
 
     always #10 clk = (clk === 1'b0);
 
@@ -32,6 +57,18 @@ module seq_reset_tb;
         if (ret_on !== 8'd0 || ret_off !== 8'd0 || mux_sel !== 5'd0 || sdo !== 1'b0) begin
             reset_errors = reset_errors + 1;
             $display("RESET %s: sdo %b ret_on %b ret_off %b mux_sel %b", when, sdo, ret_on, ret_off, mux_sel);
+        end
+
+        if (model_sdo === 1'bx || model_sdo === 1'bz) begin
+            unknown_outputs = unknown_outputs + 1;
+            $display("UNKNOWN %s: model SDO is %b", when, model_sdo);
+        end
+        check_real(when, "IFP", ifp);
+        check_real(when, "IFN", ifn);
+        check_real(when, "TEST", test);
+        if (model_sdo !== 1'b0 || test != vss) begin
+            reset_errors = reset_errors + 1;
+            $display("RESET %s: model SDO %b, TEST %f V with the mux open", when, model_sdo, test);
         end
     endtask
 

@@ -1,0 +1,16 @@
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+# the level of benches/twotone.sp
+set toneDbm -20.0
+
+# products at the IF output, and where they arise
+proc measure {path} {
+    set figures [model::iip3 $path $::toneDbm]
+    foreach {name plus minus} {amplifier ifip ifin mixer mip min} {
+        lappend figures ${name}_im3_dbc [dict get [model::iip3 $path $::toneDbm $plus $minus] im3_dbc]
+    }
+    return $figures
+}
+
+post::main twotone_post SIGNOFF_DIR {measure [file join $env(SIGNOFF_DIR) twotone.txt]}
