@@ -31,7 +31,8 @@ proc run::compose {root body deck {includes {}} {changes {}}} {
     close $channel
 }
 
-# a run fails on a non-zero exit or on any ngspice error line
+# A run fails on a non-zero exit, on any ngspice error line, and on a d_cosim instance that found
+# no image, which ngspice reports without an error and runs on with its outputs held low.
 proc run::simulate {deck log} {
     set status [catch {exec ngspice -b $deck >& $log} message]
     set channel [open $log r]
@@ -41,7 +42,9 @@ proc run::simulate {deck log} {
         error "ngspice failed on [file tail $deck]: $message"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b} $line] || [string match -nocase "*simulation interrupted*" $line]} {
+        if {[regexp -nocase {^\s*error\b} $line] || [string match -nocase "*simulation interrupted*" $line]
+                || [string match -nocase "*unable to open input file*" $line]
+                || [string match -nocase "*mismatched xspice/co-simulator*" $line]} {
             error "ngspice on [file tail $deck]: $line"
         }
     }
