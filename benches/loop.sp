@@ -112,6 +112,9 @@ let t_dm_db = db(t_dm)
 let t_cm_db = db(t_cm)
 let t_dm_deg = cph(t_dm) * 180 / pi
 let t_cm_deg = cph(t_cm) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt t_dm_db t_dm_deg t_cm_db t_cm_deg
 let gain_db = db(v(ifip) - v(ifin))
 
 let dm_unity = -1

@@ -7,7 +7,7 @@ LOP,LON -> octature network -> PH0..PH7 -> coupling caps -> switch array -> MIP.
 IREF -> bias: VBIAS (replica), VCM, amplifier bias        sequencer -> return selectors RET0..RET7, test mux (IFIP..IFQN, VBIAS) -> TEST
 ```
 
-The whole analog chain runs on transistors in ngspice at every corner. The core (octature network, gate-coupling capacitors, bias resistors, switch array and IF shunt capacitors) is drawn in Magic, and every chain, idle, noise and testmode run simulates its extracted netlist. The other analog cells are simulated as schematics with estimated wire loads. The real-number model and the sequencer's pass through the stock flow are not built yet, and each stands in signoff/pending, which CI prints.
+The whole analog chain runs on transistors in ngspice at every corner. The core (octature network, gate-coupling capacitors, bias resistors, switch array and IF shunt capacitors) is drawn in Magic, and every chain, idle, noise, testmode and model run simulates its extracted netlist. The other analog cells are simulated as schematics with estimated wire loads. A real-number SystemVerilog model of the whole IP (rtl/sulharmix_model.sv) serves the chip's simulations, with its parameters taken from block benches at each corner, and the sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd. doc/datasheet.md describes the IP as a reference manual.
 
 ## Pins
 
@@ -19,9 +19,10 @@ The whole analog chain runs on transistors in ngspice at every corner. The core 
 | IFP, IFN | output | IF, 16 MHz, into 10 kohm and 1 pF differential |
 | IREF | input | 20 uA reference current, sunk by the IP |
 | TEST | analog output | test mux output, loaded by 10 pF and 1 Mohm |
-| RET_ON0..7, RET_OFF0..7, MUX_SEL0..4 | input | sequencer outputs ret_on, ret_off and mux_sel (rtl/sulharmix_seq.sv), low in normal operation |
+| CLK, RST_N, SEN, SDI | input | sequencer clock (at most 50 MHz), asynchronous reset, serial enable and data |
+| SDO | output | serial readback |
 
-The sequencer's own pins (CLK, RST_N, SEN, SDI, SDO) and its register are described in doc/notes/seq-register.md.
+The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7 and MUX_SEL0..4 take the outputs ret_on, ret_off and mux_sel of rtl/sulharmix_seq.sv, which the benches run in ngspice's d_cosim, and are low in normal operation. The model has the pins of the table. The register and test mode are described in doc/datasheet.md.
 
 ## Results
 
@@ -95,8 +96,11 @@ The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSP
 | `make crossings` | each block's shortest bench at the three crossings, on the schematic (about 9 CPU-minutes) |
 | `make montecarlo` | the chain at tt on 200 mismatch samples, on the schematic (about 5 CPU-hours) |
 | `make plot` | renders doc/sulharmix_core.png from the GDS with KLayout's Python module |
+| `make model` | runs the model bench at tt (about 3.5 CPU-minutes) |
+| `make twotone` | the transistor two-tone run of the chain at tt, -20 dBm a tone, against which the model's IM3 is recorded (about 4 CPU-minutes) |
+| `make datasheet` | the datasheet's plots (doc/*.png), from the sign-off run of `make check` in build/signoff, the committed records and fresh loop, testmode and model runs at tt |
 
-CI calls `make all` and `make check` through .ci/run.
+CI calls `make all` and `make check` through .ci/run. `make datasheet` plots with matplotlib from Debian's package python3-matplotlib for /usr/bin/python3, and installs that package when it is missing.
 
 ## Benches
 
@@ -110,7 +114,10 @@ CI calls `make all` and `make check` through .ci/run.
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states, an estimate (doc/notes/noise-estimate.md) |
 | core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |
-| sequencer | mk/seq.mk, tests/seq | self-checking bench and reset test in Icarus |
+| sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, and the restart, reload and TEST_EN cases. The reset test counts unknown outputs of the sequencer and the model. |
+| model | benches/model.tcl with model_blocks.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac gain and level sweep and the combiner's sequence response, the model in Icarus (IRR, then two tones of -20 dBm at 15 and 17 MHz above twice the LO), and the transistor chain at the same corner |
+| flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |
+| twotone | benches/twotone.sp, meas/twotone_post.tcl, mk/twotone.toml | the transistor chain with two tones of -20 dBm, outside CI (`make twotone`) |
 
 ## Layout of the project
 
@@ -120,12 +127,13 @@ CI calls `make all` and `make check` through .ci/run.
 | spice/ | hand-written SPICE above the leaf cells (sulharmix_core, sulharmix) |
 | layout/ | the core's Magic Tcl script and its plot script |
 | benches/ | ngspice decks and the bench sources (LO, balun) |
-| meas/ | measurement code in Tcl (IRR, idle, noise, testmode, net capacitance, Monte Carlo summary, crossings table) |
-| mk/ | make fragments for the sequencer, the layout, the crossings and the Monte Carlo run |
-| rtl/ | the sequencer in SystemVerilog |
+| meas/ | measurement code in Tcl (IRR, idle, noise, testmode, model, net capacitance, Monte Carlo summary, crossings table) and the command benches' deck runner |
+| mk/ | make fragments for the sequencer, the layout, the crossings, the Monte Carlo run, the two-tone run and the datasheet |
+| rtl/ | the sequencer and the real-number model in SystemVerilog |
+| flow/ | the sequencer's stock-flow script, its configuration and its SDC |
 | tests/ | measurement tests (tcltest), sequencer benches, planted faults in tests/faults, test inputs in tests/cases written by tests/make_cases.tcl |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, crossings and Monte Carlo records, design notes, layout picture |
+| doc/ | datasheet and its plots with their generator (doc/plot.py), design review table, crossings and Monte Carlo records, design notes |
 
 ## CPU time
 
