@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings on the plan, with the fix taken into the architecture and the test or run that covers each. Rows whose covering bench is not built yet are listed in the project's pending list. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists with estimated wire loads. "Met with the core extracted" means the same run with the drawn core's extracted netlist in place of its schematic.
+Findings on the plan, with the fix taken into the architecture and the test or run that covers each. "Met on the schematic" means met by the named bench in signoff run on the schematic netlists with estimated wire loads. "Met with the core extracted" means the same run with the drawn core's extracted netlist in place of its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R7. Output stage compressed into the combiner
      - minor
      - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm
-     - model iip3_dbm (pending, the model is not written)
+     - model iip3_dbm at every corner in the CI run, with each amplifier's compression from its own level sweep (0.76 V differential at 1 dB at tt) and the mixer's from the core bench at -15 dBm. The stretch +5 dBm is not met (-3.8 to -2.6 dBm) because the pumped switches compress before the amplifiers. One transistor two-tone run of the chain outside CI (`make twotone`, tt, extracted core, -20 dBm a tone) read IM3 of -33.7 dBc at IFP/IFN and -34.3 dBc already at MIP/MIN, an IIP3 of -3.1 dBm, against the model's -33.2 dBc and -3.4 dBm at the same level
    * - R8. Even and odd phases had unequal source resistance
      - minor
      - odd arms of 120/17 units
@@ -57,7 +57,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R12. Combiner IRR share overstated
      - minor
      - budget carries 38.8 dB
-     - combiner bench (signoff sim, tt, schematic): 38.8 dB
+     - combiner bench (signoff sim, tt, schematic): 38.8 dB, and the combiner's response to both sequences in the model bench at every corner of the CI run (combiner_wanted and combiner_unwanted, 38.8 dB apart at tt), which the model's IRR carries
    * - R13. Test mux on the mixer nodes cannot see the IF path
      - serious
      - the mixer outputs are MIP to MQN and the amplifier outputs IFIP to IFQN, the mux taps IFIP to IFQN, and the .ac reference is read differentially there

@@ -26,7 +26,7 @@ The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, R
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 1ec98dd (the CI run), unless the text names another run. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, and "schematic" means schematic netlists with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. No figure is from the model yet.
+Every figure below is from one run of .ci/run on a clean clone of commit 49d0340 with an empty HOME (the CI run), unless the text names another run. Both configurations ended in SIGNOFF PASS, and signoff/pending holds only the two stretch rows. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
 |---|---|---|---|---|---|---|---|---|
@@ -40,11 +40,15 @@ Every figure below is from one run of .ci/run on a clean clone of commit 1ec98dd
 | test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0035 | extracted core | met |
 | differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.2 | 62.5 | 62.0 | 60.2 | | schematic | met |
 | common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.4 | 62.8 | 58.0 | | schematic | met |
-| sequencer bench failures, unknown outputs after reset | 0 | 0 | | | | | RTL, Icarus | met |
+| IRR on the model (model irr_db) | at least 25 dB | 34.17 | 34.03 | 34.09 | 36.90 | | model | met |
+| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.34 | 0.19 | 0.03 | 0.22 | | model, extracted core | met |
+| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
+| sequencer routing and DRC violations (flow violations) | 0 | 0 | | | | | stock flow | met |
+| sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.43, 0.127 | | | | | stock flow | met |
+| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.41 | -3.19 | -3.79 | -2.65 | | model | unmet, stretch |
 | DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 25.9 | 25.4 | 26.2 | 25.6 | | extracted core | unmet, stretch |
-| model rows, in-band IIP3, stock flow rows | | | | | | | | not built, pending |
 
-signoff labels every row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core row is judged in its own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction, and ends in SIGNOFF PASS. On the 12 mismatch samples the LO leakage read 87.4 to 102.8 dB.
+signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core row is judged in its own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction. On the 12 mismatch samples the LO leakage read 87.4 to 102.8 dB. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's.
 
 The figures printed beside the rows show where the gain and the image rejection come from.
 
@@ -64,7 +68,16 @@ The figures printed beside the rows show where the gain and the image rejection 
 | tail source margin (ss_cold, the lowest) | 331 mV |
 | amplifier supply current from the operating point | 1.06 mA |
 
-Two planted faults are caught in the CI run. tests/faults/ifamp_miller.patch cuts the Miller capacitors tenfold and fails the differential margin row. tests/faults/core_ph2_detour.patch takes the phase net PH2 round the block as a met1 ring, which adds about 141 fF to it, and the core row falls to 19.9 to 20.8 dB at the four corners.
+The model's IIP3 misses the stretch limit because the pumped switches compress before the amplifiers. The model bench takes the mixer's compression from the core bench at -15 dBm and each amplifier's from its level sweep. A transistor two-tone run of the chain at tt outside CI (`make twotone`, -20 dBm a tone, extracted core, on the working tree committed as 39d8248) read IM3 of -33.7 dBc at IFP/IFN and -34.3 dBc at MIP/MIN, an IIP3 of -3.1 dBm, against the model's -33.2 dBc and -3.4 dBm (doc/notes/model-mixer-compression.md).
+
+Four planted faults are caught in the CI run:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_dm, 27.8 to 29.8 degrees |
+| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.9 to 20.8 dB |
+| tests/faults/combiner_stage_length.patch | combiner resistor R10 drawn at the second stage's length | irr_model, 20.8 to 24.2 dB, through the combiner's response in the model bench |
+| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1210844 failed checks |
 
 The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches in signoff/sulharmix.toml because no row of that configuration uses them.
 
@@ -81,11 +94,11 @@ The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracte
 
 ![core layout](doc/sulharmix_core.png)
 
-The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, and a 200-sample mismatch run of the chain at tt in doc/montecarlo.md. Both were run on the schematic before the core was drawn, and every block met every row in both.
+The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, from a run on the schematic before the core was drawn, where every block met every row. A 200-sample mismatch run of the chain at tt (doc/montecarlo.md) was made on the schematic at commit 5945f2c, and its per-sample figures are in doc/records/montecarlo.txt.
 
 ## Set-up and use
 
-The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSPICE d_cosim, Icarus Verilog (iverilog, vvp), Magic, netgen, KLayout and the sign-off command `signoff`. The kit is sky130A under $PDK_ROOT. `signoff` judges the design, and only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSPICE d_cosim, Icarus Verilog (iverilog, vvp), Magic, netgen, KLayout, Yosys, OpenROAD and the sign-off command `signoff`, and OpenROAD-flow-scripts in $FLOW_HOME for the flow bench. The kit is sky130A under $PDK_ROOT. `signoff` judges the design, and only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -137,17 +150,20 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 1ec98dd, with an empty HOME, on an eight-core machine) took 10.7 minutes of wall time and 78.2 CPU-minutes of user and system time, counting the builds, both `signoff run` configurations with their planted faults, DRC, LVS and the extraction. A two-core machine would need about 40 minutes. The time of each run below is the time from its deck to its last output in the same CI run, with eight runs sharing eight cores, so it is wall time and reads above the CPU time of a lone run.
+Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 49d0340, with an empty HOME, on an eight-core machine) took 19.5 minutes of wall time and 99.7 CPU-minutes of user and system time (98.9 and 0.8), counting the builds, both `signoff run` configurations with their four planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. A two-core machine would need about 50 minutes. The time of each run below is the time from its first file to its last in the same CI run, with eight runs sharing eight cores, so it is wall time.
 
 | bench | runs | time a run |
 |---|---|---|
-| chain | 4 corners and 12 samples | 150 s |
-| idle | 4 corners and 12 samples | 98 s |
+| chain | 4 corners and 12 samples | 127 s |
+| idle | 4 corners and 12 samples | 92 s |
+| model | 4 corners, and 4 more for the planted combiner fault | 203 s |
+| flow | 1 | 115 s |
 | testmode | 12 samples | 28 s |
-| noise | 4 corners | 24 s |
+| noise | 4 corners | 23 s |
 | core | 4 corners, and 4 more for the planted fault | about 35 s |
+| sequencer | 1, and 1 more for the planted fault | 7 s |
 | loop | 4 corners, and 4 more for the planted fault | 1 s |
 
-A lone chain run at tt with the extracted core took 141 s of user time (`signoff sim signoff/sulharmix.toml chain --corner tt --samples 0`), against about 94 s on the schematic core, so the extracted core costs the chain about half as much time again. That is above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays well inside its 170 CPU-minutes.
+A lone model run at tt took 210 s of user and system time (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`), within the plan's 5 CPU-minutes a corner. About 141 s of it is the transistor chain, about 70 s the two core runs, and a few seconds the amplifier and combiner deck and the two Icarus runs. A lone chain run at tt with the extracted core takes 141 s, above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays well inside its budget. A lone flow run took 136 s.
 
-The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch folder, on the schematic before the core was drawn) gave 33.502 dB and 7.6688 dB against 33.497 dB and 7.6689 dB. The chain transient runs with a 10 ps step limit. At tt it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. These step and settling checks were made on the schematic and were not repeated with the extracted core.
+The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch configuration, extracted core, on the tree of commit 39d8248) gave 33.838 dB and 7.7974 dB against 33.829 dB and 7.7973 dB in the CI run. The chain transient runs with a 10 ps step limit. At tt on the schematic, before the core was drawn, it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt on the schematic gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. The step checks were not repeated with the extracted core.
