@@ -44,10 +44,12 @@ montecarlo-record:
 		-run "$(MONTECARLO_RUN)" $(MONTECARLO_OUT)
 
 # each run folder keeps the commit that it ran on, for its plot's caption
+bench_run = commit=$$(git describe --always --abbrev=7 --dirty=' with local changes'); \
+	signoff sim signoff/sulharmix.toml $(1) --corner tt --samples $(2) -j 1 --out $(3) && \
+	echo "commit $$commit" > $(3)/commit
+
 $(LOOP_RUN)/spec/loop/tt/loop.txt: benches/loop.sp $(BENCH_INPUTS)
-	commit=$$(git describe --always --abbrev=7 --dirty=' with local changes'); \
-	signoff sim signoff/sulharmix.toml loop --corner tt --samples 0 -j 1 --out $(LOOP_RUN) && \
-	echo "commit $$commit" > $(LOOP_RUN)/commit
+	$(call bench_run,loop,0,$(LOOP_RUN))
 	@test -s $@
 
 doc/loop.png: $(LOOP_RUN)/spec/loop/tt/loop.txt doc/plot.py | datasheet-python
@@ -57,9 +59,7 @@ doc/loop.png: $(LOOP_RUN)/spec/loop/tt/loop.txt doc/plot.py | datasheet-python
 $(TESTMODE_RUN)/spec/testmode/tt_sample_1/testmode.txt: benches/testmode.tcl benches/testmode_tran.sp \
 		benches/testmode_ac.sp benches/testmode_circuit.spice meas/testmode.tcl meas/irr.tcl meas/run.tcl \
 		build/seq/sulharmix_seq.vvp $(LAYOUT_GDS) $(BENCH_INPUTS)
-	commit=$$(git describe --always --abbrev=7 --dirty=' with local changes'); \
-	signoff sim signoff/sulharmix.toml testmode --corner tt --samples 2 -j 1 --out $(TESTMODE_RUN) && \
-	echo "commit $$commit" > $(TESTMODE_RUN)/commit
+	$(call bench_run,testmode,2,$(TESTMODE_RUN))
 	@test -s $@
 
 doc/testmode.png: $(TESTMODE_RUN)/spec/testmode/tt_sample_1/testmode.txt doc/plot.py | datasheet-python
@@ -68,9 +68,7 @@ doc/testmode.png: $(TESTMODE_RUN)/spec/testmode/tt_sample_1/testmode.txt doc/plo
 $(MODEL_RUN)/spec/model/tt/twotone.txt: benches/model.tcl benches/model_blocks.sp benches/model_tb.sv \
 		benches/core.sp benches/chain.sp rtl/sulharmix_model.sv rtl/sulharmix_seq.sv meas/model.tcl \
 		meas/run.tcl meas/chain_post.tcl meas/irr.tcl $(LAYOUT_GDS) $(BENCH_INPUTS)
-	commit=$$(git describe --always --abbrev=7 --dirty=' with local changes'); \
-	signoff sim signoff/sulharmix.toml model --corner tt --samples 0 -j 1 --out $(MODEL_RUN) && \
-	echo "commit $$commit" > $(MODEL_RUN)/commit
+	$(call bench_run,model,0,$(MODEL_RUN))
 	@test -s $@
 
 doc/twotone.png: $(MODEL_RUN)/spec/model/tt/twotone.txt doc/plot.py | datasheet-python
