@@ -57,6 +57,7 @@ xrcheck rcheck 0 0 sky130_fd_pr__res_high_po W=1.41 L=7.45
 
 .control
 set num_threads=1
+set filetype=ascii
 
 * bias and the check resistor
 op
@@ -148,8 +149,9 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let him = imag(v(ifp) - v(ifn))
   set hre = "$&hre"
   set him = "$&him"
-  noise v(ifp, ifn) vrf lin 1 16meg 16meg
+  noise v(ifp, ifn) vrf lin 1 16meg 16meg 1
   let onoise = onoise_spectrum
+  write contributions_$j all
   let theta = 2 * pi * $j / 16
   echo "state $&theta $hre $him $&onoise" >> noise.txt
 end

@@ -24,7 +24,7 @@ cload IFP IFN 1p
 rtest TEST 0 1meg
 ctest TEST 0 10p
 
-.save v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.mip) v(xdut.min)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifip) v(xdut.ifin) v(xdut.mip) v(xdut.min)
 
 .control
 set num_threads=1
@@ -34,11 +34,11 @@ set numdgt=15
 
 * products read over 200 to 1200 ns
 tran 20p 1200n 200n 10p
-linearize v(ifp) v(ifn) v(xdut.ifip) v(xdut.ifin) v(xdut.mip) v(xdut.min)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifip) v(xdut.ifin) v(xdut.mip) v(xdut.min)
 let ifip = v(xdut.ifip)
 let ifin = v(xdut.ifin)
 let mip = v(xdut.mip)
 let min = v(xdut.min)
-wrdata twotone.txt v(ifp) v(ifn) ifip ifin mip min
+wrdata twotone.txt v(ifp) v(ifn) v(rfp) v(rfn) ifip ifin mip min
 .endc
 .end

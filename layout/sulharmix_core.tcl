@@ -300,6 +300,50 @@ pin LON m2 -16.0 [expr {[track LON] - 0.3}] -15.0 [expr {[track LON] + 0.3}]
 
 # VSS spine
 set spine [expr {$left + 0.6}]
+
+# resistor guard rings to VSS
+# The rings stand on a 7.4 um pitch, so li bridges join each phase pair across its gap
+# and an m1 rail over the row takes them to the spine. Each stage ring drops to the rail.
+set railY 40.0
+set ringHalf 3.515
+set rowEnd [expr {$lastColumn + 3.7 + $ringHalf}]
+rect li [expr {$spine - 0.3}] [expr {$railY - 0.3}] [expr {-3.7 - $ringHalf + 0.17}] [expr {$railY + 0.3}]
+rect m1 [expr {$spine - 0.3}] [expr {$railY - 0.3}] $rowEnd [expr {$railY + 0.3}]
+stack $spine $railY 0 4
+for {set c 0} {$c < $columns} {incr c} {
+    set x [column $c]
+    set inner [expr {$ringHalf - 0.17}]
+    rect li [expr {$x - 3.7 + $inner}] [expr {$railY - 0.3}] [expr {$x + 3.7 - $inner}] [expr {$railY + 0.3}]
+    stack $x $railY 0 1 0.17 0.17
+    if {$c < $columns - 1} {
+        rect li [expr {$x + 3.7 + $inner}] [expr {$railY - 0.3}] [expr {$x + 18.5 - $inner}] [expr {$railY + 0.3}]
+        foreach dx {7.5 11.1 14.7} {
+            stack [expr {$x + $dx}] $railY 0 1 0.17 0.17
+        }
+    }
+
+    lassign [dict get $stage [lindex $shorts $c]] length
+    set ringBottom [expr {$rowTop - $length - 5.46}]
+    set tie [expr {$x + 11.1 - 2.4}]
+    rect li [expr {$tie - 0.3}] [expr {$ringBottom - 0.25}] [expr {$tie + 0.3}] [expr {$ringBottom + 0.17}]
+    rect mcon [expr {$tie - 0.085}] [expr {$ringBottom - 0.085}] [expr {$tie + 0.085}] [expr {$ringBottom + 0.085}]
+    rect m1 [expr {$tie - 0.15}] [expr {$railY - 0.3}] [expr {$tie + 0.15}] [expr {$ringBottom + 0.2}]
+}
+
+# bias resistor rings, by an m1 rail across their bodies
+set biasRailY -30.0
+rect m1 [expr {$spine - 0.3}] [expr {$biasRailY - 0.3}] [expr {$lastColumn + 1.2}] [expr {$biasRailY + 0.3}]
+stack $spine $biasRailY 0 4
+for {set c 0} {$c < $columns} {incr c} {
+    set x [column $c]
+    foreach side {-1 1} {
+        set edge [expr {$x + $side * 0.825}]
+        set outer [expr {$x + $side * 1.2}]
+        rect li [expr {min($edge, $outer)}] [expr {$biasRailY - 0.3}] [expr {max($edge, $outer)}] [expr {$biasRailY + 0.3}]
+        set at [expr {$x + $side * 1.0}]
+        rect mcon [expr {$at - 0.085}] [expr {$biasRailY - 0.085}] [expr {$at + 0.085}] [expr {$biasRailY + 0.085}]
+    }
+}
 rect m4 $left -88.8 [expr {$left + 1.2}] [expr {[track VSS] + 0.6}]
 stack $spine [track VSS] 2 4
 stack $spine [dict get $busY VSS] 3 4

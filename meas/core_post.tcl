@@ -17,6 +17,7 @@ proc measure {path} {
 
     # gate k lags gate 0 by 45k degrees at the LO
     set spread 0.0
+    set smallest {}
     for {set k 0} {$k < 8} {incr k} {
         set fit [irr::fit_tone $record [irr::column $record g$k] $::oscillator $::start $::duration]
         if {$k == 0} {
@@ -25,8 +26,9 @@ proc measure {path} {
         set deviation [expr {abs([irr::wrap_deg [expr {[dict get $fit phase_deg] - $reference + 45.0 * $k}]])}]
         set spread [expr {max($spread, $deviation)}]
         lappend figures gate${k}_amplitude_v [dict get $fit amplitude]
+        lappend smallest [dict get $fit amplitude]
     }
-    lappend figures phase_spread_deg $spread
+    lappend figures phase_spread_deg $spread gate_amplitude_v [tcl::mathfunc::min {*}$smallest]
     return $figures
 }
 

@@ -169,6 +169,54 @@ writeLines noise_lower.txt [noiseLines 0.05 2.0 16]
 writeLines noise_fifteen.txt [noiseLines 2.0 0.05 15]
 writeLines noise_garbled.txt [lreplace [noiseLines 2.0 0.05 16] 12 12 "state 0.5 x 0.1 1e-8"]
 
+# static states with the .noise summary of each: of the added noise, the input pair 50%, Rin 30%
+# and the combiner 20%, with NF 10 dB the shares are source 10, pairs 45, rin 27, combiner 18
+proc contributionLines {total} {
+    set generators [list \
+        onoise.m.xdut.xampi.xminp.msky130_fd_pr__pfet_01v8_lvt.id [expr {$total * sqrt(0.4)}] \
+        onoise.m.xdut.xampi.xminp.msky130_fd_pr__pfet_01v8_lvt.1overf [expr {$total * sqrt(0.1)}] \
+        onoise_r.xdut.xfbi.xrinp.rbody_thermal [expr {$total * sqrt(0.3)}] \
+        onoise_r.xdut.xcombiner.xr10.rbody_thermal [expr {$total * sqrt(0.2)}]]
+    set variables [list frequency 1.6e7 onoise_spectrum $total \
+        onoise.m.xdut.xampi.xminp.msky130_fd_pr__pfet_01v8_lvt [expr {$total * sqrt(0.5)}] \
+        onoise_r.xdut.xfbi.xrinp.rbody [expr {$total * sqrt(0.3)}] \
+        onoise_r.xdut.xcombiner.xr10.rbody [expr {$total * sqrt(0.2)}] {*}$generators]
+    set lines [list "Title: $::banner" "Plotname: Noise Spectral Density Curves" \
+        "No. Variables: [expr {[llength $variables] / 2}]" "No. Points: 1" Variables:]
+    set k 0
+    foreach {name value} $variables {
+        lappend lines "\t$k\t$name\tvoltage-density"
+        incr k
+    }
+    lappend lines Values:
+    set first 1
+    foreach {name value} $variables {
+        lappend lines [expr {$first ? " 0\t$value" : "\t$value"}]
+        set first 0
+    }
+    return $lines
+}
+
+proc noiseShares {name {edit {}}} {
+    set directory [file join $::cases $name]
+    file mkdir $directory
+    set lines [noiseLines 2.0 0.05 16]
+    writeLines [file join $name noise.txt] $lines
+    set total [lindex [lindex $lines end] end]
+    for {set j 0} {$j < 16} {incr j} {
+        set contributions [contributionLines $total]
+        if {$edit ne "" && $j == 5} {
+            set contributions [{*}$edit $contributions]
+        }
+        writeLines [file join $name contributions_$j] $contributions
+    }
+}
+noiseShares noise_shares
+noiseShares noise_shares_garbled {apply {{lines} {lreplace $lines end end "\t4.1e-9x"}}}
+noiseShares noise_shares_short {apply {{lines} {lreplace $lines end end "\t1e-12"}}}
+noiseShares noise_shares_missing
+file delete [file join $cases noise_shares_missing contributions_9]
+
 # extracted-style netlists for meas/netcap.tcl: PHk gets 20 + k fF to VSS and 22.5 fF to Gk,
 # Gk gets 9 + 0.1k fF to VSS and 0.25 fF to each neighbour in the ring, so the totals are
 # PHk = 42.5 + k, Gk = 32.0 + 0.1k and VSS 262.8; the reversed copy swaps k for 7 - k

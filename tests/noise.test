@@ -48,4 +48,42 @@ test noise-2.3 {a missing record is refused} -body {
     noise::estimate [file join $cases no_such_noise.txt] 27.0
 } -returnCodes error -match glob -result {*no such file*}
 
+test noise-3.1 {each group's share with the source's, from the per-device summary} -body {
+    set shares [noise::shares [file join $cases noise_shares] 27.0]
+    set total 0.0
+    dict for {name value} $shares {
+        set total [expr {$total + $value}]
+    }
+    list [near [dict get $shares share_source_pct] 10.0 1e-6] \
+        [near [dict get $shares share_input_pairs_pct] 45.0 1e-6] \
+        [near [dict get $shares share_rin_pct] 27.0 1e-6] \
+        [near [dict get $shares share_combiner_pct] 18.0 1e-6] \
+        [near [dict get $shares share_rf_pct] 0.0 1e-9] \
+        [near $total 100.0 1e-6]
+} -result {1 1 1 1 1 1}
+
+test noise-3.2 {a device's own total is not counted beside its generators} -body {
+    set contributions [noise::read_contributions [file join $cases noise_shares contributions_0]]
+    lsort [dict keys [noise::generators $contributions]]
+} -result {xdut.xampi.xminp.msky130_fd_pr__pfet_01v8_lvt.1overf xdut.xampi.xminp.msky130_fd_pr__pfet_01v8_lvt.id xdut.xcombiner.xr10.rbody_thermal xdut.xfbi.xrinp.rbody_thermal}
+
+test noise-3.3 {the first matching group takes a path} -body {
+    list [noise::group_of xdut.xampq.xmloadn.msky130_fd_pr__nfet_01v8.id] \
+        [noise::group_of xdut.xampq.xmtail.msky130_fd_pr__pfet_01v8.id] \
+        [noise::group_of xdut.xcore.x101.x0.rbody_thermal] \
+        [noise::group_of xdut.xret3.xmon.msky130_fd_pr__nfet_01v8.id]
+} -result {input_pairs cmfb_bias switches other}
+
+test noise-3.4 {a garbled value is refused} -body {
+    noise::shares [file join $cases noise_shares_garbled] 27.0
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test noise-3.5 {generators that miss the total noise are refused} -body {
+    noise::shares [file join $cases noise_shares_short] 27.0
+} -returnCodes error -match glob -result {state 5: the generators sum to*}
+
+test noise-3.6 {a missing state summary is refused} -body {
+    noise::shares [file join $cases noise_shares_missing] 27.0
+} -returnCodes error -match glob -result {*no such file*}
+
 cleanupTests
