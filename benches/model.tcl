@@ -44,29 +44,56 @@ if {[catch {
     }
     lappend parameters {*}$core
 
-    # amplifiers: .ac gain and level sweep, and the combiner's response to both sequences
+    # amplifiers and combiner over 1 to 40 MHz, and the amplifiers' level sweep
     run::compose $root model_blocks.sp model_blocks.sp
-    set printed [run::printed [run::simulate model_blocks.sp model_blocks.log]]
-    foreach name {ifamp_i_gain_re ifamp_i_gain_im ifamp_q_gain_re ifamp_q_gain_im
-            combiner_wanted_re combiner_wanted_im combiner_unwanted_re combiner_unwanted_im} {
-        if {![dict exists $printed $name]} {
-            error "model_blocks.sp printed no $name"
+    run::simulate model_blocks.sp model_blocks.log
+    set fits {}
+    set response [model::read_response ifamp_ac.txt {ifamp_i ifamp_q}]
+    foreach path {i q} {
+        set amplifier [model::fit_amplifier [dict get $response frequency] [dict get $response ifamp_$path]]
+        model::check_fit "ifamp_$path" [dict get $amplifier fit_error_db] [dict get $amplifier fit_error_deg]
+        dict for {name value} $amplifier {
+            if {[string match fit_error_* $name]} {
+                lappend fits ifamp_${path}_$name $value
+            } else {
+                lappend parameters ifamp_${path}_$name $value
+            }
         }
-        lappend parameters $name [dict get $printed $name]
+    }
+    set response [model::read_response combiner_ac.txt {combiner0 combiner1 combiner2 combiner3}]
+    set combiner [model::fit_combiner [dict get $response frequency] [list [dict get $response combiner0] \
+        [dict get $response combiner1] [dict get $response combiner2] [dict get $response combiner3]]]
+    model::check_fit combiner [dict get $combiner fit_error_db] [dict get $combiner fit_error_deg]
+    lappend fits combiner_fit_error_db [dict get $combiner fit_error_db] \
+        combiner_fit_error_deg [dict get $combiner fit_error_deg]
+    foreach name $model::combinerNames {
+        lappend parameters $name [dict get $combiner $name]
     }
     lappend parameters {*}[model::compression sweep.txt]
+
+    # transistor chain across the channel, and the switch gain of the test states
+    file mkdir channel
+    cd channel
+    run::compose $root channel.sp channel.sp
+    set printed [run::printed [run::simulate channel.sp channel.log]]
+    lappend parameters testmode_switch_gain [model::switch_gain $printed]
+    set chainChannel [model::channel channel.txt]
+    cd $directory
 
     # the model in Icarus
     model::write_parameters model_parameters.svh $parameters
     icarus [list iverilog -g2012 -I $directory -o model.vvp [file join $root rtl sulharmix_seq.sv] \
         [file join $root rtl sulharmix_model.sv] [file join $root benches model_tb.sv]] iverilog.log
     set perSource [dict get $core core_rf_per_source]
+    set rfAmplitude [expr {$perSource * sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($irrDbm / 10.0))}]
     icarus [list vvp -n model.vvp +mode=irr +record=irr.txt +rf_per_source=$perSource +tone_dbm=$irrDbm] irr.log
     icarus [list vvp -n model.vvp +mode=twotone +record=twotone.txt +rf_per_source=$perSource +tone_dbm=$toneDbm] twotone.log
-    set modelIrr [model::irr irr.txt]
+    icarus [list vvp -n model.vvp +mode=channel +record=channel.txt +rf_per_source=$perSource +tone_dbm=$irrDbm] channel.log
+    set modelIrr [model::irr irr.txt $rfAmplitude]
     set linearity [model::iip3 twotone.txt $toneDbm]
+    set modelChannel [model::channel channel.txt $rfAmplitude]
 
-    # transistor chain at this corner, judged by its own measurement
+    # transistor chain at 16 MHz, judged by its own measurement
     file mkdir chain
     cd chain
     run::compose $root chain.sp chain.sp
@@ -76,15 +103,31 @@ if {[catch {
         error "chain measurement: $text"
     }
     set chain [run::printed $text]
-    if {![dict exists $chain irr_db]} {
-        error "the chain measurement printed no irr_db"
+    foreach name {irr_db gain_db} {
+        if {![dict exists $chain $name]} {
+            error "the chain measurement printed no $name"
+        }
     }
     cd $directory
 
+    set edges {irr14_db irr18_db}
+    set edgeGains {gain14_db gain18_db}
     set figures [list irr_db [dict get $modelIrr irr_db] \
         irr_error_db [expr {abs([dict get $modelIrr irr_db] - [dict get $chain irr_db])}] \
         iip3_dbm [dict get $linearity iip3_dbm] \
+        channel_irr_error_db [model::worst_difference $modelChannel $chainChannel $edges] \
+        channel_gain_error_db [model::worst_difference $modelChannel $chainChannel $edgeGains] \
+        irr14_db [dict get $modelChannel irr14_db] \
+        irr18_db [dict get $modelChannel irr18_db] \
+        gain_db [dict get $modelIrr gain_db] \
+        gain14_db [dict get $modelChannel gain14_db] \
+        gain18_db [dict get $modelChannel gain18_db] \
         chain_irr_db [dict get $chain irr_db] \
+        chain_irr14_db [dict get $chainChannel irr14_db] \
+        chain_irr18_db [dict get $chainChannel irr18_db] \
+        chain_gain_db [dict get $chain gain_db] \
+        chain_gain14_db [dict get $chainChannel gain14_db] \
+        chain_gain18_db [dict get $chainChannel gain18_db] \
         irr_iq_db [dict get $modelIrr irr_iq_db] \
         im3_dbc [dict get $linearity im3_dbc] \
         twotone_output_v [dict get $linearity twotone_output_v]]
@@ -92,6 +135,6 @@ if {[catch {
     puts stderr "model: $message"
     exit 1
 }
-foreach {name value} [concat $figures $parameters] {
+foreach {name value} [concat $figures $fits $parameters] {
     puts [format "%s = %.6g" $name $value]
 }

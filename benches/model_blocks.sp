@@ -1,4 +1,4 @@
-sulharmix model bench, IF amplifiers with their combiner load, and the combiner's sequence response
+sulharmix model bench, IF amplifiers with their combiner load, and the combiner driven one input at a time
 .option num_threads=1
 
 vdd VDD 0 {vdd}
@@ -59,53 +59,66 @@ cwifqn IFQN 0 50f
 cwifp IFP 0 30f
 cwifn IFN 0 30f
 
-* combiner alone, one copy on each sequence, unit differential I and Q
-vwip wip 0 dc {vdd / 3} ac 0.5 0
-vwqp wqp 0 dc {vdd / 3} ac 0.5 90
-vwin win 0 dc {vdd / 3} ac 0.5 180
-vwqn wqn 0 dc {vdd / 3} ac 0.5 270
-xwanted wip wqp win wqn wop won 0 sulharmix_combiner
-rwload wop won 10k
-cwload wop won 1p
-cwopw wop 0 30f
-cwonw won 0 30f
+* combiner alone, one copy for each input, the other three held at the common mode
+vcm cm 0 {vdd / 3}
+vdrive0 drive0 0 dc {vdd / 3} ac 1
+xcombiner0 drive0 cm cm cm op0 on0 0 sulharmix_combiner
+rload0 op0 on0 10k
+cload0 op0 on0 1p
+cwop0 op0 0 30f
+cwon0 on0 0 30f
 
-vuip uip 0 dc {vdd / 3} ac 0.5 0
-vuqp uqp 0 dc {vdd / 3} ac 0.5 270
-vuin uin 0 dc {vdd / 3} ac 0.5 180
-vuqn uqn 0 dc {vdd / 3} ac 0.5 90
-xunwanted uip uqp uin uqn uop uon 0 sulharmix_combiner
-ruload uop uon 10k
-cuload uop uon 1p
-cwopu uop 0 30f
-cwonu uon 0 30f
+vdrive1 drive1 0 dc {vdd / 3} ac 1
+xcombiner1 cm drive1 cm cm op1 on1 0 sulharmix_combiner
+rload1 op1 on1 10k
+cload1 op1 on1 1p
+cwop1 op1 0 30f
+cwon1 on1 0 30f
 
-.save v(mip) v(min) v(mqp) v(mqn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(wop) v(won) v(uop) v(uon)
+vdrive2 drive2 0 dc {vdd / 3} ac 1
+xcombiner2 cm cm drive2 cm op2 on2 0 sulharmix_combiner
+rload2 op2 on2 10k
+cload2 op2 on2 1p
+cwop2 op2 0 30f
+cwon2 on2 0 30f
+
+vdrive3 drive3 0 dc {vdd / 3} ac 1
+xcombiner3 cm cm cm drive3 op3 on3 0 sulharmix_combiner
+rload3 op3 on3 10k
+cload3 op3 on3 1p
+cwop3 op3 0 30f
+cwon3 on3 0 30f
+
+.save v(mip) v(min) v(mqp) v(mqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
++ v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
 
 .control
 set num_threads=1
 set numdgt=12
 
-ac lin 1 16meg 16meg
+* responses over the IF channel and well beyond it
+ac dec 20 1meg 40meg
 let ifamp_i = (v(ifip) - v(ifin)) / (v(mip) - v(min))
 let ifamp_q = (v(ifqp) - v(ifqn)) / (v(mqp) - v(mqn))
-let wanted = v(wop) - v(won)
-let unwanted = v(uop) - v(uon)
-let ifamp_i_gain_re = real(ifamp_i)
-let ifamp_i_gain_im = imag(ifamp_i)
-let ifamp_q_gain_re = real(ifamp_q)
-let ifamp_q_gain_im = imag(ifamp_q)
-let combiner_wanted_re = real(wanted)
-let combiner_wanted_im = imag(wanted)
-let combiner_unwanted_re = real(unwanted)
-let combiner_unwanted_im = imag(unwanted)
-print ifamp_i_gain_re ifamp_i_gain_im ifamp_q_gain_re ifamp_q_gain_im
-print combiner_wanted_re combiner_wanted_im combiner_unwanted_re combiner_unwanted_im
+let ifamp_i_re = real(ifamp_i)
+let ifamp_i_im = imag(ifamp_i)
+let ifamp_q_re = real(ifamp_q)
+let ifamp_q_im = imag(ifamp_q)
+let combiner0_re = real(v(op0) - v(on0))
+let combiner0_im = imag(v(op0) - v(on0))
+let combiner1_re = real(v(op1) - v(on1))
+let combiner1_im = imag(v(op1) - v(on1))
+let combiner2_re = real(v(op2) - v(on2))
+let combiner2_im = imag(v(op2) - v(on2))
+let combiner3_re = real(v(op3) - v(on3))
+let combiner3_im = imag(v(op3) - v(on3))
+set wr_singlescale
+set wr_vecnames
+wrdata ifamp_ac.txt ifamp_i_re ifamp_i_im ifamp_q_re ifamp_q_im
+wrdata combiner_ac.txt combiner0_re combiner0_im combiner1_re combiner1_im combiner2_re combiner2_im combiner3_re combiner3_im
 
 * eleven levels of the compression sweep
 tran 0.2n 4125n 0 0.2n
-set wr_singlescale
-set wr_vecnames
 linearize v(mip) v(min) v(mqp) v(mqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 wrdata sweep.txt v(mip) v(min) v(mqp) v(mqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc

@@ -26,7 +26,8 @@ module model_tb;
     real rf_per_source;
     real tone_dbm;
     real source_v;
-    real first_hz, second_hz, switch_ns, stop_ns;
+    real first_hz, second_hz, third_hz, fourth_hz, switch_ns, stop_ns;
+    logic pairs;
     real t;
     integer file;
 
@@ -49,6 +50,8 @@ module model_tb;
 
         // irr: wanted tone, then the image from 450 ns, as in the chain bench
         // twotone: tones 15 and 17 MHz above twice the LO
+        // channel: tones 14 and 18 MHz above twice the LO, then their images from 700 ns
+        pairs = 1'b0;
         if (mode == "irr") begin
             first_hz = 2.456e9;
             second_hz = 2.424e9;
@@ -59,6 +62,14 @@ module model_tb;
             second_hz = 2.457e9;
             switch_ns = -1.0;
             stop_ns = 1200.0;
+        end else if (mode == "channel") begin
+            pairs = 1'b1;
+            first_hz = 2.454e9;
+            second_hz = 2.458e9;
+            third_hz = 2.426e9;
+            fourth_hz = 2.422e9;
+            switch_ns = 700.0;
+            stop_ns = 1300.0;
         end else begin
             $display("error: no mode %s", mode);
             $finish;
@@ -78,7 +89,11 @@ module model_tb;
         t = $realtime * 1e-9;
         lop = lo_peak_v * $sin(2.0 * pi * oscillator_hz * t);
         lon = -lop;
-        if (switch_ns > 0.0)
+        if (pairs && $realtime < switch_ns)
+            rfp = 0.5 * rf_per_source * source_v * ($sin(2.0 * pi * first_hz * t) + $sin(2.0 * pi * second_hz * t));
+        else if (pairs)
+            rfp = 0.5 * rf_per_source * source_v * ($sin(2.0 * pi * third_hz * t) + $sin(2.0 * pi * fourth_hz * t));
+        else if (switch_ns > 0.0)
             rfp = 0.5 * rf_per_source * source_v * $sin(2.0 * pi * ($realtime < switch_ns ? first_hz : second_hz) * t);
         else
             rfp = 0.5 * rf_per_source * source_v * ($sin(2.0 * pi * first_hz * t) + $sin(2.0 * pi * second_hz * t));

@@ -14,21 +14,45 @@ module sulharmix_model #(
     parameter real core_offset_v = 4.2e-6,
     parameter real core_output_cm_v = 0.6004,
     parameter real core_vbias_v = 1.129,
-    // ifamp bench: gain from the mixer node at 16 MHz, differential output at 1 dB compression
-    parameter real ifamp_i_gain_re = 5.143,
-    parameter real ifamp_i_gain_im = -2.641,
-    parameter real ifamp_q_gain_re = 5.142,
-    parameter real ifamp_q_gain_im = -2.644,
+    // model_blocks bench: each amplifier from the mixer node, fitted over 1 to 40 MHz as a DC gain, two real
+    // zeros (negative in the right half plane), a real pole and a pole pair, and its output at 1 dB compression
+    parameter real ifamp_i_dc_gain = 5.6908,
+    parameter real ifamp_i_zero1_hz = 25.44e6,
+    parameter real ifamp_i_zero2_hz = -654.2e6,
+    parameter real ifamp_i_pole_hz = 34.88e6,
+    parameter real ifamp_i_pair_hz = 46.82e6,
+    parameter real ifamp_i_pair_q = 0.5893,
+    parameter real ifamp_q_dc_gain = 5.6906,
+    parameter real ifamp_q_zero1_hz = 25.62e6,
+    parameter real ifamp_q_zero2_hz = -657.2e6,
+    parameter real ifamp_q_pole_hz = 35.75e6,
+    parameter real ifamp_q_pair_hz = 46.40e6,
+    parameter real ifamp_q_pair_q = 0.5875,
     parameter real ifamp_i_op1db_v = 0.7642,
     parameter real ifamp_q_op1db_v = 0.7635,
-    // combiner bench: differential output for unit differential I and Q at 16 MHz, both sequences
-    parameter real combiner_wanted_re = 0.006672,
-    parameter real combiner_wanted_im = -0.9046,
-    parameter real combiner_unwanted_re = -0.0000763,
-    parameter real combiner_unwanted_im = 0.01035,
-    // testmode bench: IF node over the RF pins with one gate fully on, its 1 MHz reading at tt over
-    // the amplifier's gain there (4.223 / 6.496), which the model bench does not set
-    parameter real testmode_switch_gain = 0.6501,
+    // model_blocks bench: the combiner's resistors and capacitors, as named in its schematic, fitted to its
+    // response from each input alone into the IF load
+    parameter real combiner_r10_ohm = 1000.37,
+    parameter real combiner_r11_ohm = 1001.00,
+    parameter real combiner_r12_ohm = 1000.37,
+    parameter real combiner_r13_ohm = 1001.00,
+    parameter real combiner_c10_f = 7.9806e-12,
+    parameter real combiner_c11_f = 7.9732e-12,
+    parameter real combiner_c12_f = 7.9806e-12,
+    parameter real combiner_c13_f = 7.9732e-12,
+    parameter real combiner_r20_ohm = 2000.35,
+    parameter real combiner_r21_ohm = 2001.27,
+    parameter real combiner_r22_ohm = 2000.35,
+    parameter real combiner_r23_ohm = 2001.27,
+    parameter real combiner_c20_f = 6.1250e-12,
+    parameter real combiner_c21_f = 6.1258e-12,
+    parameter real combiner_c22_f = 6.1250e-12,
+    parameter real combiner_c23_f = 6.1258e-12,
+    parameter real combiner_rd_ohm = 10.0e3,
+    parameter real combiner_cd_f = 1.0e-12,
+    // channel deck of the model bench: mixer node over the RF pins at 1 MHz with one gate fully on and the
+    // LO at rest, the mean over the eight test states
+    parameter real testmode_switch_gain = 0.9422,
     // time step, fine enough for the sum product near 4.9 GHz
     parameter real step_s = 10e-12
 ) (
@@ -74,26 +98,18 @@ module sulharmix_model #(
         .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
     );
 
-    // one-pole coefficients
+    // one-pole coefficient of the IF nodes
     localparam real node_alpha = 1.0 - $exp(-2.0 * pi * node_pole_hz * step_s);
-    localparam real shift_alpha = 1.0 - $exp(-2.0 * pi * intermediate_hz * step_s);
-
-    // combiner as a + b j on I and Q, where a = (W + U) / 2 and b = -j (W - U) / 2
-    localparam real combiner_i_re = (combiner_wanted_re + combiner_unwanted_re) / 2.0;
-    localparam real combiner_i_im = (combiner_wanted_im + combiner_unwanted_im) / 2.0;
-    localparam real combiner_q_re = (combiner_wanted_im - combiner_unwanted_im) / 2.0;
-    localparam real combiner_q_im = -(combiner_wanted_re - combiner_unwanted_re) / 2.0;
-
-    // g = a / (1 + j f / p) at 16 MHz gives a = |g|^2 / re(g) and p = 16 MHz re(g) / -im(g)
-    localparam real amp_i_gain = (ifamp_i_gain_re ** 2 + ifamp_i_gain_im ** 2) / ifamp_i_gain_re;
-    localparam real amp_q_gain = (ifamp_q_gain_re ** 2 + ifamp_q_gain_im ** 2) / ifamp_q_gain_re;
-    localparam real amp_i_alpha = 1.0 - $exp(-2.0 * pi * intermediate_hz * ifamp_i_gain_re / -ifamp_i_gain_im * step_s);
-    localparam real amp_q_alpha = 1.0 - $exp(-2.0 * pi * intermediate_hz * ifamp_q_gain_re / -ifamp_q_gain_im * step_s);
 
     localparam real vsat_i = ifamp_i_op1db_v / tanh_op1db;
     localparam real vsat_q = ifamp_q_op1db_v / tanh_op1db;
     localparam real mixer_vsat_i = core_i_op1db_v / tanh_op1db;
     localparam real mixer_vsat_q = core_q_op1db_v / tanh_op1db;
+
+    // IF load of the specification, with the wire at each output
+    localparam real load_ohm = 10e3;
+    localparam real load_f = 1e-12;
+    localparam real wire_f = 30e-15;
 
     // LO phase from its rising zero crossings
     real lo, lo_last, lo_peak, lo_peak_running;
@@ -102,15 +118,225 @@ module sulharmix_model #(
     logic lo_running;
     real theta;
 
-    // mixer, IF nodes, amplifiers and combiner
+    // mixer and IF nodes
     real rf, product_i, product_q;
     real node_i1, node_i2, node_q1, node_q2;
     real mixer_i, mixer_q;
-    real amp_i, amp_q;
-    real if_i, if_q, if_i_lag, if_q_lag, if_out;
     real path_i, path_q;
     logic normal, powered;
     integer k;
+
+    // Each amplifier is a first-order section (zero1, pole) and a second-order section (zero2, pair), each
+    // stepped by the trapezoidal rule, which is the bilinear transform s = (2 / step_s) (1 - 1/z) / (1 + 1/z).
+    // Icarus steps scalars about ten times faster than array elements, so every state and coefficient
+    // read in the time step is a scalar of its own.
+    real first_b0_i, first_b1_i, first_a1_i, first_in_i, first_out_i;
+    real first_b0_q, first_b1_q, first_a1_q, first_in_q, first_out_q;
+    real second_b0_i, second_b1_i, second_b2_i, second_a1_i, second_a2_i;
+    real second_b0_q, second_b1_q, second_b2_q, second_a1_q, second_a2_q;
+    real second_in1_i, second_in2_i, second_out1_i, second_out2_i;
+    real second_in1_q, second_in2_q, second_out1_q, second_out2_q;
+    real amp_in_i, amp_in_q, first_now_i, first_now_q, second_now_i, second_now_q;
+    real if_i, if_q, if_i_last, if_q_last, if_out;
+
+    task automatic amplifier_sections(input real dc_gain, input real zero1_hz, input real zero2_hz,
+                                      input real pole_hz, input real pair_hz, input real pair_q,
+                                      output real first_b0, output real first_b1, output real first_a1,
+                                      output real second_b0, output real second_b1, output real second_b2,
+                                      output real second_a1, output real second_a2);
+        real k_s, z1, z2, p1, pc, norm;
+        k_s = 2.0 / step_s;
+        z1 = k_s / (2.0 * pi * zero1_hz);
+        z2 = k_s / (2.0 * pi * zero2_hz);
+        p1 = k_s / (2.0 * pi * pole_hz);
+        pc = k_s / (2.0 * pi * pair_hz);
+
+        // dc_gain (1 + s / wz1) / (1 + s / wp)
+        norm = 1.0 + p1;
+        first_b0 = dc_gain * (1.0 + z1) / norm;
+        first_b1 = dc_gain * (1.0 - z1) / norm;
+        first_a1 = (1.0 - p1) / norm;
+
+        // (1 + s / wz2) / (1 + s / (q wc) + s^2 / wc^2)
+        norm = 1.0 + pc / pair_q + pc ** 2;
+        second_b0 = (1.0 + z2) / norm;
+        second_b1 = 2.0 / norm;
+        second_b2 = (1.0 - z2) / norm;
+        second_a1 = (2.0 - 2.0 * pc ** 2) / norm;
+        second_a2 = (1.0 - pc / pair_q + pc ** 2) / norm;
+    endtask
+
+`define SULHARMIX_AMPLIFIER(p) \
+    first_now_``p = first_b0_``p * amp_in_``p + first_b1_``p * first_in_``p - first_a1_``p * first_out_``p; \
+    first_in_``p = amp_in_``p; \
+    first_out_``p = first_now_``p; \
+    second_now_``p = second_b0_``p * first_now_``p + second_b1_``p * second_in1_``p + second_b2_``p * second_in2_``p \
+                   - second_a1_``p * second_out1_``p - second_a2_``p * second_out2_``p; \
+    second_in2_``p = second_in1_``p; \
+    second_in1_``p = first_now_``p; \
+    second_out2_``p = second_out1_``p; \
+    second_out1_``p = second_now_``p;
+
+    // the amplifier's response at a frequency, from its poles and zeros
+    task automatic ifamp_response(input integer path, input real hz, output real re, output real im);
+        real gain, zero1, zero2, pole, pair, q, w, num_re, num_im, den_re, den_im, part_re, part_im;
+        gain = path ? ifamp_q_dc_gain : ifamp_i_dc_gain;
+        zero1 = path ? ifamp_q_zero1_hz : ifamp_i_zero1_hz;
+        zero2 = path ? ifamp_q_zero2_hz : ifamp_i_zero2_hz;
+        pole = path ? ifamp_q_pole_hz : ifamp_i_pole_hz;
+        pair = path ? ifamp_q_pair_hz : ifamp_i_pair_hz;
+        q = path ? ifamp_q_pair_q : ifamp_i_pair_q;
+        // (1 + j f / z1) (1 + j f / z2) over (1 + j f / p) (1 - (f / fc)^2 + j f / (q fc))
+        num_re = 1.0 - hz ** 2 / (zero1 * zero2);
+        num_im = hz / zero1 + hz / zero2;
+        den_re = 1.0 - (hz / pair) ** 2 - hz ** 2 / (pole * q * pair);
+        den_im = hz / (q * pair) + (hz / pole) * (1.0 - (hz / pair) ** 2);
+        w = den_re ** 2 + den_im ** 2;
+        part_re = (num_re * den_re + num_im * den_im) / w;
+        part_im = (num_im * den_re - num_re * den_im) / w;
+        re = gain * part_re;
+        im = gain * part_im;
+    endtask
+
+    // The combiner is its two polyphase stages on nodes 0 to 7 (A0..A3, then OP, B1, ON and B3 as in its
+    // schematic), driven at 8 to 11 (IIP, IQP, IIN, IQN). Resistor Rsk feeds node k of stage s from node k
+    // before it, and capacitor Csk from node k - 1, as in the schematic. C dv/dt + G v = 0 over all twelve nodes, and
+    // the trapezoidal rule gives the step v' = step_v v + step_now u' + step_last u for the eight inner nodes.
+    // The inputs are +-if_i / 2 and +-if_q / 2, so step_now and step_last fold into an I and a Q column each.
+    localparam integer inner = 8;
+    localparam integer nodes = 12;
+    localparam integer ground = -1;
+    localparam integer out_p = 4;
+    localparam integer out_n = 6;
+    real conductance [0:nodes * nodes - 1];
+    real capacitance [0:nodes * nodes - 1];
+    real step_v [0:inner * inner - 1];
+    real step_now [0:inner * 2 - 1];
+    real step_last [0:inner * 2 - 1];
+
+    real node0, node1, node2, node3, node4, node5, node6, node7;
+    real next0, next1, next2, next3, next4, next5, next6, next7;
+    real step00, step01, step02, step03, step04, step05, step06, step07;
+    real step10, step11, step12, step13, step14, step15, step16, step17;
+    real step20, step21, step22, step23, step24, step25, step26, step27;
+    real step30, step31, step32, step33, step34, step35, step36, step37;
+    real step40, step41, step42, step43, step44, step45, step46, step47;
+    real step50, step51, step52, step53, step54, step55, step56, step57;
+    real step60, step61, step62, step63, step64, step65, step66, step67;
+    real step70, step71, step72, step73, step74, step75, step76, step77;
+    real now0_i, now1_i, now2_i, now3_i, now4_i, now5_i, now6_i, now7_i;
+    real now0_q, now1_q, now2_q, now3_q, now4_q, now5_q, now6_q, now7_q;
+    real last0_i, last1_i, last2_i, last3_i, last4_i, last5_i, last6_i, last7_i;
+    real last0_q, last1_q, last2_q, last3_q, last4_q, last5_q, last6_q, last7_q;
+
+`define SULHARMIX_LOAD_ROW(k) \
+    step``k``0 = step_v[k * inner + 0]; step``k``1 = step_v[k * inner + 1]; \
+    step``k``2 = step_v[k * inner + 2]; step``k``3 = step_v[k * inner + 3]; \
+    step``k``4 = step_v[k * inner + 4]; step``k``5 = step_v[k * inner + 5]; \
+    step``k``6 = step_v[k * inner + 6]; step``k``7 = step_v[k * inner + 7]; \
+    now``k``_i = step_now[k * 2]; now``k``_q = step_now[k * 2 + 1]; \
+    last``k``_i = step_last[k * 2]; last``k``_q = step_last[k * 2 + 1];
+
+`define SULHARMIX_STEP_ROW(k) \
+    next``k = step``k``0 * node0 + step``k``1 * node1 + step``k``2 * node2 + step``k``3 * node3 \
+            + step``k``4 * node4 + step``k``5 * node5 + step``k``6 * node6 + step``k``7 * node7 \
+            + now``k``_i * if_i + now``k``_q * if_q + last``k``_i * if_i_last + last``k``_q * if_q_last;
+
+    task automatic stamp(input integer a, input integer b, input real siemens, input real farads);
+        conductance[a * nodes + a] += siemens;
+        capacitance[a * nodes + a] += farads;
+        if (b != ground) begin
+            conductance[b * nodes + b] += siemens;
+            capacitance[b * nodes + b] += farads;
+            conductance[a * nodes + b] -= siemens;
+            conductance[b * nodes + a] -= siemens;
+            capacitance[a * nodes + b] -= farads;
+            capacitance[b * nodes + a] -= farads;
+        end
+    endtask
+
+    task automatic combiner_network();
+        real r1 [0:3], c1 [0:3], r2 [0:3], c2 [0:3];
+        real left [0:inner * inner - 1];
+        real inverse [0:inner * inner - 1];
+        real pivot, factor, sum, now, last, sign;
+        integer row, column, j, n;
+
+        r1[0] = combiner_r10_ohm; r1[1] = combiner_r11_ohm; r1[2] = combiner_r12_ohm; r1[3] = combiner_r13_ohm;
+        c1[0] = combiner_c10_f; c1[1] = combiner_c11_f; c1[2] = combiner_c12_f; c1[3] = combiner_c13_f;
+        r2[0] = combiner_r20_ohm; r2[1] = combiner_r21_ohm; r2[2] = combiner_r22_ohm; r2[3] = combiner_r23_ohm;
+        c2[0] = combiner_c20_f; c2[1] = combiner_c21_f; c2[2] = combiner_c22_f; c2[3] = combiner_c23_f;
+        for (n = 0; n < nodes * nodes; n = n + 1) begin
+            conductance[n] = 0.0;
+            capacitance[n] = 0.0;
+        end
+        for (n = 0; n < inner * 2; n = n + 1) begin
+            step_now[n] = 0.0;
+            step_last[n] = 0.0;
+        end
+
+        // stages, the B1-B3 load, the IF load and its wire
+        for (n = 0; n < 4; n = n + 1) begin
+            stamp(n, inner + n, 1.0 / r1[n], 0.0);
+            stamp(n, inner + (n + 3) % 4, 0.0, c1[n]);
+            stamp(4 + n, n, 1.0 / r2[n], 0.0);
+            stamp(4 + n, (n + 3) % 4, 0.0, c2[n]);
+        end
+        stamp(5, 7, 1.0 / combiner_rd_ohm, combiner_cd_f);
+        stamp(out_p, out_n, 1.0 / load_ohm, load_f);
+        stamp(out_p, ground, 0.0, wire_f);
+        stamp(out_n, ground, 0.0, wire_f);
+
+        // invert C / h + G / 2 over the inner nodes by Gauss-Jordan elimination
+        for (row = 0; row < inner; row = row + 1)
+            for (column = 0; column < inner; column = column + 1) begin
+                left[row * inner + column] = capacitance[row * nodes + column] / step_s
+                                           + conductance[row * nodes + column] / 2.0;
+                inverse[row * inner + column] = (row == column) ? 1.0 : 0.0;
+            end
+        for (j = 0; j < inner; j = j + 1) begin
+            pivot = left[j * inner + j];
+            if (!(pivot > 0.0))
+                $fatal(1, "sulharmix_model: combiner network singular at node %0d", j);
+            for (column = 0; column < inner; column = column + 1) begin
+                left[j * inner + column] /= pivot;
+                inverse[j * inner + column] /= pivot;
+            end
+            for (row = 0; row < inner; row = row + 1)
+                if (row != j) begin
+                    factor = left[row * inner + j];
+                    for (column = 0; column < inner; column = column + 1) begin
+                        left[row * inner + column] -= factor * left[j * inner + column];
+                        inverse[row * inner + column] -= factor * inverse[j * inner + column];
+                    end
+                end
+        end
+
+        // step matrices
+        for (row = 0; row < inner; row = row + 1) begin
+            for (column = 0; column < inner; column = column + 1) begin
+                sum = 0.0;
+                for (j = 0; j < inner; j = j + 1)
+                    sum += inverse[row * inner + j]
+                         * (capacitance[j * nodes + column] / step_s - conductance[j * nodes + column] / 2.0);
+                step_v[row * inner + column] = sum;
+            end
+            for (column = 0; column < 4; column = column + 1) begin
+                now = 0.0;
+                last = 0.0;
+                for (j = 0; j < inner; j = j + 1) begin
+                    now -= inverse[row * inner + j]
+                         * (capacitance[j * nodes + inner + column] / step_s + conductance[j * nodes + inner + column] / 2.0);
+                    last += inverse[row * inner + j]
+                          * (capacitance[j * nodes + inner + column] / step_s - conductance[j * nodes + inner + column] / 2.0);
+                end
+                // inputs 0 and 2 carry +-if_i / 2, inputs 1 and 3 carry +-if_q / 2
+                sign = (column < 2) ? 0.5 : -0.5;
+                step_now[row * 2 + column % 2] += sign * now;
+                step_last[row * 2 + column % 2] += sign * last;
+            end
+        end
+    endtask
 
     initial begin
         lo_last = 0.0;
@@ -121,12 +347,32 @@ module sulharmix_model #(
         last_s = 0.0;
         crossings = 0;
         node_i1 = 0.0; node_i2 = 0.0; node_q1 = 0.0; node_q2 = 0.0;
-        amp_i = 0.0; amp_q = 0.0; if_i_lag = 0.0; if_q_lag = 0.0;
 
-        // the one-pole amplifier needs a lagging, non-inverting gain at 16 MHz
-        if (!(ifamp_i_gain_re > 0.0 && ifamp_i_gain_im < 0.0 && ifamp_q_gain_re > 0.0 && ifamp_q_gain_im < 0.0))
-            $fatal(1, "sulharmix_model: amplifier gains %g%+gj and %g%+gj have no pole below 16 MHz",
-                   ifamp_i_gain_re, ifamp_i_gain_im, ifamp_q_gain_re, ifamp_q_gain_im);
+        if (!(ifamp_i_pole_hz > 0.0 && ifamp_i_pair_hz > 0.0 && ifamp_i_pair_q > 0.0
+              && ifamp_q_pole_hz > 0.0 && ifamp_q_pair_hz > 0.0 && ifamp_q_pair_q > 0.0))
+            $fatal(1, "sulharmix_model: an amplifier pole is not in the left half plane");
+        amplifier_sections(ifamp_i_dc_gain, ifamp_i_zero1_hz, ifamp_i_zero2_hz, ifamp_i_pole_hz, ifamp_i_pair_hz,
+                           ifamp_i_pair_q, first_b0_i, first_b1_i, first_a1_i,
+                           second_b0_i, second_b1_i, second_b2_i, second_a1_i, second_a2_i);
+        amplifier_sections(ifamp_q_dc_gain, ifamp_q_zero1_hz, ifamp_q_zero2_hz, ifamp_q_pole_hz, ifamp_q_pair_hz,
+                           ifamp_q_pair_q, first_b0_q, first_b1_q, first_a1_q,
+                           second_b0_q, second_b1_q, second_b2_q, second_a1_q, second_a2_q);
+        first_in_i = 0.0; first_out_i = 0.0; second_in1_i = 0.0; second_in2_i = 0.0; second_out1_i = 0.0; second_out2_i = 0.0;
+        first_in_q = 0.0; first_out_q = 0.0; second_in1_q = 0.0; second_in2_q = 0.0; second_out1_q = 0.0; second_out2_q = 0.0;
+
+        combiner_network();
+        `SULHARMIX_LOAD_ROW(0)
+        `SULHARMIX_LOAD_ROW(1)
+        `SULHARMIX_LOAD_ROW(2)
+        `SULHARMIX_LOAD_ROW(3)
+        `SULHARMIX_LOAD_ROW(4)
+        `SULHARMIX_LOAD_ROW(5)
+        `SULHARMIX_LOAD_ROW(6)
+        `SULHARMIX_LOAD_ROW(7)
+        node0 = 0.0; node1 = 0.0; node2 = 0.0; node3 = 0.0; node4 = 0.0; node5 = 0.0; node6 = 0.0; node7 = 0.0;
+        if_i_last = 0.0;
+        if_q_last = 0.0;
+
         IFP = 0.0;
         IFN = 0.0;
         TEST = 0.0;
@@ -183,19 +429,29 @@ module sulharmix_model #(
         mixer_i = normal ? mixer_vsat_i * $tanh(node_i2 / mixer_vsat_i) : node_i2;
         mixer_q = normal ? mixer_vsat_q * $tanh(node_q2 / mixer_vsat_q) : node_q2;
 
-        // amplifiers, one pole each, then compression
-        amp_i = amp_i + amp_i_alpha * (amp_i_gain * mixer_i - amp_i);
-        amp_q = amp_q + amp_q_alpha * (amp_q_gain * mixer_q - amp_q);
-        if_i = vsat_i * $tanh(amp_i / vsat_i);
-        if_q = vsat_q * $tanh(amp_q / vsat_q);
+        // amplifiers, then compression
+        amp_in_i = mixer_i;
+        amp_in_q = mixer_q;
+        `SULHARMIX_AMPLIFIER(i)
+        `SULHARMIX_AMPLIFIER(q)
+        if_i = vsat_i * $tanh(second_now_i / vsat_i);
+        if_q = vsat_q * $tanh(second_now_q / vsat_q);
 
-        // The combiner's complex gains apply as re(g) x - im(g) y, where y is x through an all-pass
-        // section (1 - s/w) / (1 + s/w) at 16 MHz, which is -j x there and never amplifies.
-        if_i_lag = if_i_lag + shift_alpha * (if_i - if_i_lag);
-        if_q_lag = if_q_lag + shift_alpha * (if_q - if_q_lag);
-        if_out = combiner_i_re * if_i - combiner_i_im * (2.0 * if_i_lag - if_i)
-               + combiner_q_re * if_q - combiner_q_im * (2.0 * if_q_lag - if_q)
-               + core_offset_v;
+        // combiner
+        `SULHARMIX_STEP_ROW(0)
+        `SULHARMIX_STEP_ROW(1)
+        `SULHARMIX_STEP_ROW(2)
+        `SULHARMIX_STEP_ROW(3)
+        `SULHARMIX_STEP_ROW(4)
+        `SULHARMIX_STEP_ROW(5)
+        `SULHARMIX_STEP_ROW(6)
+        `SULHARMIX_STEP_ROW(7)
+        node0 = next0; node1 = next1; node2 = next2; node3 = next3;
+        node4 = next4; node5 = next5; node6 = next6; node7 = next7;
+        if_i_last = if_i;
+        if_q_last = if_q;
+        // OP - ON
+        if_out = node4 - node6 + core_offset_v;
 
         // outputs, and the test mux on the amplifier outputs or VBIAS
         powered = (VDD - VSS > vdd_min_v) && (IREF > iref_min_a);

@@ -191,3 +191,44 @@ writeLines netcap_rising.spice [netcapLines 0]
 writeLines netcap_falling.spice [netcapLines 1]
 writeLines netcap_garbled.spice [lreplace [netcapLines 0] 7 7 "Cw6 G1 PH1 22.5x"]
 writeLines netcap_short.spice [lreplace [netcapLines 0] 7 7 "Cw6 G1 PH1"]
+
+# channel records for model::channel, with the LO at 50 MHz so that 1 ns samples resolve the RF tones.
+# Wanted window 200 to 700 ns, image window 800 to 1300 ns, IF tones at 14 and 18 MHz with third-order
+# products at 10 and 22 MHz, RF tones 14 and 18 MHz above and below 100 MHz.
+proc channelRows {stop} {
+    set rows {}
+    for {set k 200} {$k <= $stop} {incr k} {
+        set t [expr {$k * 1e-9}]
+        if {$t < 750e-9} {
+            set if [expr {[tone 0.30 14e6 20 $t] + [tone 0.36 18e6 -50 $t] + [tone 0.003 10e6 0 $t] + [tone 0.003 22e6 0 $t]}]
+            set rf [expr {[tone 0.021 114e6 10 $t] + [tone 0.019 118e6 -30 $t]}]
+        } else {
+            set if [expr {[tone 0.006 14e6 70 $t] + [tone 0.0045 18e6 100 $t]}]
+            set rf [expr {[tone 0.020 86e6 0 $t] + [tone 0.022 82e6 45 $t]}]
+        }
+        lappend rows [list $t [expr {0.6 + $if / 2.0}] [expr {0.6 - $if / 2.0}] \
+            [expr {$rf / 2.0}] [expr {-$rf / 2.0}]]
+    }
+    return $rows
+}
+writeRecord channel_record.txt {time v(ifp) v(ifn) v(rfp) v(rfn)} [channelRows 1300]
+writeRecord channel_truncated.txt {time v(ifp) v(ifn) v(rfp) v(rfn)} [channelRows 1200]
+
+# .ac records for model::read_response, one response h = 2 / (1 + j f / 10 MHz)
+proc responseLines {count} {
+    set lines [list " frequency  h_re  h_im  other_re  other_im"]
+    for {set k 0} {$k < $count} {incr k} {
+        set f [expr {1e6 * pow(10.0, $k / 10.0)}]
+        set x [expr {$f / 10e6}]
+        lappend lines [format " %.12e  %.12e  %.12e  %.12e  %.12e" $f \
+            [expr {2.0 / (1.0 + $x * $x)}] [expr {-2.0 * $x / (1.0 + $x * $x)}] 1.0 0.0]
+    }
+    return $lines
+}
+set lines [responseLines 12]
+writeLines response_good.txt $lines
+writeLines response_short.txt [lrange $lines 0 7]
+writeLines response_garbled.txt [lreplace $lines 5 5 [string map {e+06 x+06} [lindex $lines 5]]]
+writeLines response_falling.txt [linsert [lreplace $lines 5 5] 7 [lindex $lines 5]]
+writeLines response_missing.txt [concat [list " frequency  h_re  other_re  other_im"] \
+    [lmap line [lrange $lines 1 end] {lreplace [regexp -all -inline {\S+} $line] 2 2}]]

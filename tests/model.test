@@ -27,8 +27,10 @@ test model-1.3 {a sweep whose second level is already 1 dB down is interpolated 
 } -result 1
 
 set names {core_i_gain core_q_gain core_q_phase_deg core_i_op1db_v core_q_op1db_v
-    core_offset_v core_output_cm_v core_vbias_v ifamp_i_gain_re ifamp_i_gain_im ifamp_q_gain_re ifamp_q_gain_im ifamp_i_op1db_v ifamp_q_op1db_v
-    combiner_wanted_re combiner_wanted_im combiner_unwanted_re combiner_unwanted_im}
+    core_offset_v core_output_cm_v core_vbias_v
+    ifamp_i_dc_gain ifamp_i_zero1_hz ifamp_i_zero2_hz ifamp_i_pole_hz ifamp_i_pair_hz ifamp_i_pair_q ifamp_i_op1db_v
+    ifamp_q_dc_gain ifamp_q_zero1_hz ifamp_q_zero2_hz ifamp_q_pole_hz ifamp_q_pair_hz ifamp_q_pair_q ifamp_q_op1db_v}
+lappend names {*}$model::combinerNames testmode_switch_gain
 
 test model-2.1 {parameters are written as one define for the model's parameter list} -body {
     set parameters {}
@@ -40,7 +42,7 @@ test model-2.1 {parameters are written as one define for the model's parameter l
     model::write_parameters $path $parameters
     set text [viewFile $path]
     list [string match "`define MODEL_PARAMETERS .core_i_gain(1.5), .core_q_gain(2.5), *" $text] \
-        [string match "*, .combiner_unwanted_im(18.5)" $text]
+        [string match "*, .testmode_switch_gain(41.5)" $text]
 } -result {1 1}
 
 test model-2.2 {a missing parameter is refused} -body {
@@ -60,6 +62,15 @@ test model-2.3 {a parameter that is not a number is refused} -body {
     model::write_parameters [makeFile {} model_parameters.svh] $parameters
 } -returnCodes error -result {model parameter ifamp_q_op1db_v is "nan"}
 
+test model-2.4 {the Q amplifier's parameters are not taken for the I amplifier's} -body {
+    set parameters {}
+    foreach name $names {
+        lappend parameters $name 1.0
+    }
+    dict unset parameters ifamp_q_pair_q
+    model::write_parameters [makeFile {} model_parameters.svh] $parameters
+} -returnCodes error -result "no model parameter ifamp_q_pair_q"
+
 # tanh(u sin) loses 1 dB of its fundamental at u = 0.7127, where the fundamental is 0.6352
 test model-3.1 {tanh drive at 1 dB compression} -body {
     near [model::tanh_drive [expr {10 ** (-1.0 / 20)}]] 0.7127 1e-4
@@ -72,5 +83,245 @@ test model-3.2 {a mixer that loses 1 dB at the high level is at its 1 dB point t
 test model-3.3 {a gain that rises with level is outside the tanh fit} -body {
     model::core_compression 0.5 0.51 0.2
 } -returnCodes error -match glob -result "a gain ratio of 1.02 is outside the tanh fit*"
+
+set cases [file join $root tests cases]
+
+proc multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+# amplifier response built factor by factor, 33 frequencies from 1 to 40 MHz
+proc amplifierCase {gain zero1 zero2 pole pair q} {
+    set frequencies {}
+    set response {}
+    for {set k 0} {$k <= 32} {incr k} {
+        set f [expr {1e6 * pow(40.0, $k / 32.0)}]
+        set h [list $gain 0.0]
+        set h [multiply $h [list 1.0 [expr {$f / $zero1}]]]
+        set h [multiply $h [list 1.0 [expr {$f / $zero2}]]]
+        set h [divide $h [list 1.0 [expr {$f / $pole}]]]
+        set h [divide $h [list [expr {1.0 - ($f / $pair) ** 2}] [expr {$f / ($q * $pair)}]]]
+        lappend frequencies $f
+        lappend response $h
+    }
+    return [list $frequencies $response]
+}
+
+proc relative {value expected} {
+    return [expr {abs($value / $expected - 1.0)}]
+}
+
+test model-4.1 {an .ac record is read as complex responses} -body {
+    set response [model::read_response [file join $cases response_good.txt] {h other}]
+    list [llength [dict get $response frequency]] [near [lindex [dict get $response frequency] 10] 10e6 1e-3] \
+        [near [lindex [dict get $response h] 10 0] 1.0 1e-9] [near [lindex [dict get $response h] 10 1] -1.0 1e-9] \
+        [lindex [dict get $response other] 3]
+} -result {12 1 1 1 {1.0 0.0}}
+
+test model-4.2 {an .ac record with too few frequencies is refused} -body {
+    model::read_response [file join $cases response_short.txt] {h}
+} -returnCodes error -match glob -result "*7 frequencies, at least 8 needed"
+
+test model-4.3 {an .ac record with a garbled field is refused} -body {
+    model::read_response [file join $cases response_garbled.txt] {h}
+} -returnCodes error -match glob -result "*unparsed field*"
+
+test model-4.4 {an .ac record whose frequency falls is refused} -body {
+    model::read_response [file join $cases response_falling.txt] {h}
+} -returnCodes error -match glob -result "*does not rise"
+
+test model-4.5 {an .ac record without the imaginary part is refused} -body {
+    model::read_response [file join $cases response_missing.txt] {h}
+} -returnCodes error -match glob -result "*no h_re and h_im"
+
+test model-4.6 {a missing .ac record is refused} -body {
+    model::read_response [file join $cases no_such_response.txt] {h}
+} -returnCodes error -match glob -result "couldn't open*"
+
+test model-5.1 {amplifier response from its poles and zeros at one frequency} -body {
+    # (1 + j)(1 - j) over (1 + j)(j) at 10 MHz, times 3
+    set h [model::amplifier_response {dc_gain 3.0 zero1_hz 10e6 zero2_hz -10e6 pole_hz 10e6 pair_hz 10e6 pair_q 1.0} 10e6]
+    list [near [lindex $h 0] -3.0 1e-12] [near [lindex $h 1] -3.0 1e-12]
+} -result {1 1}
+
+test model-5.2 {an amplifier fit returns the poles and zeros of its response} -body {
+    lassign [amplifierCase 5.7 27e6 -640e6 35e6 46e6 0.59] frequencies response
+    set fit [model::fit_amplifier $frequencies $response]
+    set errors {}
+    foreach {name value} {dc_gain 5.7 zero1_hz 27e6 zero2_hz -640e6 pole_hz 35e6 pair_hz 46e6 pair_q 0.59} {
+        lappend errors [expr {[relative [dict get $fit $name] $value] < 1e-6}]
+    }
+    lappend errors [expr {[dict get $fit fit_error_db] < 1e-6}] [expr {[dict get $fit fit_error_deg] < 1e-5}]
+} -result {1 1 1 1 1 1 1 1}
+
+test model-5.3 {an amplifier fit keeps a real pole pair and a pole above the pair} -body {
+    lassign [amplifierCase -2.0 -300e6 60e6 80e6 20e6 0.4] frequencies response
+    set fit [model::fit_amplifier $frequencies $response]
+    set errors {}
+    foreach {name value} {dc_gain -2.0 zero1_hz 60e6 zero2_hz -300e6 pole_hz 80e6 pair_hz 20e6 pair_q 0.4} {
+        lappend errors [expr {[relative [dict get $fit $name] $value] < 1e-6}]
+    }
+    set errors
+} -result {1 1 1 1 1 1}
+
+test model-5.4 {an amplifier with complex zeros is refused} -body {
+    # zeros 1 + s / (2 w) + s^2 / w^2 at 30 MHz in place of the two real ones
+    lassign [amplifierCase 5.0 1e15 1e15 35e6 46e6 0.6] frequencies plain
+    set response {}
+    foreach f $frequencies h $plain {
+        lappend response [multiply $h [list [expr {1.0 - ($f / 30e6) ** 2}] [expr {$f / (2.0 * 30e6)}]]]
+    }
+    model::fit_amplifier $frequencies $response
+} -returnCodes error -result "the amplifier fit has complex zeros"
+
+test model-5.5 {an amplifier with a pole pair in the right half plane is refused} -body {
+    lassign [amplifierCase 5.0 27e6 -640e6 35e6 46e6 -0.6] frequencies response
+    model::fit_amplifier $frequencies $response
+} -returnCodes error -match glob -result "the amplifier fit has*"
+
+# arms 1000..1300 ohm and 2000..2300 ohm, 8 pF and 6 pF, so a swapped arm shows
+set arms {1000 1100 1200 1300 8e-12 8e-12 8e-12 8e-12 2000 2100 2200 2300 6e-12 6e-12 6e-12 6e-12 10e3 1e-12}
+
+test model-6.1 {combiner response at DC is the divider through R10, R20, the load, R22 and R12} -body {
+    set outputs [model::combiner_response $arms 1.0]
+    set divider [expr {10e3 / (1000 + 2000 + 10e3 + 2200 + 1200)}]
+    list [near [lindex $outputs 0 0] $divider 1e-6] [near [lindex $outputs 2 0] -$divider 1e-6] \
+        [near [lindex $outputs 1 0] 0.0 1e-6] [near [lindex $outputs 3 0] 0.0 1e-6]
+} -result {1 1 1 1}
+
+proc combinerCase {values} {
+    set frequencies {}
+    set responses {{} {} {} {}}
+    for {set k 0} {$k <= 32} {incr k} {
+        set f [expr {1e6 * pow(40.0, $k / 32.0)}]
+        lappend frequencies $f
+        set n 0
+        foreach output [model::combiner_response $values $f] {
+            lset responses $n [concat [lindex $responses $n] [list $output]]
+            incr n
+        }
+    }
+    return [list $frequencies $responses]
+}
+
+# nominal arms of about 1 kohm and 8 pF, 2 kohm and 6.1 pF, one of them at twice its value
+proc faultyCombiner {index} {
+    set values {1000 1000 1000 1000 8e-12 8e-12 8e-12 8e-12 2000 2000 2000 2000 6.1e-12 6.1e-12 6.1e-12 6.1e-12 9.8e3 0.98e-12}
+    lset values $index [expr {2.0 * [lindex $values $index]}]
+    return [model::fit_combiner {*}[combinerCase $values]]
+}
+
+test model-6.2 {a combiner fit finds R10 at twice the other first-stage arms} -body {
+    set fit [faultyCombiner 0]
+    list [expr {[dict get $fit fit_error_db] < 1e-2}] [expr {[dict get $fit fit_error_deg] < 0.1}] \
+        [near [expr {[dict get $fit combiner_r10_ohm] / [dict get $fit combiner_r12_ohm]}] 2.0 0.1] \
+        [near [expr {[dict get $fit combiner_r11_ohm] / [dict get $fit combiner_r13_ohm]}] 1.0 0.05]
+} -result {1 1 1 1}
+
+test model-6.3 {a combiner fit finds R13 at twice the other first-stage arms} -body {
+    set fit [faultyCombiner 3]
+    list [expr {[dict get $fit fit_error_db] < 1e-2}] \
+        [near [expr {[dict get $fit combiner_r13_ohm] / [dict get $fit combiner_r11_ohm]}] 2.0 0.1] \
+        [near [expr {[dict get $fit combiner_r10_ohm] / [dict get $fit combiner_r12_ohm]}] 1.0 0.05]
+} -result {1 1 1}
+
+test model-6.4 {a combiner fit needs all four responses} -body {
+    lassign [combinerCase $arms] frequencies responses
+    model::fit_combiner $frequencies [lrange $responses 0 2]
+} -returnCodes error -result "four combiner responses expected, 3 given"
+
+test model-6.5 {a combiner response of zero is refused} -body {
+    lassign [combinerCase $arms] frequencies responses
+    lset responses 1 [lrepeat [llength $frequencies] {0.0 0.0}]
+    model::fit_combiner $frequencies $responses
+} -returnCodes error -result "a combiner response of zero"
+
+test model-7.1 {fit errors within 0.1 dB and 1 degree pass, and either beyond fails} -body {
+    list [catch {model::check_fit ifamp_i 0.05 0.5}] [catch {model::check_fit ifamp_i 0.2 0.5}] \
+        [catch {model::check_fit combiner 0.05 2.0}]
+} -result {0 1 1}
+
+proc switchPrinted {} {
+    set printed {}
+    for {set state 0} {$state < 8} {incr state} {
+        lappend printed state${state}_switch_gain [expr {0.9 + 0.01 * $state}]
+    }
+    return $printed
+}
+
+test model-8.1 {the switch gain is the mean over the eight test states} -body {
+    near [model::switch_gain [switchPrinted]] 0.935 1e-12
+} -result 1
+
+test model-8.2 {a missing test state is refused} -body {
+    model::switch_gain [dict remove [switchPrinted] state5_switch_gain]
+} -returnCodes error -result "no state5_switch_gain"
+
+test model-8.3 {a garbled or zero switch gain is refused} -body {
+    list [catch {model::switch_gain [dict replace [switchPrinted] state2_switch_gain x0.9]}] \
+        [catch {model::switch_gain [dict replace [switchPrinted] state6_switch_gain 0.0]}]
+} -result {1 1}
+
+# the channel records place the LO at 50 MHz
+proc channelWithLo {arguments} {
+    set saved $model::oscillator
+    set model::oscillator 50e6
+    set status [catch {model::channel {*}$arguments} result]
+    set model::oscillator $saved
+    return -code $status $result
+}
+
+test model-9.1 {channel IRR and gain with the RF fitted at each tone} -body {
+    set figures [channelWithLo [list [file join $cases channel_record.txt]]]
+    list [near [dict get $figures gain14_db] [expr {20.0 * log10(0.30 / 0.021)}] 1e-6] \
+        [near [dict get $figures gain18_db] [expr {20.0 * log10(0.36 / 0.019)}] 1e-6] \
+        [near [dict get $figures irr14_db] [expr {20.0 * log10((0.30 / 0.021) / (0.006 / 0.020))}] 1e-6] \
+        [near [dict get $figures irr18_db] [expr {20.0 * log10((0.36 / 0.019) / (0.0045 / 0.022))}] 1e-6]
+} -result {1 1 1 1}
+
+test model-9.2 {channel IRR and gain against a given RF amplitude} -body {
+    set figures [channelWithLo [list [file join $cases channel_record.txt] 0.02]]
+    list [near [dict get $figures gain14_db] [expr {20.0 * log10(0.30 / 0.02)}] 1e-6] \
+        [near [dict get $figures gain18_db] [expr {20.0 * log10(0.36 / 0.02)}] 1e-6] \
+        [near [dict get $figures irr14_db] [expr {20.0 * log10(0.30 / 0.006)}] 1e-6] \
+        [near [dict get $figures irr18_db] [expr {20.0 * log10(0.36 / 0.0045)}] 1e-6]
+} -result {1 1 1 1}
+
+test model-9.3 {a channel record that ends inside the image window is refused} -body {
+    channelWithLo [list [file join $cases channel_truncated.txt]]
+} -returnCodes error -match glob -result "*is not inside the record*"
+
+test model-9.4 {a channel record without the IF outputs is refused} -body {
+    channelWithLo [list [file join $cases half_open.txt] 0.02]
+} -returnCodes error -match glob -result "*no column ifp"
+
+test model-10.1 {the worst difference is found in either figure and in either order} -body {
+    list [model::worst_difference {a 1.0 b 5.0} {a 1.5 b 4.0} {a b}] \
+        [model::worst_difference {a 1.5 b 4.0} {a 1.0 b 5.0} {a b}] \
+        [model::worst_difference {a 3.0 b 1.0} {a 1.0 b 1.5} {a b}] \
+        [model::worst_difference {a 3.0 b 1.0} {a 1.0 b 1.5} {b}]
+} -result {1.0 1.0 2.0 0.5}
+
+test model-10.2 {a figure missing from one side is refused} -body {
+    model::worst_difference {a 1.0 b 2.0} {a 1.0} {a b}
+} -returnCodes error -result "no b to compare"
+
+test model-11.1 {linear solution needs a row exchange} -body {
+    set x [model::solve {{0.0 2.0 1.0} {1.0 1.0 0.0} {2.0 0.0 3.0}} {7.0 3.0 11.0}]
+    list [near [lindex $x 0] 1.0 1e-12] [near [lindex $x 1] 2.0 1e-12] [near [lindex $x 2] 3.0 1e-12]
+} -result {1 1 1}
+
+test model-11.2 {a singular system is refused} -body {
+    model::solve {{1.0 2.0} {2.0 4.0}} {1.0 2.0}
+} -returnCodes error -result "singular system"
 
 cleanupTests
