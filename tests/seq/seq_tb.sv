@@ -180,7 +180,7 @@ module seq_tb;
     localparam integer samples = $rtoi(read_cycles * clock_ns / step_ns);
 
     // TEST within 0.5% (0.04 dB) of the expected tone. The expected reading carries the model's gains,
-    // amplifier pole and compression, so only its IF node poles (0.01% at 1 MHz) are left out, and the
+    // amplifier response and compression, so only its IF node poles (0.01% at 1 MHz) are left out, and the
     // bound stays well inside the 0.2 dB test-pin agreement.
     localparam real tolerance = 0.005;
 
@@ -236,16 +236,6 @@ module seq_tb;
             #(step_ns);
         end
     end
-
-    // The model realises each amplifier's 16 MHz gain g as a / (1 + j f / p), one pole through g
-    // with a = |g|^2 / re(g), so at the tone it reads near a, about 1 dB above |g|.
-    task automatic amplifier_gain(input real re, input real im, output real gain_re, output real gain_im);
-        real dc, ratio;
-        dc = (re ** 2 + im ** 2) / re;
-        ratio = tone_hz / dut.intermediate_hz * -im / re;
-        gain_re = dc / (1.0 + ratio ** 2);
-        gain_im = -dc * ratio / (1.0 + ratio ** 2);
-    endtask
 
     // fundamental of vsat tanh(x / vsat) over the input amplitude
     function automatic real compression(input real amplitude, input real vsat);
@@ -345,8 +335,9 @@ module seq_tb;
         logic [7:0] word, previous, readback;
         integer m;
 
-        amplifier_gain(dut.ifamp_i_gain_re, dut.ifamp_i_gain_im, gain_i_re, gain_i_im);
-        amplifier_gain(dut.ifamp_q_gain_re, dut.ifamp_q_gain_im, gain_q_re, gain_q_im);
+        // each amplifier's gain at the tone, from the model's own poles and zeros
+        dut.ifamp_response(0, tone_hz, gain_i_re, gain_i_im);
+        dut.ifamp_response(1, tone_hz, gain_q_re, gain_q_im);
         full_i = full_reading(gain_i_re, gain_i_im, dut.vsat_i);
         full_q = full_reading(gain_q_re, gain_q_im, dut.vsat_q);
 
