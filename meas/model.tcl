@@ -21,10 +21,9 @@ namespace eval model {
     variable channelStarts {200e-9 800e-9}
     variable channelDuration 500e-9
 
-    # block fits: frequencies normalised to 16 MHz, and the worst fit error that a block may leave
+    # worst error that a block's fit may leave, and the combiner's values in the model's order
     variable fitLimitDb 0.1
     variable fitLimitDeg 1.0
-    variable combinerStates {a0 a1 a2 a3 op b1 on b3}
     variable combinerNames {
         combiner_r10_ohm combiner_r11_ohm combiner_r12_ohm combiner_r13_ohm
         combiner_c10_f combiner_c11_f combiner_c12_f combiner_c13_f
@@ -36,6 +35,7 @@ namespace eval model {
     variable loadOhm 10e3
     variable loadFarad 1e-12
     variable wireFarad 30e-15
+
     # fundamental of vsat tanh(x / vsat) driven by a sine, at 1 dB compression, over vsat
     variable tanhOp1db 0.6352
 }
