@@ -31,4 +31,4 @@ With the planted combiner fault, the fit finds R10 at 2.0 times R12, and irr_mod
 
 ## Cost
 
-The channel transient takes about 175 s a corner and the two fits about 5 s. A model bench run took 387 s of user and system time at tt and 370 s at ss_hot, within the 7 CPU-minutes a corner of the plan. The model steps at 10 ps at about 0.4 simulated microseconds per CPU second in Icarus (irr run of 0.8 us in 1.88 s, channel run of 1.3 us in 3.34 s), against 1.0 before. Icarus steps scalars about ten times faster than array elements, so the combiner's step matrices are copied into scalars.
+The channel transient takes about 175 s a corner and the two fits about 5 s. A model bench run took 389 s of user and system time at tt and 370 s at ss_hot, within the 7 CPU-minutes a corner of the plan. The model steps at 10 ps at about 0.4 simulated microseconds per CPU second in Icarus (irr run of 0.8 us in 1.88 s, channel run of 1.3 us in 3.34 s), against 1.0 before. Icarus steps scalars about ten times faster than array elements, so the combiner's step matrices are copied into scalars.
