@@ -53,7 +53,7 @@ rforce7 gforce7 xdut.g7 1e12 noisy=0
 
 * poly resistor check, the Rin size alone, fed a current
 icheck 0 rcheck dc 10u ac 1
-xrcheck rcheck 0 0 sky130_fd_pr__res_high_po W=1.41 L=7.45
+xrcheck rcheck 0 0 sky130_fd_pr__res_high_po W=2.85 L=7.52
 
 .control
 set num_threads=1
@@ -151,6 +151,8 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set him = "$&him"
   noise v(ifp, ifn) vrf lin 1 16meg 16meg 1
   let onoise = onoise_spectrum
+
+  * each generator's share, for the budget in meas/noise.tcl
   write contributions_$j all
   let theta = 2 * pi * $j / 16
   echo "state $&theta $hre $him $&onoise" >> noise.txt

@@ -19,49 +19,49 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {19 uA diode at low overdrive, so TAIL and CTAIL stay out of triode at ss_cold. Twice the first current, to charge the wide source gates twice as fast at power-up} -40 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MTAIL L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MTAIL L=1 W=512 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {80 uA input tail} 260 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCTAIL L=1 W=148 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {300 uA input tail, four times the first cut, so the pair gm triples and its noise voltage falls} 260 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCTAIL L=1 W=132.7 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=CTAIL}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {92 uA CMFB tail, twice the load current, sized to put the output common mode on VCM} 560 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MOUTP L=1 W=736 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {82 uA CMFB tail, twice the diode current, so each diode carries a quarter of its load} 560 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MOUTP L=1 W=520 nf=65 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {about 440 uA class A source mirrored from the diode, no bias loop} 860 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MOUTN L=1 W=736 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {about 310 uA class A source mirrored from the diode, no bias loop. The combiner at twice the impedance needs less.} 860 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MOUTN L=1 W=520 nf=65 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {matches MOUTP} 1160 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MINP L=1 W=256 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MINP L=0.5 W=512 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=TAIL}
-T {lvt for tail headroom at VCM, 256 um2 for about 1 mV of pair offset} -40 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MINN L=1 W=256 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for tail headroom at VCM. Short and wide for gm near weak inversion, 256 um2 for about 1 mV of pair offset} -40 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MINN L=0.5 W=512 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 200 0 0 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 230 0 1 {name=l27 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 320 200 0 1 {name=l28 sig_type=std_logic lab=TAIL}
 T {matches MINP} 260 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MLOADP L=2 W=9.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MLOADP L=1 W=16.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l29 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 580 200 0 0 {name=l30 sig_type=std_logic lab=CMB}
 C {lab_pin.sym} 620 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {45 uA load, sinks the pair and the keeper, long for matching} 560 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLOADN L=2 W=9.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {155 uA load, sinks the pair and the keeper. Four fingers of the diode, so the ratio holds at every corner.} 560 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLOADN L=1 W=16.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l33 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 880 200 0 0 {name=l34 sig_type=std_logic lab=CMB}
 C {lab_pin.sym} 920 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
@@ -91,13 +91,13 @@ C {lab_pin.sym} 280 400 0 0 {name=l50 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 430 0 1 {name=l51 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 320 400 0 1 {name=l52 sig_type=std_logic lab=SREF}
 T {CMFB reference side, matches MSENSE} 260 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MCMB L=2 W=9.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MCMB L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l53 sig_type=std_logic lab=CMB}
 C {lab_pin.sym} 580 400 0 0 {name=l54 sig_type=std_logic lab=CMB}
 C {lab_pin.sym} 620 430 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {45 uA diode, equal to each load so CMB stays fast} 560 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCMR L=2 W=9.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {39 uA diode, one finger of each load. Short to keep the CMB pole above the common-mode unity gain.} 560 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCMR L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l57 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 880 400 0 0 {name=l58 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 920 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -113,11 +113,11 @@ C {lab_pin.sym} 300 570 0 0 {name=l64 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 300 630 0 0 {name=l65 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 280 600 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {matches RZP} 260 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CMILP model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CMILP model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l67 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 600 630 0 0 {name=l68 sig_type=std_logic lab=OUTP}
-T {0.25 pF Miller, about 34 MHz loop unity at tt} 560 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMILN model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+T {0.88 pF Miller, about 37 MHz loop unity at tt with the pair at three times its first gm} 560 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMILN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l69 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 900 630 0 0 {name=l70 sig_type=std_logic lab=OUTN}
 T {matches CMILP} 860 645 0 0 0.15 0.15 {}
