@@ -28,6 +28,9 @@ vsel4 fsel4 0 0
 * AC current into return 0 in normal operation, for the resistance of its VBIAS pass
 iprobe 0 xdut.ret0 dc 0 ac {normal}
 
+* operating points well inside the 0.1 mV that VBIAS must keep against the transient
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set numdgt=12

@@ -57,7 +57,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R12. Combiner IRR share overstated
      - minor
      - budget carries 38.8 dB
-     - combiner bench (signoff sim, tt, schematic): 38.8 dB, and the combiner's response to both sequences in the model bench at every corner of the CI run (combiner_wanted and combiner_unwanted, 38.8 dB apart at tt), which the model's IRR carries
+     - combiner bench (signoff sim, tt, schematic): 38.8 dB, and the combiner's network fitted arm by arm from its four single-input responses in the model bench at every corner of the CI run, which the model's IRR carries
    * - R13. Test mux on the mixer nodes cannot see the IF path
      - serious
      - the mixer outputs are MIP to MQN and the amplifier outputs IFIP to IFQN, the mux taps IFIP to IFQN, and the .ac reference is read differentially there
@@ -78,3 +78,52 @@ Findings on the plan, with the fix taken into the architecture and the test or r
      - minor
      - the load edge clears the dwell counter
      - sequencer bench case reloading from DWELL 15 after 30000 cycles to DWELL 3, checked on each of the next 80 edges (met)
+
+Beyond the specification
+------------------------
+
+Findings on the plan's work beyond the specification (noise, linearity, the model across the channel and the trim). The trim is not built yet, so R18, R19, R24 and R25 stand open for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - R18. A reading with the LO off cannot see the phase error that the trim must remove
+     - serious
+     - readings in test mode with the LO running (OBSERVE), mux gates widened to a 150 MHz pole, the combiner's residue as a fixed offset from a named tt run
+     - not covered yet: the trim search on mismatch samples comes with the trim, which is not built (signoff/pending, iq_trim)
+   * - R19. A trim whose reset code is mid-scale would be set to full scale by every bench
+     - serious
+     - signed trim steps about mid-scale, so all zeros means no trim, and readback recirculates SDO into SDI
+     - not covered yet: every locked row run with the trim pins low, and the sequencer bench's reset, readback and reload cases, come with the trim
+   * - R20. Two more chain runs a corner broke the CPU budget
+     - serious
+     - one transient carries both wanted tones in one 500 ns window and both images in the next, with the model bench budgeted at 7 CPU-minutes a corner
+     - benches/channel.sp in the model bench at every corner of the CI run, and the CPU time of the model bench and of the whole run in the README
+   * - R21. A symmetric combiner in the model would hide the planted combiner fault
+     - serious
+     - each arm's R and C fitted on its own from the four single-input .ac responses
+     - the planted combiner fault (tests/faults/combiner_stage_length.patch) failing irr_model at every corner of the CI run
+   * - R22. A current-mode interface cannot be had at this power
+     - serious
+     - the lever is dropped, and the attempts are a quieter amplifier, a lower-impedance interface and a DC-decoupled Rin
+     - the noise budget and the three attempt notes (doc/notes/noise-linearity-budget.md and noise-linearity-attempt-1.md to -3.md), with their tt runs on the extracted core
+   * - R23. The model's image rejection is right at 16 MHz only
+     - serious
+     - each amplifier's poles and zeros and each combiner arm in the model, checked against the transistors at 14 and 18 MHz
+     - the project's rows model_channel_irr (at most 2 dB) and model_channel_gain (at most 0.5 dB) at every corner of the CI run
+   * - R24. The Monte Carlo records hold totals at the amplifier outputs only
+     - minor
+     - each sample's phase at the mixer nodes is recorded beside the amplifier outputs
+     - not covered yet: the 200-sample trim run comes with the trim
+   * - R25. A gain step moves the Q path's phase through its loop gain
+     - minor
+     - the trim algorithm includes the phase that a gain step brings
+     - not covered yet: the trim bench and the tester's algorithm come with the trim
+   * - R26. More coupling capacitance gains little swing and slows VBIAS
+     - minor
+     - the coupling capacitors stay at their size
+     - the factor-2 interface of attempt 2 (doc/notes/noise-linearity-attempt-2.md), whose idle run failed its VBIAS settling check with the coupling capacitors doubled, and the core bench's gate_amplitude_v held to 0.30 V at every corner of the CI run in the core's configuration
