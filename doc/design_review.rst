@@ -12,7 +12,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
      - covered by
    * - R1. Gain budget could not close with VBIAS above threshold
      - serious
-     - VBIAS about 100 mV below the replica threshold, Rin at least four times the mixer source, block gain budget
+     - VBIAS about 100 mV below the replica threshold, Rin at least four times the mixer source, block gain budget. Since the DC-decoupled input, Rin is 1 kohm behind 30 pF and the offset no longer bounds it
      - chain gain_db at every corner, with mixer_db, ifamp_db and combiner_loss_db beside it (met with the core extracted)
    * - R2. Test-mode reference taken at the reset state
      - serious
@@ -36,8 +36,8 @@ Findings on the plan, with the fix taken into the architecture and the test or r
      - CPU time of each bench and of the whole run, recorded in the README from the CI run, and one chain run at tt with 0.5 us of settling before each window (IRR within 0.005 dB, gain within 0.001 dB)
    * - R7. Output stage compressed into the combiner
      - minor
-     - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm
-     - model iip3_dbm at every corner in the CI run, with each amplifier's compression from its own level sweep (0.76 V differential at 1 dB at tt) and the mixer's from the core bench at -15 dBm. The stretch +5 dBm is not met (-3.8 to -2.6 dBm) because the pumped switches compress before the amplifiers. One transistor two-tone run of the chain outside CI (`make twotone`, tt, extracted core, -20 dBm a tone) read IM3 of -33.7 dBc at IFP/IFN and -34.3 dBc already at MIP/MIN, an IIP3 of -3.1 dBm, against the model's -33.2 dBc and -3.4 dBm at the same level
+     - class AB or 0.5 mA a branch, combiner stages near 1 and 2 kohm; since the quieter amplifiers, 310 uA a branch into a combiner of 2 and 4 kohm
+     - model iip3_dbm at every corner in the CI run of commit 6be0258, with each amplifier's compression from its own level sweep (0.73 V differential at 1 dB at tt) and the mixer's from the core bench at -15 dBm. The stretch +5 dBm is not met (-3.3 to -2.7 dBm). One transistor two-tone run of the chain outside CI (`make twotone`, tt, extracted core, -20 dBm a tone, the cells of commit 18900e8) read IM3 of -35.3 dBc at IFP/IFN, -35.3 dBc at the amplifier outputs and -36.2 dBc at MIP/MIN, an IIP3 of -2.36 dBm, so the output stage adds less than 1 dB to the switches' products
    * - R8. Even and odd phases had unequal source resistance
      - minor
      - odd arms of 120/17 units
@@ -73,7 +73,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
    * - R16. A reset might draw a new mismatch sample
      - serious if so
      - the transient and the .ac reference run as two decks of one testmode run, with the same corner and seed, because Icarus cannot restart within one ngspice process. VBIAS is printed in the transient and in each .ac, and the run fails when they differ by more than 0.1 mV
-     - testmode bench on 12 samples, largest difference 10 uV
+     - testmode bench on 12 samples, with the .ac operating points held to reltol 1e-5 since the DC-decoupled input (doc/notes/testmode-vbias-reltol.md)
    * - R17. A reload with a smaller DWELL could leave state 0 running
      - minor
      - the load edge clears the dwell counter

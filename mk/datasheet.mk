@@ -5,7 +5,7 @@ DATASHEET_PLOT := $(DATASHEET_PYTHON) doc/plot.py
 DATASHEET_OUT := build/datasheet
 DATASHEET_SIGNOFF := build/signoff/sulharmix
 DATASHEET_ROOT := .
-CROSSINGS_COMMIT := 49308f3
+CROSSINGS_COMMIT := 18900e8
 MONTECARLO_RECORD := doc/records/montecarlo.txt
 
 LOOP_RUN := $(DATASHEET_OUT)/loop
@@ -65,7 +65,7 @@ $(TESTMODE_RUN)/spec/testmode/tt_sample_1/testmode.txt: benches/testmode.tcl ben
 doc/testmode.png: $(TESTMODE_RUN)/spec/testmode/tt_sample_1/testmode.txt doc/plot.py | datasheet-python
 	$(DATASHEET_PLOT) testmode --run $(TESTMODE_RUN) --sample tt_sample_1 -o $@
 
-$(MODEL_RUN)/spec/model/tt/twotone.txt: benches/model.tcl benches/model_blocks.sp benches/model_tb.sv \
+$(MODEL_RUN)/spec/model/tt/twotone.txt: benches/model.tcl benches/model_blocks.sp benches/channel.sp benches/model_tb.sv \
 		benches/core.sp benches/chain.sp rtl/sulharmix_model.sv rtl/sulharmix_seq.sv meas/model.tcl \
 		meas/run.tcl meas/chain_post.tcl meas/irr.tcl $(LAYOUT_GDS) $(BENCH_INPUTS)
 	$(call bench_run,model,0,$(MODEL_RUN))

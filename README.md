@@ -1,6 +1,6 @@
 # sulharmix
 
-sulharmix is a 2.44 GHz sub-harmonic Hartley image-reject downconverter in SKY130 (sky130A) for the 16 MHz low-IF receiver of a 2.4 GHz radio. The LO runs at 1.22 GHz, half the RF, and two double-balanced resistive mixers of gate-pumped nfet_01v8_lvt switch pairs are driven from an eight-phase octature network. Fully differential IF amplifiers with common-mode feedback follow the mixers, and an RC polyphase combiner takes the upper sideband and rejects the image.
+sulharmix is a 2.44 GHz sub-harmonic Hartley image-reject downconverter in SKY130 (sky130A) for the 16 MHz low-IF receiver of a 2.4 GHz radio. The LO runs at 1.22 GHz, half the RF, and two double-balanced resistive mixers of gate-pumped nfet_01v8_lvt switch pairs are driven from an eight-phase octature network. Fully differential IF amplifiers with common-mode feedback follow the mixers through DC-blocked input resistors, and an RC polyphase combiner takes the upper sideband and rejects the image.
 
 ```
 LOP,LON -> octature network -> PH0..PH7 -> coupling caps -> switch array -> MIP..MQN -> IF amp I/Q -> IFIP..IFQN -> combiner -> IFP,IFN
@@ -26,60 +26,80 @@ The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, R
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 49d0340 with an empty HOME (the CI run), unless the text names another run. Both configurations ended in SIGNOFF PASS, and signoff/pending holds only the two stretch rows. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
+Every figure below is from one run of .ci/run on a clean clone of commit 6be0258 with an empty HOME (the CI run), unless the text names another run. Both configurations ended in SIGNOFF PASS, and signoff/pending holds the two stretch rows and the trim, which is not built yet. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
 |---|---|---|---|---|---|---|---|---|
-| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.83 | 33.84 | 34.12 | 37.11 | 30.28 | extracted core | met |
-| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.31 | 33.99 | 34.13 | 38.69 | | extracted core | met |
-| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 7.80 | 8.27 | 7.50 | 8.09 | | extracted core | met |
-| IF output offset (idle offset_mv) | at most 40 mV | | | | | 8.80 | extracted core | met |
-| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 100.9 | 99.8 | 103.1 | | extracted core | met |
-| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.64 | 1.40 | 2.47 | 3.62 | | extracted core | met |
-| supply power (idle power_mw) | at most 5 mW | 4.30 | | | | | extracted core | met |
-| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.0035 | extracted core | met |
-| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 61.2 | 62.5 | 62.0 | 60.2 | | schematic | met |
-| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 60.4 | 66.4 | 62.8 | 58.0 | | schematic | met |
-| IRR on the model (model irr_db) | at least 25 dB | 34.17 | 34.03 | 34.09 | 36.90 | | model | met |
-| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.34 | 0.19 | 0.03 | 0.22 | | model, extracted core | met |
+| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.72 | 33.70 | 33.96 | 36.86 | 30.94 | extracted core | met |
+| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.35 | 34.00 | 34.03 | 38.76 | | extracted core | met |
+| LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | 0.360 | 0.355 | 0.354 | 0.357 | | extracted core | met |
+| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 6.77 | 7.66 | 6.12 | 7.31 | | extracted core | met |
+| IF output offset (idle offset_mv) | at most 40 mV | | | | | 1.14 | extracted core | met |
+| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 101.0 | 100.1 | 102.4 | | extracted core | met |
+| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.67 | 4.94 | 3.12 | 2.94 | | extracted core | met |
+| supply power (idle power_mw) | at most 5 mW | 4.16 | | | | | extracted core | met |
+| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.057 | extracted core | met |
+| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 72.1 | 73.4 | 72.8 | 71.4 | | schematic | met |
+| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 61.3 | 68.5 | 63.6 | 58.9 | | schematic | met |
+| IRR on the model (model irr_db) | at least 25 dB | 34.08 | 33.92 | 33.89 | 36.70 | | model | met |
+| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.36 | 0.22 | 0.07 | 0.16 | | model, extracted core | met |
+| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | 0.27 | 0.34 | 0.58 | 0.28 | | model, extracted core | met |
+| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | 0.13 | 0.13 | 0.21 | 0.06 | | model, extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
 | sequencer routing and DRC violations (flow violations) | 0 | 0 | | | | | stock flow | met |
 | sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.43, 0.127 | | | | | stock flow | met |
-| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.41 | -3.19 | -3.79 | -2.65 | | model | unmet, stretch |
-| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 25.9 | 25.4 | 26.2 | 25.6 | | extracted core | unmet, stretch |
+| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.22 | -3.28 | -3.34 | -2.72 | | model | unmet, stretch |
+| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 22.1 | 21.7 | 22.3 | 22.0 | | extracted core | unmet, stretch |
 
-signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core row is judged in its own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction. On the 12 mismatch samples the LO leakage read 87.4 to 102.8 dB. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's.
+signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core rows are judged in their own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's.
 
 The figures printed beside the rows show where the gain and the image rejection come from.
 
 | figure (chain, tt, extracted core) | value | meaning |
 |---|---|---|
-| mixer_db | -6.58 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin into the virtual ground |
-| ifamp_db | 15.24 dB | IFIP-IFIN over MIP-MIN |
-| combiner_loss_db | -0.86 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
-| irr_iq_db | 36.27 dB | IRR expression of the amplifier outputs |
-| mismatch_db, phase_error_deg | 0.019 dB, -1.76 degrees | I/Q amplitude and phase error at the amplifier outputs |
+| mixer_db | -7.90 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin and its series capacitor into the virtual ground |
+| ifamp_db | 17.57 dB | IFIP-IFIN over MIP-MIN |
+| combiner_loss_db | -2.90 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
+| irr_iq_db | 36.30 dB | IRR expression of the amplifier outputs |
+| mismatch_db, phase_error_deg | 0.026 dB, -1.75 degrees | I/Q amplitude and phase error at the amplifier outputs |
 
 | figure (loop, tt, schematic) | value |
 |---|---|
-| differential and common-mode unity-gain frequency | 34.0 and 36.7 MHz |
-| differential loop gain at 10 kHz | 38.5 dB |
-| closed-loop IF gain at 16 MHz, and its change from 100 kHz | 14.18 dB, +0.29 dB |
-| tail source margin (ss_cold, the lowest) | 331 mV |
-| amplifier supply current from the operating point | 1.06 mA |
+| differential and common-mode unity-gain frequency | 36.8 and 39.1 MHz |
+| differential loop gain at 10 kHz | 46.0 dB |
+| closed-loop IF gain at 16 MHz | 15.37 dB |
+| tail source margin (ss_cold, the lowest) | 382 mV |
+| output common mode from VCM | -9.4 mV |
+| amplifier supply current from the operating point | 1.02 mA |
 
-The model's IIP3 misses the stretch limit because the pumped switches compress before the amplifiers. The model bench takes the mixer's compression from the core bench at -15 dBm and each amplifier's from its level sweep. A transistor two-tone run of the chain at tt outside CI (`make twotone`, -20 dBm a tone, extracted core, on the working tree committed as 39d8248) read IM3 of -33.7 dBc at IFP/IFN and -34.3 dBc at MIP/MIN, an IIP3 of -3.1 dBm, against the model's -33.2 dBc and -3.4 dBm (doc/notes/model-mixer-compression.md).
+The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB lower than with the former DC-coupled input. The amplifier's DC noise gain is one, which is why the offset fell from 8.8 mV to 1.1 mV.
+
+The model follows the transistors across the channel. At 14 and 18 MHz above twice the LO the transistor chain's IRR reads 35.04 and 34.59 dB at tt and is lowest at 29.38 dB (ff_cold, 14 MHz), where the model reads 29.36 dB.
 
 Four planted faults are caught in the CI run:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_dm, 27.8 to 29.8 degrees |
-| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.9 to 20.8 dB |
-| tests/faults/combiner_stage_length.patch | combiner resistor R10 drawn at the second stage's length | irr_model, 20.8 to 24.2 dB, through the combiner's response in the model bench |
-| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1210844 failed checks |
+| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_dm, 33.6 to 37.3 degrees |
+| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.5 to 20.0 dB |
+| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model, 21.0 to 24.9 dB, through the combiner's response in the model bench |
+| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1210843 failed checks |
 
-The combiner alone passes the wanted sequence at -0.85 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches in signoff/sulharmix.toml because no row of that configuration uses them.
+The combiner alone passes the wanted sequence at -2.89 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches in signoff/sulharmix.toml because no row of that configuration uses them.
+
+## Noise and linearity
+
+The noise bench prints each device group's share of the output noise, and `make twotone` prints IM3 at the RF nodes, the mixer nodes, the amplifier outputs and the IF output. doc/notes/noise-linearity-budget.md holds the budget and the comparison of the attempts. Three levers were tried, each recorded in its own note, and the design now carries the first and the third.
+
+| design (tt, extracted core unless noted) | NF, estimate | IIP3, transistor two-tone at -20 dBm a tone | gain | IRR | power |
+|---|---|---|---|---|---|
+| before the attempts | 25.94 dB | -3.13 dBm | 7.80 dB | 33.83 dB | 4.30 mW |
+| attempt 1, a quieter amplifier (doc/notes/noise-linearity-attempt-1.md) | 23.45 dB | -2.83 dBm | 4.97 dB | 33.79 dB | 4.16 mW |
+| attempt 2, a lower-impedance interface at a factor of 2 (schematic, doc/notes/noise-linearity-attempt-2.md) | 25.66 dB | -3.16 dBm | 7.28 dB | 37.02 dB | no figure |
+| attempt 3, a DC-decoupled 1 kohm Rin (doc/notes/noise-linearity-attempt-3.md) | 24.96 dB | -5.86 dBm | 12.67 dB | 33.84 dB | 4.30 mW |
+| adopted, attempts 1 and 3 with Rf at 8 kohm | 22.07 dB | -2.36 dBm | 6.77 dB | 33.72 dB | 4.16 mW |
+
+The adopted design's noise at tt is shared among Rin (33.1%), the amplifiers' input pairs with their loads (47.9%), Rf (7.6%), the switches and the rest of the core (7.8%), the combiner (2.1%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads -3.22 dBm at tt, 0.9 dB below the transistors. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
 
 ## Drawn core
 
@@ -90,11 +110,11 @@ layout/sulharmix_core.tcl builds the core in eight columns, one for each phase, 
 | PH0..PH7 | 27.77 to 27.83 fF | 0.06 fF |
 | G0..G7 | 35.56 to 35.68 fF | 0.12 fF |
 
-The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracted netlist of the CI run. Both spreads are well inside the 1 fF that the phase budget allows. The extraction lowers the gate amplitude from 0.40 V on the schematic to 0.36 V peak at tt, which is below the 0.38 V of the plan's budget and above its 0.30 V floor. The conversion gain did not fall with it (7.80 dB at tt against 7.67 dB on the schematic).
+The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracted netlist of the CI run. Both spreads are well inside the 1 fF that the phase budget allows. The extraction lowers the gate amplitude from 0.40 V on the schematic to 0.36 V peak at tt, which is below the 0.38 V of the plan's budget, and the core bench holds it to the plan's 0.30 V floor at every corner (gate_swing, a row of the core's configuration). Every resistor's guard ring is tied to the VSS spine by metal: li bridges join the octature resistors' rings across their 0.37 um gaps under an m1 rail, each stage resistor's ring drops to that rail in m1, and a second m1 rail crosses the bias resistors with contacts on both sides of each ring.
 
 ![core layout](doc/sulharmix_core.png)
 
-The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, from a run on the schematic before the core was drawn, where every block met every row. A 200-sample mismatch run of the chain at tt (doc/montecarlo.md) was made on the schematic at commit 5945f2c, and its per-sample figures are in doc/records/montecarlo.txt.
+The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, from a run on the schematic of the adopted design at commit 18900e8, where every block met every row. The lowest common-mode loop margin falls at ff_hot_low (49.1 degrees). A 200-sample mismatch run of the chain at tt (doc/montecarlo.md) was made on the schematic at commit 5945f2c, before the quieter amplifiers and the DC-decoupled Rin, and its per-sample figures are in doc/records/montecarlo.txt. It has not been repeated on the adopted design.
 
 ## Set-up and use
 
@@ -109,7 +129,7 @@ The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSP
 | `make crossings` | each block's shortest bench at the three crossings, on the schematic (about 9 CPU-minutes) |
 | `make montecarlo` | the chain at tt on 200 mismatch samples, on the schematic (about 5 CPU-hours) |
 | `make plot` | renders doc/sulharmix_core.png from the GDS with KLayout's Python module |
-| `make model` | runs the model bench at tt (about 3.5 CPU-minutes) |
+| `make model` | runs the model bench at tt (about 6.5 CPU-minutes) |
 | `make twotone` | the transistor two-tone run of the chain at tt, -20 dBm a tone, against which the model's IM3 is recorded (about 4 CPU-minutes) |
 | `make datasheet` | the datasheet's plots (doc/*.png), from the sign-off run of `make check` in build/signoff, the committed records and fresh loop, testmode and model runs at tt |
 
@@ -124,13 +144,13 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 | loop | benches/loop.sp | Tian probes at OUTP and OUTN of the I amplifier, with the Q amplifier, the combiner and its load (doc/notes/ifamp-loop-method.md) |
 | loop_check | benches/loop_check.sp | the loop bench's probes on a two-pole loop of controlled sources and kit passives, against its exact return ratio |
 | testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp, testmode_circuit.spice and meas/testmode.tcl | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
-| noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states, an estimate (doc/notes/noise-estimate.md) |
+| noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states with each device's share, an estimate (doc/notes/noise-estimate.md, doc/notes/noise-linearity-budget.md) |
 | core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |
 | sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, and the restart, reload and TEST_EN cases. The reset test counts unknown outputs of the sequencer and the model. |
-| model | benches/model.tcl with model_blocks.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac gain and level sweep and the combiner's sequence response, the model in Icarus (IRR, then two tones of -20 dBm at 15 and 17 MHz above twice the LO), and the transistor chain at the same corner |
+| model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
 | flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |
-| twotone | benches/twotone.sp, meas/twotone_post.tcl, mk/twotone.toml | the transistor chain with two tones of -20 dBm, outside CI (`make twotone`) |
+| twotone | benches/twotone.sp, meas/twotone_post.tcl, mk/twotone.toml | the transistor chain with two tones of -20 dBm, IM3 at the RF nodes, mixer nodes, amplifier outputs and IF output, outside CI (`make twotone`) |
 
 ## Layout of the project
 
@@ -150,20 +170,20 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 49d0340, with an empty HOME, on an eight-core machine) took 19.5 minutes of wall time and 99.7 CPU-minutes of user and system time (98.9 and 0.8), counting the builds, both `signoff run` configurations with their four planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. A two-core machine would need about 50 minutes. The time of each run below is the time from its first file to its last in the same CI run, with eight runs sharing eight cores, so it is wall time.
+Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 6be0258, with an empty HOME, on an eight-core machine) took 128.2 CPU-minutes of user and system time (127.3 and 0.9), counting the builds, both `signoff run` configurations with their four planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. It took 30.5 minutes of wall time, while the datasheet's model and testmode runs shared the machine with it, and a two-core machine would need about 65 minutes. The time of each run below is the time from its first file to its last in the same CI run, with eight runs sharing eight cores, so it is wall time.
 
 | bench | runs | time a run |
 |---|---|---|
-| chain | 4 corners and 12 samples | 127 s |
-| idle | 4 corners and 12 samples | 92 s |
-| model | 4 corners, and 4 more for the planted combiner fault | 203 s |
-| flow | 1 | 115 s |
+| model | 4 corners, and 4 more for the planted combiner fault | 383 s |
+| chain | 4 corners and 12 samples | 130 s |
+| flow | 1 | 105 s |
+| idle | 4 corners and 12 samples | 85 s |
+| core | 4 corners, and 4 more for the planted fault | 44 s |
+| noise | 4 corners | 29 s |
 | testmode | 12 samples | 28 s |
-| noise | 4 corners | 23 s |
-| core | 4 corners, and 4 more for the planted fault | about 35 s |
-| sequencer | 1, and 1 more for the planted fault | 7 s |
+| sequencer | 1, and 1 more for the planted fault | 13 s |
 | loop | 4 corners, and 4 more for the planted fault | 1 s |
 
-A lone model run at tt took 210 s of user and system time (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`), within the plan's 5 CPU-minutes a corner. About 141 s of it is the transistor chain, about 70 s the two core runs, and a few seconds the amplifier and combiner deck and the two Icarus runs. A lone chain run at tt with the extracted core takes 141 s, above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays well inside its budget. A lone flow run took 136 s.
+A lone model run at tt took 389 s of user and system time (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, on the model's own commits before the adopted design), within the plan's 7 CPU-minutes a corner. About 175 s of it is the channel transient, about 141 s the transistor chain, about 70 s the two core runs, and a few seconds the amplifier and combiner deck, the fits and the Icarus runs. The model runs in Icarus at about 0.4 simulated microseconds per CPU second at its 10 ps step. A lone chain run at tt with the extracted core takes about 140 s, above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays inside its budget.
 
-The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch configuration, extracted core, on the tree of commit 39d8248) gave 33.838 dB and 7.7974 dB against 33.829 dB and 7.7973 dB in the CI run. The chain transient runs with a 10 ps step limit. At tt on the schematic, before the core was drawn, it gave the same IRR (33.487 dB) with a 5 ps limit and a gain 0.009 dB lower, at twice the time. The idle transient runs with a 20 ps limit, which at tt on the schematic gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. The step checks were not repeated with the extracted core.
+The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch configuration, extracted core, on the tree of commit 39d8248, before the adopted design) gave 33.838 dB and 7.7974 dB against 33.829 dB and 7.7973 dB in the CI run of that time. The chain transient runs with a 10 ps step limit. On the adopted design with the core extracted, a run at tt with a 5 ps limit (the chain deck with only its step limit changed, in a scratch copy of commit abf892b, whose circuits and chain bench are those of 6be0258) read 33.722 dB and 6.7654 dB, against 33.722 dB and 6.7681 dB with 10 ps. The idle transient runs with a 20 ps limit, which at tt on the schematic gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. That idle check was not repeated on the adopted design.
