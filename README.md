@@ -107,7 +107,7 @@ layout/sulharmix_core.tcl builds the core in eight columns, one for each phase, 
 
 | net group | capacitance in the extraction | spread |
 |---|---|---|
-| PH0..PH7 | 27.77 to 27.83 fF | 0.06 fF |
+| PH0..PH7 | 27.76 to 27.82 fF | 0.06 fF |
 | G0..G7 | 35.56 to 35.68 fF | 0.12 fF |
 
 The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracted netlist of the CI run. Both spreads are well inside the 1 fF that the phase budget allows. The extraction lowers the gate amplitude from 0.40 V on the schematic to 0.36 V peak at tt, which is below the 0.38 V of the plan's budget, and the core bench holds it to the plan's 0.30 V floor at every corner (gate_swing, a row of the core's configuration). Every resistor's guard ring is tied to the VSS spine by metal: li bridges join the octature resistors' rings across their 0.37 um gaps under an m1 rail, each stage resistor's ring drops to that rail in m1, and a second m1 rail crosses the bias resistors with contacts on both sides of each ring.
@@ -170,7 +170,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 6be0258, with an empty HOME, on an eight-core machine) took 128.2 CPU-minutes of user and system time (127.3 and 0.9), counting the builds, both `signoff run` configurations with their four planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. It took 30.5 minutes of wall time, while the datasheet's model and testmode runs shared the machine with it, and a two-core machine would need about 65 minutes. The time of each run below is the time from its first file to its last in the same CI run, with eight runs sharing eight cores, so it is wall time.
+Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 6be0258, with an empty HOME, on an eight-core machine) took 128.2 CPU-minutes of user and system time (127.3 and 0.9), counting the builds, both `signoff run` configurations with their four planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. It took 30.5 minutes of wall time, while the datasheet's model and testmode runs shared the machine with it, and a two-core machine would need about 65 minutes. A second clean-clone run on commit b5a0c22, which changed only documentation, the pending list's wording and the datasheet make fragment, gave the same figures and took 143.1 CPU-minutes (142.1 and 1.0) and 32.5 minutes of wall time with the machine otherwise idle, so the CPU time of one run varies by about 10%. The time of each run below is the time from its first file to its last in the same CI run, with eight runs sharing eight cores, so it is wall time.
 
 | bench | runs | time a run |
 |---|---|---|

@@ -178,7 +178,7 @@ The core (sulharmix_core) holds the octature network, the gate-coupling capacito
 
 | net group | capacitance in the extraction | spread |
 |---|---|---|
-| PH0..PH7 | 27.77 to 27.83 fF | 0.06 fF |
+| PH0..PH7 | 27.76 to 27.82 fF | 0.06 fF |
 | G0..G7 | 35.56 to 35.68 fF | 0.12 fF |
 
 Both spreads are inside the 1 fF that the phase budget allows (meas/netcap.tcl on the core's extracted netlist of the CI run). Every resistor's guard ring is tied to VSS by metal as well as through the substrate. The amplifiers, combiner, bias block, return selectors and test mux are not drawn in this release, and the sequencer's layout is the stock flow's result (flow/), which is not merged with the analog cells.
