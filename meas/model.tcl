@@ -202,15 +202,18 @@ proc model::irr {path rfAmplitude} {
 }
 
 # IIP3 from the weaker of the two tones against the stronger third-order product
-proc model::iip3 {path toneDbm {plus ifp} {minus ifn}} {
+proc model::iip3 {path toneDbm {plus ifp} {minus ifn} {frequencies {}}} {
     variable twoTones
     variable twoToneStart
     variable twoToneDuration
+    if {![llength $frequencies]} {
+        set frequencies $twoTones
+    }
     set record [irr::read_record $path]
-    lassign $twoTones low high
+    lassign $frequencies low high
     set products [list [expr {2.0 * $low - $high}] [expr {2.0 * $high - $low}]]
     set tones {}
-    foreach frequency $twoTones {
+    foreach frequency $frequencies {
         lappend tones [positive "tone at $frequency Hz" \
             [dict get [fit $record $plus $minus $frequency $twoToneStart $twoToneDuration] amplitude]]
     }

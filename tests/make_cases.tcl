@@ -169,6 +169,23 @@ writeLines noise_lower.txt [noiseLines 0.05 2.0 16]
 writeLines noise_fifteen.txt [noiseLines 2.0 0.05 15]
 writeLines noise_garbled.txt [lreplace [noiseLines 2.0 0.05 16] 12 12 "state 0.5 x 0.1 1e-8"]
 
+# two-tone records over 0 to 1.2 us: IF tones of 0.1 V at 15 and 17 MHz with products of 1 and 2 mV
+# at 13 and 19 MHz, and on the second pair tones of 0.1 V at 40 and 42 MHz with products of 3 and 1 mV
+# at 38 and 44 MHz; the swapped record moves the larger IF product to 13 MHz, the short one ends at 0.6 us
+proc twoToneRows {low high} {
+    set rows {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set t [expr {$k * 0.5e-9}]
+        set if [expr {[tone 0.1 15e6 0 $t] + [tone 0.1 17e6 20 $t] + [tone $low 13e6 40 $t] + [tone $high 19e6 60 $t]}]
+        set rf [expr {[tone 0.1 40e6 0 $t] + [tone 0.1 42e6 10 $t] + [tone 0.003 38e6 0 $t] + [tone 0.001 44e6 0 $t]}]
+        lappend rows [list $t [expr {0.6 + $if / 2}] [expr {0.6 - $if / 2}] [expr {0.6 + $rf / 2}] [expr {0.6 - $rf / 2}]]
+    }
+    return $rows
+}
+writeRecord twotone_record.txt {time v(ifp) v(ifn) v(rfp) v(rfn)} [twoToneRows 0.001 0.002]
+writeRecord twotone_swapped.txt {time v(ifp) v(ifn) v(rfp) v(rfn)} [twoToneRows 0.002 0.001]
+writeRecord twotone_short.txt {time v(ifp) v(ifn) v(rfp) v(rfn)} [lrange [twoToneRows 0.001 0.002] 0 1200]
+
 # static states with the .noise summary of each: of the added noise, the input pair 50%, Rin 30%
 # and the combiner 20%, with NF 10 dB the shares are source 10, pairs 45, rin 27, combiner 18
 proc contributionLines {total} {

@@ -324,4 +324,28 @@ test model-11.2 {a singular system is refused} -body {
     model::solve {{1.0 2.0} {2.0 4.0}} {1.0 2.0}
 } -returnCodes error -result "singular system"
 
+set cases [file join $root tests cases]
+
+# IM3 = 20 log10(2 mV / 0.1 V) = -33.98 dBc, so IIP3 = -20 + 16.99 dBm
+test model-12.1 {IIP3 from the weaker tone and the stronger product} -body {
+    set figures [model::iip3 [file join $cases twotone_record.txt] -20.0]
+    list [near [dict get $figures im3_dbc] -33.9794 1e-3] [near [dict get $figures iip3_dbm] -3.0103 1e-3] \
+        [near [dict get $figures twotone_output_v] 0.1 1e-5]
+} -result {1 1 1}
+
+test model-12.2 {the stronger product counts on either side} -body {
+    set figures [model::iip3 [file join $cases twotone_swapped.txt] -20.0]
+    near [dict get $figures im3_dbc] -33.9794 1e-3
+} -result 1
+
+# 3 mV against 0.1 V at 38 MHz: -30.46 dBc
+test model-12.3 {another tone pair on other columns} -body {
+    set figures [model::iip3 [file join $cases twotone_record.txt] -20.0 rfp rfn {40e6 42e6}]
+    near [dict get $figures im3_dbc] -30.4576 1e-3
+} -result 1
+
+test model-12.4 {a two-tone record that ends inside the window is refused} -body {
+    model::iip3 [file join $cases twotone_short.txt] -20.0
+} -returnCodes error -match glob -result {*is not inside the record*}
+
 cleanupTests
