@@ -10,7 +10,8 @@ iref VDD IREF 20u
 xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 VDD 0 sulharmix
++ 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix
 
 xlo LOP LON lo_source
 

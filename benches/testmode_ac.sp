@@ -25,6 +25,18 @@ vsel2 fsel2 0 {(1-normal)*vdd*(match(state, 1) + match(state, 5))}
 vsel3 fsel3 0 {(1-normal)*vdd*(match(state, 3) + match(state, 7))}
 vsel4 fsel4 0 0
 
+* trims at reset
+vgain0 fgain0 0 0
+vgain1 fgain1 0 0
+vgain2 fgain2 0 0
+vgain3 fgain3 0 0
+vgain4 fgain4 0 0
+vphase0 fphase0 0 0
+vphase1 fphase1 0 0
+vphase2 fphase2 0 0
+vphase3 fphase3 0 0
+vphase4 fphase4 0 0
+
 * AC current into return 0 in normal operation, for the resistance of its VBIAS pass
 iprobe 0 xdut.ret0 dc 0 ac {normal}
 

@@ -25,7 +25,9 @@ ctest TEST 0 10p
 xdut LOP LON RFP RFN IFP IFN IREF TEST
 + ret_on0 ret_on1 ret_on2 ret_on3 ret_on4 ret_on5 ret_on6 ret_on7
 + ret_off0 ret_off1 ret_off2 ret_off3 ret_off4 ret_off5 ret_off6 ret_off7
-+ mux_sel0 mux_sel1 mux_sel2 mux_sel3 mux_sel4 VDD 0 sulharmix
++ mux_sel0 mux_sel1 mux_sel2 mux_sel3 mux_sel4
++ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
++ phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4 VDD 0 sulharmix
 
 * logic output resistance
 ron0 fon0 ret_on0 500
@@ -49,3 +51,13 @@ rsel1 fsel1 mux_sel1 500
 rsel2 fsel2 mux_sel2 500
 rsel3 fsel3 mux_sel3 500
 rsel4 fsel4 mux_sel4 500
+rgain0 fgain0 gain_trim0 500
+rgain1 fgain1 gain_trim1 500
+rgain2 fgain2 gain_trim2 500
+rgain3 fgain3 gain_trim3 500
+rgain4 fgain4 gain_trim4 500
+rphase0 fphase0 phase_trim0 500
+rphase1 fphase1 phase_trim1 500
+rphase2 fphase2 phase_trim2 500
+rphase3 fphase3 phase_trim3 500
+rphase4 fphase4 phase_trim4 500

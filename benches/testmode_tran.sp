@@ -33,6 +33,18 @@ aseq_out [d_sdo d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7
 + fsel0 fsel1 fsel2 fsel3 fsel4] seq_dac
 csdo sdo 0 1p
 
+* trims at reset
+vgain0 fgain0 0 0
+vgain1 fgain1 0 0
+vgain2 fgain2 0 0
+vgain3 fgain3 0 0
+vgain4 fgain4 0 0
+vphase0 fphase0 0 0
+vphase1 fphase1 0 0
+vphase2 fphase2 0 0
+vphase3 fphase3 0 0
+vphase4 fphase4 0 0
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -3,7 +3,9 @@
 .subckt sulharmix LOP LON RFP RFN IFP IFN IREF TEST
 + RET_ON0 RET_ON1 RET_ON2 RET_ON3 RET_ON4 RET_ON5 RET_ON6 RET_ON7
 + RET_OFF0 RET_OFF1 RET_OFF2 RET_OFF3 RET_OFF4 RET_OFF5 RET_OFF6 RET_OFF7
-+ MUX_SEL0 MUX_SEL1 MUX_SEL2 MUX_SEL3 MUX_SEL4 VDD VSS
++ MUX_SEL0 MUX_SEL1 MUX_SEL2 MUX_SEL3 MUX_SEL4
++ GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
++ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD VSS
 
 * bias
 xbias IREF VCM VBIAS IAMPI IAMPQ VDD VSS sulharmix_bias
