@@ -28,6 +28,7 @@ include mk/layout.mk
 include mk/montecarlo.mk
 include mk/crossings.mk
 include mk/twotone.mk
+include mk/trim.mk
 include mk/datasheet.mk
 
 .PHONY: check core chain model

@@ -255,4 +255,30 @@ test montecarlo-4.6 {unknown option fails} -body {
     list $status [string match {*usage: montecarlo.tcl*} $output]
 } -result {2 1}
 
+# montecarlo_trim_run holds three trim search samples:
+# trimmed_irr_db 44, 46, 39 (mean 43), untrimmed 31, 33, 35, phase codes -5, -9, -3
+test montecarlo-5.1 {trim search samples, with the one below 40 dB listed} -body {
+    lassign [summary -bench trim -samples 3 [case montecarlo_trim_run]] status output
+    list $status [row $output trimmed_irr_db] [row $output untrimmed_irr_db] [row $output phase_code] \
+        [string match {*sample 3: trimmed_irr_db = 39.0000, below 40*} $output]
+} -result {1 {39.0000 3 43.0000 3.6056} {31.0000 1 33.0000 2.0000} {-9.0000 2 -5.6667 3.0551} 1}
+
+test montecarlo-5.2 {trim record carries every figure of the sample} -setup {
+    set directory [makeDirectory montecarlo_trim_record]
+    set record [file join $directory record.txt]
+} -body {
+    lassign [summary -bench trim -record $record -run synthetic [case montecarlo_trim_run]] status output
+    set channel [open $record r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $status [regexp -all -inline {\S+} [lindex $lines 1]] [regexp -all -inline {\S+} [lindex $lines 3]]
+} -cleanup {
+    removeDirectory montecarlo_trim_record
+} -result {1 {sample seed untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg} {2 2 33.0 46.0000 6.8 -1 -9 0.02 -2.5 -2.2 -2.5}}
+
+test montecarlo-5.3 {an unknown bench fails} -body {
+    lassign [summary -bench nobench [case montecarlo_trim_run]] status output
+    list $status [string match {*no bench "nobench"*} $output]
+} -result {2 1}
+
 cleanupTests
