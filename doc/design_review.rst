@@ -82,7 +82,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
 Beyond the specification
 ------------------------
 
-Findings on the plan's work beyond the specification (noise, linearity, the model across the channel and the trim). The trim is not built yet, so R18, R19, R24 and R25 stand open for it.
+Findings on the plan's work beyond the specification (noise, linearity, the model across the channel and the trim). The trim circuits are not built yet, so R18, R24 and R25 stand open for them, and R19 is covered only in the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
    * - R19. A trim whose reset code is mid-scale would be set to full scale by every bench
      - serious
      - signed trim steps about mid-scale, so all zeros means no trim, and readback recirculates SDO into SDI
-     - not covered yet: every locked row run with the trim pins low, and the sequencer bench's reset, readback and reload cases, come with the trim
+     - the sequencer bench's cases for the reset value, readback with SDO fed back to SDI and a reload of the trims alone (tests/seq), met in a ``signoff sim`` run of the sequencer bench; not covered yet: every locked row run with the trim pins low waits for the trim circuits and a CI run
    * - R20. Two more chain runs a corner broke the CPU budget
      - serious
      - one transient carries both wanted tones in one 500 ns window and both images in the next, with the model bench budgeted at 7 CPU-minutes a corner

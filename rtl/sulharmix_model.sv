@@ -53,6 +53,11 @@ module sulharmix_model #(
     // channel deck of the model bench: mixer node over the RF pins at 1 MHz with one gate fully on and the
     // LO at rest, the mean over the eight test states
     parameter real testmode_switch_gain = 0.98964,
+    // trim bench at tt: the Q path's gain per gain code (dB), and its phase at 16 MHz per phase code and
+    // per gain code (degrees)
+    parameter real trim_gain_step_db = 0.0375,
+    parameter real trim_phase_step_deg = -0.25,
+    parameter real trim_gain_phase_deg = 0.0,
     // time step, fine enough for the sum product near 4.9 GHz
     parameter real step_s = 10e-12
 ) (
@@ -92,10 +97,13 @@ module sulharmix_model #(
     logic [7:0] ret_on;
     logic [7:0] ret_off;
     logic [4:0] mux_sel;
+    logic [4:0] gain_trim;
+    logic [4:0] phase_trim;
 
     sulharmix_seq sequencer (
         .CLK(CLK), .RST_N(RST_N), .SEN(SEN), .SDI(SDI), .SDO(SDO),
-        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
+        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
+        .gain_trim(gain_trim), .phase_trim(phase_trim)
     );
 
     // one-pole coefficient of the IF nodes
@@ -138,6 +146,45 @@ module sulharmix_model #(
     real second_in1_q, second_in2_q, second_out1_q, second_out2_q;
     real amp_in_i, amp_in_q, first_now_i, first_now_q, second_now_i, second_now_q;
     real if_i, if_q, if_i_last, if_q_last, if_out;
+
+    // The Q trim is the switched capacitor across the Q amplifier's Rf, whose pole moves with the code,
+    // and a gain factor. The section is the ratio of the feedback at a code to that at code zero, where
+    // the amplifier is fitted:
+    //   lag = trim_lag_mid_deg - phase_code * trim_phase_step_deg - gain_code * trim_gain_phase_deg
+    //   tau = tan(lag) / w_if
+    //   H(s) = g (1 + s tau_mid) / (1 + s tau), g = 10^(gain_code * trim_gain_step_db / 20) cos(lag_mid) / cos(lag)
+    // so at 16 MHz the Q path moves by exactly the parameters' steps. The mid-scale lag shapes the section
+    // away from 16 MHz only. It must exceed the lag that any code removes, so the pole stays finite, and
+    // 8 degrees (a pole near 114 MHz) is twice the lag that the planned range of about 4 degrees removes.
+    localparam real trim_lag_mid_deg = 8.0;
+    localparam real trim_lag_span_deg = 16.0 * ((trim_phase_step_deg < 0.0) ? -trim_phase_step_deg : trim_phase_step_deg)
+                                      + 16.0 * ((trim_gain_phase_deg < 0.0) ? -trim_gain_phase_deg : trim_gain_phase_deg);
+    localparam real omega_if = 2.0 * pi * intermediate_hz;
+
+    logic [4:0] gain_trim_last, phase_trim_last;
+    logic trim_active;
+    real trim_b0, trim_b1, trim_a1, trim_in_q, trim_out_q, trimmed_q;
+
+    // an unknown code, before the first reset, counts as zero
+    task automatic trim_section(input logic [4:0] gain_code, input logic [4:0] phase_code);
+        real lag, lag_mid, tau, tau_mid, gain, k;
+        integer gain_steps, phase_steps;
+        gain_steps = $isunknown(gain_code) ? 0 : $signed(gain_code);
+        phase_steps = $isunknown(phase_code) ? 0 : $signed(phase_code);
+        trim_active = (gain_steps != 0) || (phase_steps != 0);
+
+        lag_mid = trim_lag_mid_deg * pi / 180.0;
+        lag = (trim_lag_mid_deg - phase_steps * trim_phase_step_deg - gain_steps * trim_gain_phase_deg) * pi / 180.0;
+        tau_mid = $tan(lag_mid) / omega_if;
+        tau = $tan(lag) / omega_if;
+        gain = 10.0 ** (gain_steps * trim_gain_step_db / 20.0) * $cos(lag_mid) / $cos(lag);
+
+        // bilinear transform prewarped to 16 MHz
+        k = omega_if / $tan(omega_if * step_s / 2.0);
+        trim_b0 = gain * (1.0 + k * tau_mid) / (1.0 + k * tau);
+        trim_b1 = gain * (1.0 - k * tau_mid) / (1.0 + k * tau);
+        trim_a1 = (1.0 - k * tau) / (1.0 + k * tau);
+    endtask
 
     task automatic amplifier_sections(input real dc_gain, input real zero1_hz, input real zero2_hz,
                                       input real pole_hz, input real pair_hz, input real pair_q,
@@ -360,6 +407,15 @@ module sulharmix_model #(
         first_in_i = 0.0; first_out_i = 0.0; second_in1_i = 0.0; second_in2_i = 0.0; second_out1_i = 0.0; second_out2_i = 0.0;
         first_in_q = 0.0; first_out_q = 0.0; second_in1_q = 0.0; second_in2_q = 0.0; second_out1_q = 0.0; second_out2_q = 0.0;
 
+        if (trim_lag_span_deg >= trim_lag_mid_deg || trim_lag_mid_deg + trim_lag_span_deg >= 90.0)
+            $fatal(1, "sulharmix_model: trim steps span %f degrees against a mid-scale lag of %f", trim_lag_span_deg,
+                   trim_lag_mid_deg);
+        gain_trim_last = '0;
+        phase_trim_last = '0;
+        trim_section(gain_trim_last, phase_trim_last);
+        trim_in_q = 0.0;
+        trim_out_q = 0.0;
+
         combiner_network();
         `SULHARMIX_LOAD_ROW(0)
         `SULHARMIX_LOAD_ROW(1)
@@ -434,8 +490,22 @@ module sulharmix_model #(
         amp_in_q = mixer_q;
         `SULHARMIX_AMPLIFIER(i)
         `SULHARMIX_AMPLIFIER(q)
+
+        // Q trim, bypassed at code zero so the fitted amplifier stands alone there
+        if (gain_trim !== gain_trim_last || phase_trim !== phase_trim_last) begin
+            trim_section(gain_trim, phase_trim);
+            gain_trim_last = gain_trim;
+            phase_trim_last = phase_trim;
+        end
+        if (trim_active)
+            trimmed_q = trim_b0 * second_now_q + trim_b1 * trim_in_q - trim_a1 * trim_out_q;
+        else
+            trimmed_q = second_now_q;
+        trim_in_q = second_now_q;
+        trim_out_q = trimmed_q;
+
         if_i = vsat_i * $tanh(second_now_i / vsat_i);
-        if_q = vsat_q * $tanh(second_now_q / vsat_q);
+        if_q = vsat_q * $tanh(trimmed_q / vsat_q);
 
         // combiner
         `SULHARMIX_STEP_ROW(0)

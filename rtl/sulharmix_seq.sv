@@ -8,7 +8,9 @@ module sulharmix_seq (
     output logic       SDO,
     output logic [7:0] ret_on,
     output logic [7:0] ret_off,
-    output logic [4:0] mux_sel
+    output logic [4:0] mux_sel,
+    output logic [4:0] gain_trim,
+    output logic [4:0] phase_trim
 );
 
     localparam logic [2:0] MUX_IFIP   = 3'd1;
@@ -24,11 +26,13 @@ module sulharmix_seq (
     localparam logic [4:0] SEL_IFQN  = 5'b01000;
     localparam logic [4:0] SEL_VBIAS = 5'b10000;
 
-    logic [7:0]  shift;
+    logic [18:0] shift;
     logic        sen_last;
     logic        test_en;
     logic [2:0]  mux;
     logic [3:0]  dwell;
+    logic        observe;
+    logic        stepping;
     logic [2:0]  state;
     logic [14:0] count;
     logic [14:0] count_last;
@@ -36,7 +40,7 @@ module sulharmix_seq (
     logic [1:0]  path;
     logic [4:0]  selected;
 
-    // serial port, fields in shift order test_en, mux, dwell
+    // serial port, fields in shift order test_en, mux, dwell, observe, gain_trim, phase_trim
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             shift    <= '0;
@@ -44,31 +48,36 @@ module sulharmix_seq (
         end else begin
             sen_last <= SEN;
             if (SEN)
-                shift <= {shift[6:0], SDI};
+                shift <= {shift[17:0], SDI};
         end
     end
 
-    assign SDO  = shift[7];
+    assign SDO  = shift[18];
     assign load = sen_last && !SEN;
 
+    // the trims are signed steps about mid-scale, so the reset value of zero is no trim
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            test_en <= 1'b0;
-            mux     <= '0;
-            dwell   <= '0;
+            test_en    <= 1'b0;
+            mux        <= '0;
+            dwell      <= '0;
+            observe    <= 1'b0;
+            gain_trim  <= '0;
+            phase_trim <= '0;
         end else if (load) begin
-            {test_en, mux, dwell} <= shift;
+            {test_en, mux, dwell, observe, gain_trim, phase_trim} <= shift;
         end
     end
 
     // state counter, 2**dwell cycles a state
+    // observe holds it in state 0, so MUX_ACTIVE shows IFIP there
     assign count_last = (15'd1 << dwell) - 15'd1;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state <= '0;
             count <= '0;
-        end else if (load || !test_en) begin
+        end else if (load || !stepping) begin
             state <= '0;
             count <= '0;
         end else if (count == count_last) begin
@@ -81,10 +90,11 @@ module sulharmix_seq (
 
     // returns and mux
     // gated with and-terms, not an if, so an unknown test_en shows as x in simulation
-    assign path    = state[1:0];
-    assign ret_on  = {8{test_en}} & (8'd1 << state);
-    assign ret_off = {8{test_en}} & ~(8'd1 << state);
-    assign mux_sel = {5{test_en}} & selected;
+    assign stepping = test_en & ~observe;
+    assign path     = state[1:0];
+    assign ret_on   = {8{stepping}} & (8'd1 << state);
+    assign ret_off  = {8{stepping}} & ~(8'd1 << state);
+    assign mux_sel  = {5{test_en}} & selected;
 
     always_comb begin
         case (mux)

@@ -12,16 +12,23 @@ module seq_tester #(
     input  logic       sdo,
     input  logic [7:0] ret_on,
     input  logic [7:0] ret_off,
-    input  logic [4:0] mux_sel
+    input  logic [4:0] mux_sel,
+    input  logic [4:0] gain_trim,
+    input  logic [4:0] phase_trim
 );
+
+    localparam integer width = 19;
 
     integer failures = 0;
 
     // expected fields, counted clock edges since the load edge
-    logic [7:0] shifted = '0;
+    logic [width - 1:0] shifted = '0;
     logic       expected_en = 1'b0;
     logic [2:0] expected_mux = '0;
     logic [3:0] expected_dwell = '0;
+    logic       expected_observe = 1'b0;
+    logic [4:0] expected_gain = '0;
+    logic [4:0] expected_phase = '0;
     integer     cycle = 0;
     logic       loading = 1'b0;
 
@@ -55,8 +62,13 @@ module seq_tester #(
         endcase
     endfunction
 
+    // observe holds state 0 with every return at VBIAS
+    function automatic logic stepping();
+        return expected_en && !expected_observe;
+    endfunction
+
     function automatic integer expected_state();
-        return expected_en ? (cycle >> expected_dwell) % 8 : 0;
+        return stepping() ? (cycle >> expected_dwell) % 8 : 0;
     endfunction
 
     // the first 20 are printed, the rest only counted
@@ -80,16 +92,20 @@ module seq_tester #(
         logic [7:0] on_expected;
         if (rst_n) begin
             state = expected_state();
-            on_expected = expected_en ? (8'd1 << state) : 8'd0;
+            on_expected = stepping() ? (8'd1 << state) : 8'd0;
             if (ret_on !== on_expected)
                 fail($sformatf("ret_on %b, expected %b (state %0d)", ret_on, on_expected, state));
-            if (ret_off !== (expected_en ? ~on_expected : 8'd0))
+            if (ret_off !== (stepping() ? ~on_expected : 8'd0))
                 fail($sformatf("ret_off %b, expected %b (state %0d)", ret_off, ~on_expected, state));
             if (mux_sel !== expected_sel(expected_en, expected_mux, state))
                 fail($sformatf("mux_sel %b, expected %b (mux %0d state %0d)", mux_sel,
                                expected_sel(expected_en, expected_mux, state), expected_mux, state));
             if ((ret_on & ret_off) !== 8'd0)
                 fail("a return both on and off");
+            if (gain_trim !== expected_gain)
+                fail($sformatf("gain_trim %b, expected %b", gain_trim, expected_gain));
+            if (phase_trim !== expected_phase)
+                fail($sformatf("phase_trim %b, expected %b", phase_trim, expected_phase));
         end
     end
 
@@ -101,10 +117,13 @@ module seq_tester #(
         expected_en = 1'b0;
         expected_mux = '0;
         expected_dwell = '0;
+        expected_observe = 1'b0;
+        expected_gain = '0;
+        expected_phase = '0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
-        if (ret_on !== 0 || ret_off !== 0 || mux_sel !== 0)
+        if (ret_on !== 0 || ret_off !== 0 || mux_sel !== 0 || gain_trim !== 0 || phase_trim !== 0)
             fail("not in normal operation after reset");
     endtask
 
@@ -114,7 +133,7 @@ module seq_tester #(
         sen = 1'b1;
         sdi = value;
         readback = sdo;
-        shifted = {shifted[6:0], value};
+        shifted = {shifted[width - 2:0], value};
     endtask
 
     // sen low, the fields update on the next rising edge
@@ -124,24 +143,41 @@ module seq_tester #(
         sdi = 1'b0;
         loading = 1'b1;
         @(posedge clk);
-        {expected_en, expected_mux, expected_dwell} <= shifted;
+        {expected_en, expected_mux, expected_dwell, expected_observe, expected_gain, expected_phase} <= shifted;
         @(negedge clk);
         loading = 1'b0;
     endtask
 
-    task automatic shift_in(input logic [7:0] value, output logic [7:0] readback);
+    task automatic shift_in(input logic [width - 1:0] value, output logic [width - 1:0] readback);
         integer i;
         logic bit_readback;
-        for (i = 7; i >= 0; i = i - 1) begin
+        for (i = width - 1; i >= 0; i = i - 1) begin
             shift_bit(value[i], bit_readback);
             readback[i] = bit_readback;
         end
         end_shift();
     endtask
 
+    task automatic load_word(input logic [width - 1:0] value);
+        logic [width - 1:0] ignored;
+        shift_in(value, ignored);
+    endtask
+
     task automatic load(input logic en, input logic [2:0] mux, input logic [3:0] dwell);
-        logic [7:0] ignored;
-        shift_in({en, mux, dwell}, ignored);
+        load_word({en, mux, dwell, 11'd0});
+    endtask
+
+    // readback as a tester does it, sdo fed back to sdi, then the load edge
+    task automatic recirculate(output logic [width - 1:0] readback);
+        integer i;
+        for (i = width - 1; i >= 0; i = i - 1) begin
+            @(negedge clk);
+            sen = 1'b1;
+            sdi = sdo;
+            readback[i] = sdo;
+            shifted = {shifted[width - 2:0], sdo};
+        end
+        end_shift();
     endtask
 
     task automatic wait_cycle(input integer target);
@@ -184,6 +220,31 @@ module seq_tb;
     // bound stays well inside the 0.2 dB test-pin agreement.
     localparam real tolerance = 0.005;
 
+    // Observe runs the LO at 50 MHz with the RF 16 MHz above twice it. The model's LO-driven path sees the LO
+    // only through its phase, so this stands for 1.22 GHz at the bench's 1 ns step, and the IF and the sum
+    // product at 216 MHz both have whole cycles in a 250 ns reading. A separate run of the model at 1.22 GHz
+    // and its 10 ps step read the same +8 gain and -8 phase steps within 1e-5 dB and 1e-5 degrees.
+    localparam real observe_lo_hz = 50e6;
+    localparam real observe_if_hz = 16e6;
+    localparam real observe_rf_hz = 2.0 * observe_lo_hz + observe_if_hz;
+    localparam real observe_lo_v = 0.35;
+    localparam real observe_rf_v = 0.01;
+    localparam integer observe_settle_cycles = 15;
+    localparam integer observe_samples = $rtoi(250.0 / step_ns);
+
+    // TEST against the model's own output on the selected path, then that output against the model's gain
+    // at the IF (the 1 ns step moves the loss of the IF node poles by about 0.02%) and Q's phase against I's
+    localparam real observe_match = 1e-6;
+    localparam real observe_level = 0.002;
+    localparam real observe_phase_deg = 0.02;
+
+    // A trim step is read within 0.002 dB and 0.005 degrees, at most a twentieth of one code of either trim.
+    // The 15 mV reading is compressed by 2e-4 of its amplitude in the amplifier's tanh, which moves a +15 gain
+    // step by 2e-4 dB. The phase of a step read within 1e-7 degrees when these bounds were set.
+    localparam real trim_db = 0.002;
+    localparam real trim_deg = 0.005;
+    localparam real trim_other = 1e-6;
+
     real vdd = 1.8;
     real vss = 0.0;
     real iref = 20e-6;
@@ -198,10 +259,14 @@ module seq_tb;
     wire logic [7:0] ret_on;
     wire logic [7:0] ret_off;
     wire logic [4:0] mux_sel;
+    wire logic [4:0] gain_trim;
+    wire logic [4:0] phase_trim;
 
     real full_i, full_q;
     real gain_i_re, gain_i_im, gain_q_re, gain_q_im;
     real amplitude_mv [0:7];
+    real source_t;
+    logic lo_on = 1'b0;
 
     // the model, loaded and read at its pins
     sulharmix_model #(.step_s(step_ns * 1e-9)) dut (
@@ -212,26 +277,48 @@ module seq_tb;
 
     seq_tester #(.label("model"), .half_period_ns(clock_ns / 2.0)) tester (
         .clk(clk), .rst_n(rst_n), .sen(sen), .sdi(sdi), .sdo(sdo),
-        .ret_on(dut.ret_on), .ret_off(dut.ret_off), .mux_sel(dut.mux_sel)
+        .ret_on(dut.ret_on), .ret_off(dut.ret_off), .mux_sel(dut.mux_sel),
+        .gain_trim(dut.gain_trim), .phase_trim(dut.phase_trim)
     );
 
     // The sequencer alone runs on a 1 ns clock, which its zero-delay RTL allows, so the long dwell
     // cases take 0.3 ms of simulated time and the model's time step runs through that much only.
     sulharmix_seq sequencer (
         .CLK(seq_clk), .RST_N(seq_rst_n), .SEN(seq_sen), .SDI(seq_sdi), .SDO(seq_sdo),
-        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
+        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
+        .gain_trim(gain_trim), .phase_trim(phase_trim)
     );
 
     seq_tester #(.label("sequencer"), .half_period_ns(0.5)) driver (
         .clk(seq_clk), .rst_n(seq_rst_n), .sen(seq_sen), .sdi(seq_sdi), .sdo(seq_sdo),
-        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel)
+        .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
+        .gain_trim(gain_trim), .phase_trim(phase_trim)
     );
 
-    // tone, set half a step ahead of the model's sample
+    // register word in shift order
+    function automatic logic [18:0] word(input logic en, input logic [2:0] mux, input logic [3:0] dwell,
+                                         input logic observe, input logic [4:0] gain, input logic [4:0] phase);
+        return {en, mux, dwell, observe, gain, phase};
+    endfunction
+
+    function automatic logic [18:0] fields();
+        return {sequencer.test_en, sequencer.mux, sequencer.dwell, sequencer.observe,
+                sequencer.gain_trim, sequencer.phase_trim};
+    endfunction
+
+    // tone, or the LO and its RF tone, set half a step ahead of the model's sample
     initial begin
         #(step_ns / 2.0);
         forever begin
-            rfp = tone_v / 2.0 * $sin(2.0 * pi * tone_hz * ($realtime + step_ns / 2.0) * 1e-9);
+            source_t = ($realtime + step_ns / 2.0) * 1e-9;
+            if (lo_on) begin
+                lop = observe_lo_v * $sin(2.0 * pi * observe_lo_hz * source_t);
+                rfp = observe_rf_v / 2.0 * $sin(2.0 * pi * observe_rf_hz * source_t);
+            end else begin
+                lop = 0.0;
+                rfp = tone_v / 2.0 * $sin(2.0 * pi * tone_hz * source_t);
+            end
+            lon = -lop;
             rfn = -rfp;
             #(step_ns);
         end
@@ -331,8 +418,144 @@ module seq_tb;
         end
     endtask
 
+    // phasors of TEST and of the model's own IFIP and IFQP at the IF, over whole cycles
+    task automatic read_observed(output real test_re, output real test_im, output real ifip_re, output real ifip_im,
+                                 output real ifqp_re, output real ifqp_im);
+        integer n;
+        real t, c, s, ifip, ifqp;
+        test_re = 0.0;
+        test_im = 0.0;
+        ifip_re = 0.0;
+        ifip_im = 0.0;
+        ifqp_re = 0.0;
+        ifqp_im = 0.0;
+        #(step_ns / 2.0);
+        for (n = 0; n < observe_samples; n = n + 1) begin
+            t = ($realtime - step_ns / 2.0) * 1e-9;
+            c = 2.0 * $cos(2.0 * pi * observe_if_hz * t) / observe_samples;
+            s = -2.0 * $sin(2.0 * pi * observe_if_hz * t) / observe_samples;
+            ifip = dut.core_output_cm_v + dut.if_i / 2.0;
+            ifqp = dut.core_output_cm_v + dut.if_q / 2.0;
+            test_re += test * c;
+            test_im += test * s;
+            ifip_re += ifip * c;
+            ifip_im += ifip * s;
+            ifqp_re += ifqp * c;
+            ifqp_im += ifqp * s;
+            #(step_ns);
+        end
+    endtask
+
+    function automatic real magnitude(input real re, input real im);
+        return $sqrt(re ** 2 + im ** 2);
+    endfunction
+
+    function automatic real angle_deg(input real re, input real im);
+        return $atan2(im, re) * 180.0 / pi;
+    endfunction
+
+    // into -180 to 180 degrees
+    function automatic real wrap_deg(input real deg);
+        return deg - 360.0 * $floor((deg + 180.0) / 360.0);
+    endfunction
+
+    // figure names carry m for a negative code
+    function automatic string code_name(input integer code);
+        return (code < 0) ? $sformatf("m%0d", -code) : $sformatf("%0d", code);
+    endfunction
+
+    // load, settle and read, TEST being the model's own output on the selected path
+    task automatic observe_reading(input logic [18:0] value, output real path_re, output real path_im,
+                                   output real other_re, output real other_im);
+        real test_re, test_im, ifip_re, ifip_im, ifqp_re, ifqp_im, error;
+        logic q_path;
+        q_path = value[17:15] == 3'd3;
+        tester.load_word(value);
+        tester.wait_cycle(observe_settle_cycles);
+        read_observed(test_re, test_im, ifip_re, ifip_im, ifqp_re, ifqp_im);
+        path_re = q_path ? ifqp_re : ifip_re;
+        path_im = q_path ? ifqp_im : ifip_im;
+        other_re = q_path ? ifip_re : ifqp_re;
+        other_im = q_path ? ifip_im : ifqp_im;
+        error = magnitude(test_re - path_re, test_im - path_im);
+        if (error > observe_match * magnitude(path_re, path_im))
+            tester.fail($sformatf("observe %h: TEST %.5f mV at %.3f deg, %0s %.5f mV at %.3f deg", value,
+                                  1e3 * magnitude(test_re, test_im), angle_deg(test_re, test_im),
+                                  q_path ? "IFQP" : "IFIP", 1e3 * magnitude(path_re, path_im),
+                                  angle_deg(path_re, path_im)));
+    endtask
+
+    task automatic observe_cases();
+        real i_re, i_im, q_re, q_im, path_re, path_im, other_re, other_im, gain_re, gain_im;
+        real expected_i, expected_q, expected_deg, step_db, step_deg, want_db, want_deg;
+        integer n, gain_code, phase_code;
+        integer gain_codes [0:4];
+        integer phase_codes [0:4];
+
+        lo_on = 1'b1;
+
+        // each path at code zero, against the model's conversion gain with the LO running
+        observe_reading(word(1'b1, 3'd1, 4'd0, 1'b1, 5'd0, 5'd0), i_re, i_im, q_re, q_im);
+        observe_reading(word(1'b1, 3'd3, 4'd0, 1'b1, 5'd0, 5'd0), q_re, q_im, i_re, i_im);
+        dut.ifamp_response(0, observe_if_hz, gain_re, gain_im);
+        expected_i = dut.core_i_gain * observe_rf_v * magnitude(gain_re, gain_im) / 2.0;
+        expected_deg = -angle_deg(gain_re, gain_im);
+        dut.ifamp_response(1, observe_if_hz, gain_re, gain_im);
+        expected_q = dut.core_q_gain * observe_rf_v * magnitude(gain_re, gain_im) / 2.0;
+        expected_deg = wrap_deg(expected_deg + angle_deg(gain_re, gain_im) + dut.core_q_phase_deg);
+        if (magnitude(i_re, i_im) < (1.0 - observe_level) * expected_i
+                || magnitude(i_re, i_im) > (1.0 + observe_level) * expected_i)
+            tester.fail($sformatf("observe IFIP %.5f mV, expected %.5f mV", 1e3 * magnitude(i_re, i_im), 1e3 * expected_i));
+        if (magnitude(q_re, q_im) < (1.0 - observe_level) * expected_q
+                || magnitude(q_re, q_im) > (1.0 + observe_level) * expected_q)
+            tester.fail($sformatf("observe IFQP %.5f mV, expected %.5f mV", 1e3 * magnitude(q_re, q_im), 1e3 * expected_q));
+        step_deg = wrap_deg(angle_deg(q_re, q_im) - angle_deg(i_re, i_im));
+        if (step_deg - expected_deg > observe_phase_deg || expected_deg - step_deg > observe_phase_deg)
+            tester.fail($sformatf("observe Q against I %.3f deg, expected %.3f deg", step_deg, expected_deg));
+        $display("observe_ifip_mv = %.5f", 1e3 * magnitude(i_re, i_im));
+        $display("observe_ifqp_mv = %.5f", 1e3 * magnitude(q_re, q_im));
+        $display("observe_q_phase_deg = %.4f", step_deg);
+
+        // each trim against code zero, read at IFQP, with the I path unmoved
+        gain_codes = '{8, -8, 0, 0, 15};
+        phase_codes = '{0, 0, 8, -8, -16};
+        for (n = 0; n < 5; n = n + 1) begin
+            gain_code = gain_codes[n];
+            phase_code = phase_codes[n];
+            observe_reading(word(1'b1, 3'd3, 4'd0, 1'b1, gain_code[4:0], phase_code[4:0]),
+                            path_re, path_im, other_re, other_im);
+            step_db = 20.0 * $log10(magnitude(path_re, path_im) / magnitude(q_re, q_im));
+            step_deg = wrap_deg(angle_deg(path_re, path_im) - angle_deg(q_re, q_im));
+            want_db = gain_code * dut.trim_gain_step_db;
+            want_deg = phase_code * dut.trim_phase_step_deg + gain_code * dut.trim_gain_phase_deg;
+            if (step_db - want_db > trim_db || want_db - step_db > trim_db)
+                tester.fail($sformatf("gain code %0d phase code %0d: Q moved %.5f dB, expected %.5f dB",
+                                      gain_code, phase_code, step_db, want_db));
+            if (step_deg - want_deg > trim_deg || want_deg - step_deg > trim_deg)
+                tester.fail($sformatf("gain code %0d phase code %0d: Q moved %.5f deg, expected %.5f deg",
+                                      gain_code, phase_code, step_deg, want_deg));
+            if (magnitude(other_re - i_re, other_im - i_im) > trim_other * magnitude(i_re, i_im))
+                tester.fail($sformatf("gain code %0d phase code %0d moved the I path", gain_code, phase_code));
+            $display("trim_gain%0s_phase%0s_db = %.5f", code_name(gain_code), code_name(phase_code), step_db);
+            $display("trim_gain%0s_phase%0s_deg = %.5f", code_name(gain_code), code_name(phase_code), step_deg);
+        end
+
+        // observe without TEST_EN, then normal operation, the mux open in both
+        for (n = 0; n < 2; n = n + 1) begin
+            tester.load_word(word(1'b0, 3'd3, 4'd0, n == 0, 5'd0, 5'd0));
+            tester.wait_cycle(observe_settle_cycles);
+            repeat (observe_samples) begin
+                #(step_ns);
+                if (test != vss)
+                    tester.fail($sformatf("TEST at %.5f V with TEST_EN clear, observe %0d", test, n == 0));
+            end
+        end
+
+        lo_on = 1'b0;
+    endtask
+
     task automatic model_cases();
-        logic [7:0] word, previous, readback;
+        logic [18:0] word_now, previous, readback;
         integer m;
 
         // each amplifier's gain at the tone, from the model's own poles and zeros
@@ -344,13 +567,13 @@ module seq_tb;
         tester.reset();
 
         // load, then reload in state 3, which restarts state 0
-        word = {1'b1, 3'd6, reading_dwell};
-        tester.shift_in(word, readback);
+        word_now = word(1'b1, 3'd6, reading_dwell, 1'b0, 5'd0, 5'd0);
+        tester.shift_in(word_now, readback);
         tester.wait_cycle((3 << reading_dwell) + 64);
-        tester.shift_in(word, readback);
-        if (readback !== word)
-            tester.fail($sformatf("SDO read back %h, expected %h", readback, word));
-        previous = word;
+        tester.shift_in(word_now, readback);
+        if (readback !== word_now)
+            tester.fail($sformatf("SDO read back %h, expected %h", readback, word_now));
+        previous = word_now;
 
         // the tester's sequence, each state on its own path
         read_states(1'b1, 3'd6);
@@ -359,11 +582,11 @@ module seq_tb;
         for (m = 0; m < 8; m = m + 1) begin
             if (m == 6)
                 continue;
-            word = {1'b1, m[2:0], reading_dwell};
-            tester.shift_in(word, readback);
+            word_now = word(1'b1, m[2:0], reading_dwell, 1'b0, 5'd0, 5'd0);
+            tester.shift_in(word_now, readback);
             if (readback !== previous)
                 tester.fail($sformatf("SDO read back %h, expected %h", readback, previous));
-            previous = word;
+            previous = word_now;
             read_states(1'b1, m[2:0]);
         end
 
@@ -371,14 +594,25 @@ module seq_tb;
         tester.load(1'b0, 3'd1, reading_dwell);
         tester.wait_cycle(settle_cycles);
         check_reading(1'b0, 3'd1, 0);
+
+        observe_cases();
     endtask
 
     task automatic sequencer_cases();
-        logic [7:0] readback;
+        logic [18:0] readback, loaded, reloaded;
+        logic [7:0] on_before, off_before;
+        logic [4:0] sel_before;
         logic bit_readback;
         integer d, m, k;
 
         driver.reset();
+
+        // reset value, every field zero and the register reading back zero
+        if (fields() !== 19'd0 || sequencer.shift !== 19'd0)
+            driver.fail($sformatf("fields %h and register %h after reset, expected zero", fields(), sequencer.shift));
+        driver.recirculate(readback);
+        if (readback !== 19'd0)
+            driver.fail($sformatf("sdo read back %h after reset, expected zero", readback));
 
         // every mux code through all eight states
         for (m = 0; m < 8; m = m + 1) begin
@@ -422,13 +656,91 @@ module seq_tb;
         end
 
         // readback of the previous word on sdo
-        driver.shift_in(8'hA7, readback);
-        driver.shift_in(8'h5C, readback);
-        if (readback !== 8'hA7)
-            driver.fail($sformatf("sdo read back %h, expected a7", readback));
-        driver.shift_in(8'h00, readback);
-        if (readback !== 8'h5C)
-            driver.fail($sformatf("sdo read back %h, expected 5c", readback));
+        driver.shift_in(19'h5A7C3, readback);
+        driver.shift_in(19'h2C5B4, readback);
+        if (readback !== 19'h5A7C3)
+            driver.fail($sformatf("sdo read back %h, expected 5a7c3", readback));
+        driver.shift_in(19'h00000, readback);
+        if (readback !== 19'h2C5B4)
+            driver.fail($sformatf("sdo read back %h, expected 2c5b4", readback));
+
+        // readback with sdo fed back to sdi leaves the register and every field as loaded
+        for (k = 0; k < 3; k = k + 1) begin
+            loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'b10110, 5'b01101)
+                   : (k == 1) ? word(1'b1, 3'd6, 4'd1, 1'b0, 5'b01001, 5'b10010)
+                   : word(1'b0, 3'd5, 4'd9, 1'b1, 5'b11111, 5'b10000);
+            driver.load_word(loaded);
+            repeat (7) @(negedge seq_clk);
+            driver.recirculate(readback);
+            if (readback !== loaded)
+                driver.fail($sformatf("recirculated readback %h, expected %h", readback, loaded));
+            if (sequencer.shift !== loaded || fields() !== loaded)
+                driver.fail($sformatf("register %h and fields %h after readback, expected %h",
+                                      sequencer.shift, fields(), loaded));
+        end
+
+        // a reload of the trims alone, in observe and in normal operation, leaves the returns and the mux
+        for (k = 0; k < 2; k = k + 1) begin
+            loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'd0, 5'd0) : word(1'b0, 3'd3, 4'd2, 1'b0, 5'd0, 5'd0);
+            reloaded = {loaded[18:10], 5'b01000, 5'b11000};
+            driver.load_word(loaded);
+            repeat (5) @(negedge seq_clk);
+            on_before = ret_on;
+            off_before = ret_off;
+            sel_before = mux_sel;
+            driver.load_word(reloaded);
+            repeat (5) begin
+                @(negedge seq_clk);
+                if (ret_on !== on_before || ret_off !== off_before || mux_sel !== sel_before)
+                    driver.fail($sformatf("trim reload moved the returns or the mux (word %h)", reloaded));
+            end
+            if (fields() !== reloaded)
+                driver.fail($sformatf("fields %h after the trim reload, expected %h", fields(), reloaded));
+        end
+
+        // in stepping test mode a trim reload restarts state 0, as every load does
+        driver.load_word(word(1'b1, 3'd4, 4'd1, 1'b0, 5'd0, 5'd0));
+        repeat (5) @(negedge seq_clk);
+        driver.load_word(word(1'b1, 3'd4, 4'd1, 1'b0, 5'd3, 5'b11101));
+        if (ret_on !== 8'd1 || mux_sel !== 5'b01000)
+            driver.fail("trim reload in test mode did not restart at state 0");
+
+        // observe: every return at VBIAS, the mux on its code, MUX_ACTIVE held on IFIP
+        for (m = 0; m < 8; m = m + 1) begin
+            driver.load_word(word(1'b1, m[2:0], 4'd0, 1'b1, 5'd0, 5'd0));
+            repeat (20) begin
+                @(negedge seq_clk);
+                if (ret_on !== 8'd0 || ret_off !== 8'd0)
+                    driver.fail($sformatf("a return off VBIAS in observe, mux %0d", m));
+                if ((m == 1 || m == 6) && mux_sel !== 5'b00001)
+                    driver.fail($sformatf("mux_sel %b in observe with mux %0d, expected IFIP", mux_sel, m));
+                if (m == 3 && mux_sel !== 5'b00100)
+                    driver.fail($sformatf("mux_sel %b in observe with mux 3, expected IFQP", mux_sel));
+            end
+        end
+
+        // observe without test_en shows nothing
+        for (m = 0; m < 8; m = m + 1) begin
+            driver.load_word(word(1'b0, m[2:0], 4'd0, 1'b1, 5'd0, 5'd0));
+            repeat (10) begin
+                @(negedge seq_clk);
+                if (mux_sel !== 5'b0 || ret_on !== 8'd0 || ret_off !== 8'd0)
+                    driver.fail($sformatf("outputs active in observe with test_en clear, mux %0d", m));
+            end
+        end
+
+        // from observe back to normal operation, and on into stepping test mode
+        driver.load_word(word(1'b1, 3'd3, 4'd0, 1'b1, 5'd0, 5'd0));
+        repeat (3) @(negedge seq_clk);
+        driver.load_word(word(1'b0, 3'd3, 4'd0, 1'b0, 5'd0, 5'd0));
+        if (mux_sel !== 5'b0 || ret_on !== 8'd0 || ret_off !== 8'd0)
+            driver.fail("leaving observe left the mux or a return active");
+        driver.load_word(word(1'b1, 3'd6, 4'd0, 1'b1, 5'd0, 5'd0));
+        repeat (3) @(negedge seq_clk);
+        driver.load_word(word(1'b1, 3'd6, 4'd0, 1'b0, 5'd0, 5'd0));
+        if (ret_on !== 8'd1 || ret_off !== 8'hFE || mux_sel !== 5'b00001)
+            driver.fail("leaving observe for test mode did not start at state 0");
+        repeat (12) @(negedge seq_clk);
 
         // mux gated by test_en
         for (m = 0; m < 8; m = m + 1) begin
@@ -455,7 +767,7 @@ module seq_tb;
         if (mux_sel !== 5'b0 || ret_on !== 8'd0 || ret_off !== 8'd0)
             driver.fail("clearing test_en left the mux or a return active");
 
-        // fields hold while shifting, four zeros clear test_en
+        // fields hold while shifting, and a short word loads what the register then holds
         driver.load(1'b1, 3'd2, 4'd0);
         repeat (4) begin
             driver.shift_bit(1'b0, bit_readback);

@@ -22,7 +22,7 @@ The whole analog chain runs on transistors in ngspice at every corner. The core 
 | CLK, RST_N, SEN, SDI | input | sequencer clock (at most 50 MHz), asynchronous reset, serial enable and data |
 | SDO | output | serial readback |
 
-The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7 and MUX_SEL0..4 take the outputs ret_on, ret_off and mux_sel of rtl/sulharmix_seq.sv, which the benches run in ngspice's d_cosim, and are low in normal operation. The model has the pins of the table. The register and test mode are described in doc/datasheet.md.
+The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4 and PHASE_TRIM0..4 take the outputs ret_on, ret_off, mux_sel, gain_trim and phase_trim of rtl/sulharmix_seq.sv, which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. The model has the pins of the table. The register and test mode are described in doc/datasheet.md.
 
 ## Results
 
@@ -147,7 +147,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states with each device's share, an estimate (doc/notes/noise-estimate.md, doc/notes/noise-linearity-budget.md) |
 | core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |
-| sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, and the restart, reload and TEST_EN cases. The reset test counts unknown outputs of the sequencer and the model. |
+| sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, the restart, reload and TEST_EN cases, the reset value, readback with SDO fed back to SDI, trim-only reloads, and the observe state, in which TEST must show the model's own IFIP or IFQP with the LO running and each trim code must move the model's Q path by its steps. The reset test counts unknown outputs of the sequencer and the model. |
 | model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
 | flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |
 | twotone | benches/twotone.sp, meas/twotone_post.tcl, mk/twotone.toml | the transistor chain with two tones of -20 dBm, IM3 at the RF nodes, mixer nodes, amplifier outputs and IF output, outside CI (`make twotone`) |

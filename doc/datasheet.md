@@ -25,7 +25,7 @@ IREF -> bias: VBIAS (replica), VCM, amplifier bias            test mux (IFIP, IF
 | SEN, SDI | input | serial enable and data |
 | SDO | output | serial readback |
 
-The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7 and MUX_SEL0..4 take the sequencer's outputs (rtl/sulharmix_seq.sv), which the benches run in ngspice's d_cosim, and are low in normal operation. The real-number model rtl/sulharmix_model.sv has the pins of the table.
+The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4 and PHASE_TRIM0..4 take the sequencer's outputs (rtl/sulharmix_seq.sv), which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. The other benches tie them low. The real-number model rtl/sulharmix_model.sv has the pins of the table.
 
 ## Operating conditions
 
@@ -42,15 +42,31 @@ The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0.
 
 ## Register and test mode
 
-The register is eight bits. Bits are shifted in on the rising CLK edge while SEN is high, TEST_EN first and the least significant bit of DWELL last, and SDO is the bit shifted out. All fields update together on the first rising CLK edge with SEN low after SEN was high. That edge clears the dwell counter and starts state 0, so a tester knows the state from the number of clock edges after the load.
+The register is 19 bits. Bits are shifted in on the rising CLK edge while SEN is high, TEST_EN first and the least significant bit of PHASE_TRIM last, and SDO is the bit shifted out. All fields update together on the first rising CLK edge with SEN low after SEN was high. That edge clears the dwell counter and starts state 0, so a tester knows the state from the number of clock edges after the load. RST_N clears the register and every field, which is normal operation with both trims at zero.
 
 | field | bits | meaning |
 |---|---|---|
-| TEST_EN | 7 | 0 normal operation, 1 test mode |
-| MUX | 6:4 | 0 open, 1 IFIP, 2 IFIN, 3 IFQP, 4 IFQN, 5 VBIAS, 6 the path of the active gate, 7 open |
-| DWELL | 3:0 | CLK cycles in each state, as a power of two |
+| TEST_EN | 18 | 0 normal operation, 1 test mode |
+| MUX | 17:15 | 0 open, 1 IFIP, 2 IFIN, 3 IFQP, 4 IFQN, 5 VBIAS, 6 the path of the active gate, 7 open |
+| DWELL | 14:11 | CLK cycles in each state, as a power of two |
+| OBSERVE | 10 | with TEST_EN, the gates on the LO at their normal bias and the mux held on its code |
+| GAIN_TRIM | 9:5 | Q path gain, signed steps from -16 to +15 about mid-scale |
+| PHASE_TRIM | 4:0 | Q path phase at 16 MHz, signed steps from -16 to +15 about mid-scale |
+
+The trims are two's complement, so zero, the reset value, is no trim. They reach the analog side as loaded (outputs gain_trim and phase_trim, pins GAIN_TRIM0..4 and PHASE_TRIM0..4) and act in normal operation and in test mode alike. The trim circuits of the IF feedback cells are not in the transistor netlist yet, so at this commit the pins reach no device.
+
+Because SDO is the last bit of the shift register, a 19-bit shift reads out the word that the register held, and the load edge at its end takes whatever was shifted in. A tester that reads back feeds SDO to SDI, which leaves the register and every field as they were. The load still restarts state 0, as every load does.
 
 In test mode the LO is off. State k holds return k at VDD, so gate k is fully on, and the other seven returns at VSS. Gates 0 and 4 connect RF straight to the I amplifier and gates 2 and 6 crossed, and gates 1, 5 and 3, 7 do the same for the Q amplifier. With MUX = 6 the mux follows the active gate (states 0 and 4 IFIP, 1 and 5 IFQP, 2 and 6 IFIN, 3 and 7 IFQN), so every state reads the same polarity at TEST. A 1 MHz tone at RFP and RFN then gives the gain of each switch and its IF path, and the ratio of the mean Q reading to the mean I reading is the I/Q amplitude mismatch. The 1 MHz tone lies below the amplifiers' input high-pass corner near 4 MHz, so it reaches the amplifier outputs about 12 dB below the in-band gain, which leaves the I/Q ratio as it is. The mux conducts only while TEST_EN is set, so clearing TEST_EN alone returns the IF nodes to their normal load. The reset state is normal operation, with every return at VBIAS and the mux open.
+
+With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the gates as in normal operation, and the mux stays on the path that MUX names. The tester applies its wanted RF tone and reads TEST coherently with it at IFIP and then at IFQP. The state counter is held at state 0 in this mode, so MUX = 6 selects IFIP. OBSERVE without TEST_EN has no effect.
+
+| output | pins | bit k high |
+|---|---|---|
+| ret_on[7:0] | RET_ON0..7 | return k at VDD |
+| ret_off[7:0] | RET_OFF0..7 | return k at VSS |
+| mux_sel[4:0] | MUX_SEL0..4 | bit 0 IFIP, 1 IFIN, 2 IFQP, 3 IFQN, 4 VBIAS to TEST |
+| gain_trim[4:0], phase_trim[4:0] | GAIN_TRIM0..4, PHASE_TRIM0..4 | the fields as loaded |
 
 ## Performance
 
@@ -132,13 +148,15 @@ The plot shows TEST through the eight states of one mismatch sample at tt (`sign
 
 Both stretch rows are unmet and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 33.1% of the output noise in Rin, 47.9% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.8% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-Four planted faults are caught in the CI run. A tenfold cut of the Miller capacitors fails the differential margin (33.6 to 37.3 degrees). PH2 taken round the core as a met1 ring drops the core's IRR to 19.5 to 20.0 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.0 to 24.9 dB through the combiner's own bench. A state counter that skips state 3 gives 1210843 failed checks in the sequencer bench.
+Four planted faults are caught in the CI run. A tenfold cut of the Miller capacitors fails the differential margin (33.6 to 37.3 degrees). PH2 taken round the core as a met1 ring drops the core's IRR to 19.5 to 20.0 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.0 to 24.9 dB through the combiner's own bench. A state counter that skips state 3 gives 1210843 failed checks in the sequencer bench. A fifth fault, the register decoded with GAIN_TRIM and PHASE_TRIM in each other's place (tests/faults/seq_trim_swap.patch), has not been through a CI run. Applied by hand to a copy of the tree at the commit that added it, it gave 1019 failed checks in `signoff sim signoff/sulharmix.toml sequencer`, against none on the clean tree.
 
 ## Real-number model
 
 rtl/sulharmix_model.sv is a real-number SystemVerilog model of the whole IP for the chip's simulations. It runs in Icarus Verilog with the sequencer's RTL, its pins are those of the table above, and RF, IF, LO and TEST are real voltages. It is valid over the IF channel from 1 to 40 MHz, with the LO at 1.22 GHz and the supply in range, and it steps at 10 ps (parameter step_s), which resolves the sum product near 4.9 GHz. At that step Icarus runs about 0.4 simulated microseconds per CPU second.
 
 The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over a real pole and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST.
+
+The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code in gain and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
 Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
 
@@ -152,6 +170,7 @@ Each parameter is named after the block bench that gives it. The model bench (be
 | ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.732 V, 0.733 V |
 | combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.00 kohm and 3.99 pF in the first stage, 4.00 kohm and 3.06 pF in the second |
 | testmode_switch_gain | benches/channel.sp, mixer node over the RF pins at 1 MHz with one gate fully on, the mean over the eight test states | 0.990 |
+| trim_gain_step_db, trim_phase_step_deg, trim_gain_phase_deg | the trim bench at tt, once the trim circuits are built, and placeholders until then (the model bench does not set them) | 0.0375 dB, -0.25 degrees, 0 degrees |
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
