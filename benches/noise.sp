@@ -54,7 +54,7 @@ rforce7 gforce7 xdut.g7 1e12 noisy=0
 
 * poly resistor check, the Rin size alone, fed a current
 icheck 0 rcheck dc 10u ac 1
-xrcheck rcheck 0 0 sky130_fd_pr__res_high_po W=2.85 L=7.52
+xrcheck rcheck 0 0 sky130_fd_pr__res_high_po W=2.85 L=8.48
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ namespace eval noise {
     # device groups of the noise budget, first match wins; paths as .noise names them
     variable groups {
         switches {xdut.xcore.*}
-        rin {xdut.xfb?.xrin*}
-        rf {xdut.xfb?.xrf*}
+        rin {xdut.xfb?.xrin* xdut.xfb?.xmgain*}
+        rf {xdut.xfb?.xrf* xdut.xfb?.xmphase*}
         input_pairs {xdut.xamp?.xmin* xdut.xamp?.xmload*}
         output_stages {xdut.xamp?.xmout* xdut.xamp?.xmdrv* xdut.xamp?.xrz* xdut.xamp?.xmkeep*}
         cmfb_bias {xdut.xamp?.* xdut.xfb?.xrs* xdut.xbias.*}
