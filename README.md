@@ -147,6 +147,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states with each device's share, an estimate (doc/notes/noise-estimate.md, doc/notes/noise-linearity-budget.md) |
 | core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
 | combiner | benches/combiner.sp | the combiner's response to both sequences |
+| trim_steps | benches/trim_steps.sp | both amplifiers with their feedback cells, the combiner, its load and the open test mux, driven through 300 ohm and the mixer shunts, one .ac at 16 MHz for each gain code and each phase code with the other at 0, Q read against I (doc/notes/trim-circuit.md) |
 | sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, and the restart, reload and TEST_EN cases. The reset test counts unknown outputs of the sequencer and the model. |
 | model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
 | flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |
