@@ -34,7 +34,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l22 sig_type=std_logic lab=IFIP}
 C {lab_pin.sym} 580 0 0 0 {name=l23 sig_type=std_logic lab=SEL0_BUF}
 C {lab_pin.sym} 620 30 0 1 {name=l24 sig_type=std_logic lab=TEST}
 C {lab_pin.sym} 620 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {W 14 in two fingers, about 100 ohm near VCM at tt, so the pole with the 10 pF tester load is near 160 MHz (90 MHz at ss_hot) and a 2% spread of the gates moves a 16 MHz reading by a few thousandths of a dB. The drain takes the shared finger, so the amplifier output sees the smaller junction. Off, the gate puts about 10 fF on its output.} 560 45 0 0 0.15 0.15 {}
+T {W 14 in two fingers, 115 ohm near VCM at tt, so the pole with the 10 pF tester load is near 140 MHz (170 ohm and 95 MHz at ss_hot) and a 2% spread of the gates moves a 16 MHz reading by a few thousandths of a dB. The drain takes the shared finger, so the amplifier output sees the smaller junction. Off, the gate puts about 10 fF on its output.} 560 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPASS0P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l26 sig_type=std_logic lab=IFIP}
 C {lab_pin.sym} 880 0 0 0 {name=l27 sig_type=std_logic lab=SEL0_B}

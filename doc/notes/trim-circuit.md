@@ -47,7 +47,7 @@ From `signoff sim signoff/sulharmix.toml trim_steps --corner CORNER --samples 0`
 
 ## Rows at the reset code
 
-Each run is `signoff sim signoff/sulharmix.toml BENCH --corner tt` on commit f141abc. The chain, idle, testmode and model benches ran with the core extracted and the other cells schematic, and the loop bench holds no core and is schematic. The "before" column is commit 804d1d2, from this work's own runs for loop and testmode and from the lead's figures for chain and idle.
+Each run is `signoff sim signoff/sulharmix.toml BENCH --corner tt` on commit f141abc. The chain, idle, testmode and model benches ran with the core extracted and the other cells schematic, and the loop bench holds no core and is schematic. The "before" column is commit 804d1d2, from this work's own runs for loop and testmode and from the README's CI figures for chain and idle.
 
 | figure | before | with the trim at reset |
 |---|---|---|
@@ -57,7 +57,8 @@ Each run is `signoff sim signoff/sulharmix.toml BENCH --corner tt` on commit f14
 | loop cm_margin_deg | 61.3 degrees | 61.3 degrees |
 | idle power_mw | 4.16 mW | 4.16 mW |
 | idle startup_mv | | 3.7 mV |
+| chain irr_db, worst of 12 samples | 30.94 dB | 29.82 dB |
 | testmode agreement_db, worst of 12 samples | 0.057 dB | 0.088 dB |
 | model irr_error_db | | 0.39 dB |
 
-The half-scale capacitor costs 0.32 dB of IF gain through the loop. The capacitor across Rf adds phase lead to the feedback, so the differential margin rises. At ss_cold, ss_hot and ff_cold the loop bench read 87.5, 84.3 and 79.8 degrees (differential) and 68.4, 63.5 and 58.9 degrees (common mode). The loop bench runs at the reset code alone. Scratch copies of its tt deck with the I amplifier's codes at the ends of their ranges read 70.3 to 90.9 degrees (differential) and 60.2 to 60.5 degrees (common mode). The lowest differential margin is at phase code -16, where no capacitor is on, as before the trim. The agreement figure moved because the new devices change the order of the mismatch draws (doc/notes/testmode-mux-pole.md).
+The half-scale capacitor costs 0.32 dB of IF gain through the loop. The capacitor across Rf adds phase lead to the feedback, so the differential margin rises. At ss_cold, ss_hot and ff_cold the loop bench read 87.5, 84.3 and 79.8 degrees (differential) and 68.4, 63.5 and 58.9 degrees (common mode). The loop bench runs at the reset code alone. Scratch copies of its tt deck with the I amplifier's codes at the ends of their ranges read 70.3 to 90.9 degrees (differential) and 60.2 to 60.5 degrees (common mode). The lowest differential margin is at phase code -16, where no capacitor is on, as before the trim. The worst samples moved because the new devices change the order of the mismatch draws (doc/notes/testmode-mux-pole.md). The 12-sample chain run read gains of 6.36 to 6.65 dB.
