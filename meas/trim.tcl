@@ -5,15 +5,15 @@ namespace eval trim {
     variable highest 15
     variable scaleRange {0.5 2.0}
 
-    # design targets, measured by no run yet. The trim bench's steps at tt and the
-    # combiner's residue from a named trim search run will replace them here.
+    # a to d are the trim bench's steps at tt, turned from Q delay into the reading's Q-to-I phase.
+    # o_g and o_p are the combiner's residue from the trim search at tt.
     variable design {
-        a 0.0375
-        b 0.0
-        c 0.0
-        d -0.25
-        o_g 0.0
-        o_p 0.0
+        a 0.037796
+        b -0.021709
+        c -0.019576
+        d -0.31234
+        o_g -0.21478
+        o_p -0.055799
         nominal 90.0
     }
 }

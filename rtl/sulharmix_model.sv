@@ -53,11 +53,12 @@ module sulharmix_model #(
     // channel deck of the model bench: mixer node over the RF pins at 1 MHz with one gate fully on and the
     // LO at rest, the mean over the eight test states
     parameter real testmode_switch_gain = 0.98964,
-    // trim bench at tt: the Q path's gain per gain code (dB), and its phase at 16 MHz per phase code and
-    // per gain code (degrees)
-    parameter real trim_gain_step_db = 0.0375,
-    parameter real trim_phase_step_deg = -0.25,
-    parameter real trim_gain_phase_deg = 0.0,
+    // trim bench at tt: the Q path's gain per gain code and per phase code (dB), and its phase against I
+    // at 16 MHz per phase code and per gain code (degrees, negative where Q is delayed)
+    parameter real trim_gain_step_db = 0.037796,
+    parameter real trim_phase_gain_db = -0.021709,
+    parameter real trim_phase_step_deg = -0.31234,
+    parameter real trim_gain_phase_deg = -0.019576,
     // time step, fine enough for the sum product near 4.9 GHz
     parameter real step_s = 10e-12
 ) (
@@ -152,7 +153,8 @@ module sulharmix_model #(
     // the amplifier is fitted:
     //   lag = trim_lag_mid_deg - phase_code * trim_phase_step_deg - gain_code * trim_gain_phase_deg
     //   tau = tan(lag) / w_if
-    //   H(s) = g (1 + s tau_mid) / (1 + s tau), g = 10^(gain_code * trim_gain_step_db / 20) cos(lag_mid) / cos(lag)
+    //   H(s) = g (1 + s tau_mid) / (1 + s tau)
+    //   g = 10^((gain_code * trim_gain_step_db + phase_code * trim_phase_gain_db) / 20) cos(lag_mid) / cos(lag)
     // so at 16 MHz the Q path moves by exactly the parameters' steps. The mid-scale lag shapes the section
     // away from 16 MHz only. It must exceed the lag that any code removes, so the pole stays finite, and
     // 8 degrees (a pole near 114 MHz) is twice the lag that the planned range of about 4 degrees removes.
@@ -177,7 +179,8 @@ module sulharmix_model #(
         lag = (trim_lag_mid_deg - phase_steps * trim_phase_step_deg - gain_steps * trim_gain_phase_deg) * pi / 180.0;
         tau_mid = $tan(lag_mid) / omega_if;
         tau = $tan(lag) / omega_if;
-        gain = 10.0 ** (gain_steps * trim_gain_step_db / 20.0) * $cos(lag_mid) / $cos(lag);
+        gain = 10.0 ** ((gain_steps * trim_gain_step_db + phase_steps * trim_phase_gain_db) / 20.0)
+             * $cos(lag_mid) / $cos(lag);
 
         // bilinear transform prewarped to 16 MHz
         k = omega_if / $tan(omega_if * step_s / 2.0);

@@ -460,10 +460,6 @@ module seq_tb;
     endfunction
 
     // figure names carry m for a negative code
-    function automatic string code_name(input integer code);
-        return (code < 0) ? $sformatf("m%0d", -code) : $sformatf("%0d", code);
-    endfunction
-
     // load, settle and read, TEST being the model's own output on the selected path
     task automatic observe_reading(input logic [18:0] value, output real path_re, output real path_im,
                                    output real other_re, output real other_im);
@@ -526,7 +522,7 @@ module seq_tb;
                             path_re, path_im, other_re, other_im);
             step_db = 20.0 * $log10(magnitude(path_re, path_im) / magnitude(q_re, q_im));
             step_deg = wrap_deg(angle_deg(path_re, path_im) - angle_deg(q_re, q_im));
-            want_db = gain_code * dut.trim_gain_step_db;
+            want_db = gain_code * dut.trim_gain_step_db + phase_code * dut.trim_phase_gain_db;
             want_deg = phase_code * dut.trim_phase_step_deg + gain_code * dut.trim_gain_phase_deg;
             if (step_db - want_db > trim_db || want_db - step_db > trim_db)
                 tester.fail($sformatf("gain code %0d phase code %0d: Q moved %.5f dB, expected %.5f dB",
@@ -536,8 +532,10 @@ module seq_tb;
                                       gain_code, phase_code, step_deg, want_deg));
             if (magnitude(other_re - i_re, other_im - i_im) > trim_other * magnitude(i_re, i_im))
                 tester.fail($sformatf("gain code %0d phase code %0d moved the I path", gain_code, phase_code));
-            $display("trim_gain%0s_phase%0s_db = %.5f", code_name(gain_code), code_name(phase_code), step_db);
-            $display("trim_gain%0s_phase%0s_deg = %.5f", code_name(gain_code), code_name(phase_code), step_deg);
+            $display("trim_gain%0s%0d_phase%0s%0d_db = %.5f", (gain_code < 0) ? "m" : "", (gain_code < 0) ? -gain_code : gain_code,
+                     (phase_code < 0) ? "m" : "", (phase_code < 0) ? -phase_code : phase_code, step_db);
+            $display("trim_gain%0s%0d_phase%0s%0d_deg = %.5f", (gain_code < 0) ? "m" : "", (gain_code < 0) ? -gain_code : gain_code,
+                     (phase_code < 0) ? "m" : "", (phase_code < 0) ? -phase_code : phase_code, step_deg);
         end
 
         // observe without TEST_EN, then normal operation, the mux open in both
