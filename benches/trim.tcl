@@ -14,21 +14,25 @@ set window 125e-9
 set stepGain 8
 set stepPhase 8
 
-# windows of each run, in seconds
-set resetWindows {i 200e-9 q 356.25e-9 wanted 512.5e-9 image 737.5e-9}
-set resetImageStart 637.5e-9
-set resetStop 862.5e-9
-set stepWindows {i 200e-9 q 356.25e-9}
-set stepStop 481.25e-9
-set trimmedWindows {wanted 200e-9 image 425e-9}
-set trimmedImageStart 325e-9
-set trimmedStop 550e-9
+# One transient carries every reading, the untrimmed chain and the trimmed chain. It stops at the end of
+# each window, where the tester's change is made, and resumes. Windows start after 25 ns for a mux change,
+# 62.5 ns for a trim change and 100 ns for a tone change.
+set windows {
+    i_reset 200e-9 q_reset 350e-9 q_step 537.5e-9 i_step 687.5e-9
+    untrimmed_wanted 875e-9 untrimmed_image 1100e-9 trimmed_image 1287.5e-9 trimmed_wanted 1512.5e-9
+}
+set stop 1637.5e-9
+
+# the codes' other temperatures, a transient each with the image window first
+set movedWindows {image 200e-9 wanted 425e-9}
+set movedStop 550e-9
 
 set saved [join {v(test) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifip) v(xdut.ifin) v(xdut.ifqp) v(xdut.ifqn)
     v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn)}]
 
-# commands to ngspice, its answer up to a marker line, failing on any error it prints
-proc spice {commands} {
+# commands to ngspice, its answer up to a marker line, failing on any error it prints and on an
+# interrupted transient other than at a stop of the search's own
+proc spice {commands {stopping 0}} {
     foreach command $commands {
         puts $::spice $command
     }
@@ -39,8 +43,8 @@ proc spice {commands} {
         if {$line eq "trim_search_done"} {
             return $answer
         }
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*simulation interrupted*" $line]
-                || [string match -nocase "*timestep too small*" $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*timestep too small*" $line]
+                || (!$stopping && [string match -nocase "*simulation interrupted*" $line])} {
             error "ngspice: $line"
         }
         append answer $line\n
@@ -60,8 +64,32 @@ proc set_codes {gain phase} {
     return $commands
 }
 
-proc simulate {stop record} {
-    return [list "tran 20p $stop 200n 10p" "linearize $::saved" "wrdata $record $::saved"]
+proc level {on} {
+    return [expr {$on ? $::env(SIGNOFF_VDD) : 0}]
+}
+
+# run on to the end of a window, then make the changes for the next
+proc window {name changes} {
+    set end [expr {[dict get $::windows $name] + $::window}]
+    set commands [list "delete all" "stop when time > $end"]
+    lappend commands [expr {$::running ? "resume" : "tran 20p $::stop 200n 10p"}]
+    set ::running 1
+    spice $commands 1
+    spice $changes
+}
+
+# linearize makes its own plot current, so the transient's plot is made current again for a resume
+proc write_record {path} {
+    spice [list {set recordplot = $curplot} "linearize $::saved" "wrdata $path $::saved" {destroy $curplot} \
+        {setplot $recordplot}]
+    return $path
+}
+
+proc reaches {record end} {
+    if {[dict get $record stop] < $end - 2.0 * [dict get $record step]} {
+        error "[dict get $record path] ends at [dict get $record stop] s, before $end s"
+    }
+    return $record
 }
 
 proc fit {record plus minus frequency t0} {
@@ -74,9 +102,7 @@ proc fit {record plus minus frequency t0} {
     return [trimsearch::polar [dict get $tone amplitude] [dict get $tone phase_deg]]
 }
 
-proc irr_of {record windows} {
-    set wanted [dict get $windows wanted]
-    set image [dict get $windows image]
+proc irr_of {record wanted image} {
     set ifWanted [trimsearch::magnitude [fit $record ifp ifn $::intermediate $wanted]]
     set rfWanted [trimsearch::magnitude [fit $record rfp rfn $::wantedRf $wanted]]
     set ifImage [trimsearch::magnitude [fit $record ifp ifn $::intermediate $image]]
@@ -86,12 +112,12 @@ proc irr_of {record windows} {
 }
 
 # TEST single-ended in the I and Q windows, and the differential outputs in the same windows
-proc observe {record windows} {
-    set i [fit $record test "" $::intermediate [dict get $windows i]]
-    set q [fit $record test "" $::intermediate [dict get $windows q]]
-    set differentialI [fit $record xdut.ifip xdut.ifin $::intermediate [dict get $windows i]]
-    set differentialQ [fit $record xdut.ifqp xdut.ifqn $::intermediate [dict get $windows q]]
-    return [dict create i $i q $q differential [trimsearch::iq_error $differentialI $differentialQ]]
+proc observe {record i q} {
+    set readingI [fit $record test "" $::intermediate $i]
+    set readingQ [fit $record test "" $::intermediate $q]
+    set differentialI [fit $record xdut.ifip xdut.ifin $::intermediate $i]
+    set differentialQ [fit $record xdut.ifqp xdut.ifqn $::intermediate $q]
+    return [dict create i $readingI q $readingQ differential [trimsearch::iq_error $differentialI $differentialQ]]
 }
 
 proc reading_line {path gain phase phasor} {
@@ -111,31 +137,20 @@ if {[catch {
 
     spice {"source trim_search.sp" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"}
 
-    # readings at the reset codes, then the chain untrimmed with the mux open
-    spice [concat [list "alter vimage dc=$resetImageStart"] [simulate $resetStop reset.txt]]
-    set reset [irr::read_record reset.txt]
-    set resetReadings [observe $reset $resetWindows]
-    lassign [irr_of $reset $resetWindows] untrimmedIrr untrimmedGain
+    # readings at the reset codes and stepped, with the mux on IFIP from the operating point
+    set running 0
+    spice [list "alter vsel0 dc=[level 1]"]
+    window i_reset [list "alter vsel0 dc=0" "alter vsel2 dc=[level 1]"]
+    window q_reset [set_codes $stepGain $stepPhase]
+    window q_step [list "alter vsel2 dc=0" "alter vsel0 dc=[level 1]"]
+    window i_step [concat [set_codes 0 0] [list "alter vsel0 dc=0"]]
+    window untrimmed_wanted [list "alter vtone dc=1"]
+    window untrimmed_image {}
 
-    # the combiner's inputs and output in both windows, for the correction a perfect trim would make
-    foreach part {wanted image} {
-        set t0 [dict get $resetWindows $part]
-        dict set parts $part [dict create \
-            i [fit $reset xdut.ifip xdut.ifin $intermediate $t0] \
-            q [fit $reset xdut.ifqp xdut.ifqn $intermediate $t0] \
-            y [fit $reset ifp ifn $intermediate $t0]]
-    }
-    set required [trimsearch::required_correction [dict get $parts wanted] [dict get $parts image]]
-    set outputs [trimsearch::iq_error [dict get $parts wanted i] [dict get $parts wanted q]]
-    set mixer [trimsearch::iq_error \
-        [fit $reset xdut.mip xdut.min $intermediate [dict get $resetWindows wanted]] \
-        [fit $reset xdut.mqp xdut.mqn $intermediate [dict get $resetWindows wanted]]]
-
-    # readings with the trims stepped
-    spice [concat [set_codes $stepGain $stepPhase] [list "alter vimage dc=1"] [simulate $stepStop step.txt]]
-    set step [irr::read_record step.txt]
-    set stepReadings [observe $step $stepWindows]
-
+    set partial [reaches [irr::read_record [write_record partial.txt]] \
+        [expr {[dict get $windows untrimmed_image] + $window}]]
+    set resetReadings [observe $partial [dict get $windows i_reset] [dict get $windows q_reset]]
+    set stepReadings [observe $partial [dict get $windows i_step] [dict get $windows q_step]]
     set channel [open readings.txt w]
     puts $channel [reading_line i 0 0 [dict get $resetReadings i]]
     puts $channel [reading_line q 0 0 [dict get $resetReadings q]]
@@ -147,13 +162,33 @@ if {[catch {
     set phaseCode [dict get $result phase_code]
 
     # the chain with the codes found and the mux open
-    spice [concat [set_codes $gainCode $phaseCode] \
-        [list "alter vobserve dc=0" "alter vimage dc=$trimmedImageStart"] [simulate $trimmedStop trimmed.txt]]
-    set trimmed [irr::read_record trimmed.txt]
-    lassign [irr_of $trimmed $trimmedWindows] trimmedIrr trimmedGain
-    set trimmedOutputs [trimsearch::iq_error \
-        [fit $trimmed xdut.ifip xdut.ifin $intermediate [dict get $trimmedWindows wanted]] \
-        [fit $trimmed xdut.ifqp xdut.ifqn $intermediate [dict get $trimmedWindows wanted]]]
+    spice [set_codes $gainCode $phaseCode]
+    window trimmed_image [list "alter vtone dc=0"]
+    spice [list "delete all" "resume"]
+    set record [reaches [irr::read_record [write_record search.txt]] $stop]
+    file delete partial.txt
+
+    lassign [irr_of $record [dict get $windows untrimmed_wanted] [dict get $windows untrimmed_image]] \
+        untrimmedIrr untrimmedGain
+    lassign [irr_of $record [dict get $windows trimmed_wanted] [dict get $windows trimmed_image]] \
+        trimmedIrr trimmedGain
+
+    # the combiner's inputs and output in both untrimmed windows, for the correction a perfect trim makes
+    foreach part {wanted image} {
+        set t0 [dict get $windows untrimmed_$part]
+        dict set parts $part [dict create \
+            i [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
+            q [fit $record xdut.ifqp xdut.ifqn $intermediate $t0] \
+            y [fit $record ifp ifn $intermediate $t0]]
+    }
+    set required [trimsearch::required_correction [dict get $parts wanted] [dict get $parts image]]
+    set outputs [trimsearch::iq_error [dict get $parts wanted i] [dict get $parts wanted q]]
+    set t0 [dict get $windows untrimmed_wanted]
+    set mixer [trimsearch::iq_error [fit $record xdut.mip xdut.min $intermediate $t0] \
+        [fit $record xdut.mqp xdut.mqn $intermediate $t0]]
+    set t0 [dict get $windows trimmed_wanted]
+    set trimmedOutputs [trimsearch::iq_error [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
+        [fit $record xdut.ifqp xdut.ifqn $intermediate $t0]]
 
     # the same codes at other temperatures on the same sample, when asked for
     set moved {}
@@ -162,9 +197,14 @@ if {[catch {
             if {![string is double -strict $temperature]} {
                 error "TRIM_TEMPERATURES holds \"$temperature\", not a temperature"
             }
-            spice [concat [list "option temp=$temperature"] [simulate $trimmedStop moved.txt]]
-            lassign [irr_of [irr::read_record moved.txt] $trimmedWindows] movedIrr
+            set end [expr {[dict get $movedWindows image] + $window}]
+            spice [list "option temp=$temperature" "alter vtone dc=1" "delete all" "stop when time > $end" \
+                "tran 20p $movedStop 200n 10p"] 1
+            spice [list "alter vtone dc=0" "delete all" "resume"]
+            lassign [irr_of [reaches [irr::read_record [write_record moved.txt]] $movedStop] \
+                [dict get $movedWindows wanted] [dict get $movedWindows image]] movedIrr
             lappend moved trimmed_irr_[string map {- m . p} $temperature]c_db $movedIrr
+            file delete moved.txt
         }
     }
 

@@ -16,22 +16,19 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 
 xlo LOP LON lo_source
 
-* -30 dBm available from 50 ohm, the wanted tone until v(imagestart) seconds and the image after it
-vimage imagestart 0 dc 1
-brf rfsrc 0 v = time < v(imagestart) ? 0.02 * sin(2 * pi * 2.456e9 * time) : 0.02 * sin(2 * pi * 2.424e9 * time)
+* -30 dBm available from 50 ohm, the wanted tone while v(tone) is low and the image while it is high
+vtone tone 0 dc 0
+brf rfsrc 0 v = v(tone) > 0.5 ? 0.02 * sin(2 * pi * 2.424e9 * time) : 0.02 * sin(2 * pi * 2.456e9 * time)
 rrf rfsrc RFIN 50
 xbalun RFIN RFP RFN balun
 
-* mux on IFIP for the I reading, on IFQP for the Q reading, then open; vobserve at 0 keeps it open
-vseli seli 0 pwl(0 {vdd} 330n {vdd} 331n 0)
-vselq selq 0 pwl(0 0 330n 0 331n {vdd} 490n {vdd} 491n 0)
-vobserve observe 0 dc 1
-bsel0 fsel0 0 v = v(observe) * v(seli)
-bsel2 fsel2 0 v = v(observe) * v(selq)
+* mux taps for IFIP and IFQP, set by the search
+vsel0 fsel0 0 dc 0
+vsel2 fsel2 0 dc 0
 rsel0 fsel0 sel0 500
 rsel2 fsel2 sel2 500
 
-* trim codes, two's complement, set by the search between runs
+* trim codes, two's complement, set by the search
 vgain0 fgain0 0 dc 0
 vgain1 fgain1 0 dc 0
 vgain2 fgain2 0 dc 0
