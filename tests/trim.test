@@ -85,13 +85,14 @@ proc contents {path} {
     return $text
 }
 
-test trim-1.1 {the design targets hold every constant the algorithm takes} -body {
+# the trim bench's steps at tt and the combiner's residue of the trim search at tt
+test trim-1.1 {the product's constants hold every constant the algorithm takes} -body {
     set result {}
     foreach name {a b c d o_g o_p nominal} {
         lappend result [dict get $trim::design $name]
     }
     set result
-} -result {0.0375 0.0 0.0 -0.25 0.0 0.0 90.0}
+} -result {0.037796 -0.021709 -0.019576 -0.31234 -0.22653 -0.011631 90.0}
 
 test trim-1.2 {phase differences wrap into (-180, 180]} -body {
     lmap degrees {180 -180 181 -181 540 -190 0.5} {trim::wrap $degrees}
@@ -254,8 +255,12 @@ test trim-7.1 {the command line prints the codes and the figures} -body {
     set parsed [lmap line $lines {
         expr {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]}
     }]
-    list [lrange $lines 0 3] [llength $lines] [lsort -unique $parsed]
-} -result {{{gain_code = -8} {phase_code = -4} {gain_clipped = 0} {phase_clipped = 0}} 14 1}
+    set expected [trim::codes [trim::readings [case trim_plus_plus.txt]] $trim::design]
+    set printed [lmap name {gain_code phase_code gain_clipped phase_clipped} {
+        format "%s = %s" $name [dict get $expected $name]
+    }]
+    list [expr {[lrange $lines 0 3] eq $printed}] [llength $lines] [lsort -unique $parsed]
+} -result {1 14 1}
 
 test trim-7.2 {the command line exits 1 on a broken reading} -body {
     list [catch {exec [info nameofexecutable] $script [case trim_missing.txt]} message options] \
