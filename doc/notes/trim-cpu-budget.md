@@ -6,6 +6,6 @@ The trim circuits slow every transistor run. Both feedback cells now carry 24 mo
 
 The trim search needs more simulated time than one chain point. It reads TEST four times, runs the chain untrimmed and again trimmed, and each change needs its settling. A first search with three transients took 491 s at tt (1.89 us simulated, three operating points). The search now runs one transient that stops after each window for the tester's change, 1.64 us in all, and took 377 s at tt (`signoff sim signoff/sulharmix.toml trim --corner tt --samples 0`, commit 4021b5e).
 
-At 6.3 CPU-minutes a sample, six samples would take CI to about 190 CPU-minutes. CI therefore runs the trim search on samples 1 and 2 only. The Monte Carlo run outside CI (`make trim-montecarlo`) uses the same seeds from 1, so its record holds the CI samples and the ten others of irr_mismatch.
+At 6.3 CPU-minutes a sample, six samples would take CI to about 190 CPU-minutes. A clean-clone CI run of commit 95cad3f with the search on samples 1 and 2 passed both configurations but took 172.7 CPU-minutes (171.5 user, 1.2 system), while four trim runs outside CI shared the machine, and the trim search took 355 s a sample of its wall time. signoff needs at least two samples for a mismatch row, so CI now runs the search at tt without mismatch, one run. The Monte Carlo run outside CI (`make trim-montecarlo`) uses the seeds from 1, so its record holds the 12 samples of irr_mismatch.
 
 A trim with fewer switches would give the budget back. One switch a bit can serve both halves of a path if the gain and phase elements are differential shunts at the midpoint of a split Rin, which would halve the trim's MOS devices. That change is not made here.
