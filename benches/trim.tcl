@@ -16,12 +16,14 @@ set stepPhase 8
 
 # One transient carries every reading, the untrimmed chain and the trimmed chain. It stops at the end of
 # each window, where the tester's change is made, and resumes. Windows start after 25 ns for a mux change,
-# 62.5 ns for a trim change and 100 ns for a tone change.
+# 62.5 ns for a trim change and 100 ns for a change to the image tone. The readings are taken on the image
+# tone, and the untrimmed wanted window waits 200 ns after the change back, because 100 ns left its I/Q
+# phase 0.3 degrees off at tt.
 set windows {
     i_reset 200e-9 q_reset 350e-9 q_step 537.5e-9 i_step 687.5e-9
-    untrimmed_wanted 875e-9 untrimmed_image 1100e-9 trimmed_image 1287.5e-9 trimmed_wanted 1512.5e-9
+    untrimmed_image 875e-9 untrimmed_wanted 1200e-9 trimmed_wanted 1387.5e-9 trimmed_image 1612.5e-9
 }
-set stop 1637.5e-9
+set stop 1737.5e-9
 
 # the codes' other temperatures, a transient each with the image window first
 set movedWindows {image 200e-9 wanted 425e-9}
@@ -117,7 +119,8 @@ proc observe {record i q} {
     set readingQ [fit $record test "" $::intermediate $q]
     set differentialI [fit $record xdut.ifip xdut.ifin $::intermediate $i]
     set differentialQ [fit $record xdut.ifqp xdut.ifqn $::intermediate $q]
-    return [dict create i $readingI q $readingQ differential [trimsearch::iq_error $differentialI $differentialQ]]
+    return [dict create i $readingI q $readingQ \
+        differential [trimsearch::iq_error $differentialI $differentialQ [dict get $trim::design nominal]]]
 }
 
 proc reading_line {path gain phase phasor} {
@@ -139,16 +142,16 @@ if {[catch {
 
     # readings at the reset codes and stepped, with the mux on IFIP from the operating point
     set running 0
-    spice [list "alter vsel0 dc=[level 1]"]
+    spice [list "alter vsel0 dc=[level 1]" "alter vtone dc=1"]
     window i_reset [list "alter vsel0 dc=0" "alter vsel2 dc=[level 1]"]
     window q_reset [set_codes $stepGain $stepPhase]
     window q_step [list "alter vsel2 dc=0" "alter vsel0 dc=[level 1]"]
     window i_step [concat [set_codes 0 0] [list "alter vsel0 dc=0"]]
-    window untrimmed_wanted [list "alter vtone dc=1"]
-    window untrimmed_image {}
+    window untrimmed_image [list "alter vtone dc=0"]
+    window untrimmed_wanted {}
 
     set partial [reaches [irr::read_record [write_record partial.txt]] \
-        [expr {[dict get $windows untrimmed_image] + $window}]]
+        [expr {[dict get $windows untrimmed_wanted] + $window}]]
     set resetReadings [observe $partial [dict get $windows i_reset] [dict get $windows q_reset]]
     set stepReadings [observe $partial [dict get $windows i_step] [dict get $windows q_step]]
     set channel [open readings.txt w]
@@ -163,7 +166,7 @@ if {[catch {
 
     # the chain with the codes found and the mux open
     spice [set_codes $gainCode $phaseCode]
-    window trimmed_image [list "alter vtone dc=0"]
+    window trimmed_wanted [list "alter vtone dc=1"]
     spice [list "delete all" "resume"]
     set record [reaches [irr::read_record [write_record search.txt]] $stop]
     file delete partial.txt
@@ -242,8 +245,10 @@ lappend figures \
     phase_clipped [dict get $result phase_clipped] \
     required_gain_db [dict get $required gain_db] \
     required_phase_deg [dict get $required phase_deg] \
-    combiner_offset_gain_db [expr {[dict get $required gain_db] + [dict get $result error_gain_db]}] \
-    combiner_offset_phase_deg [irr::wrap_deg [expr {[dict get $required phase_deg] - [dict get $result error_phase_deg]}]] \
+    combiner_offset_gain_db [expr {[dict get $required gain_db] - [dict get $result correction_gain_db]
+        + [dict get $trim::design o_g]}] \
+    combiner_offset_phase_deg [irr::wrap_deg [expr {[dict get $required phase_deg]
+        - [dict get $result correction_phase_deg] + [dict get $trim::design o_p]}]] \
     untrimmed_irr_db $untrimmedIrr \
     untrimmed_gain_db $untrimmedGain \
     trimmed_irr_db $trimmedIrr \

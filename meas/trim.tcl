@@ -6,15 +6,15 @@ namespace eval trim {
     variable scaleRange {0.5 2.0}
 
     # a to d are the trim bench's steps at tt, turned from Q delay into the reading's Q-to-I phase.
-    # o_g and o_p are the combiner's residue from the trim search at tt.
+    # o_g and o_p are the combiner's residue from the trim search at tt. The tester reads the image.
     variable design {
         a 0.037796
         b -0.021709
         c -0.019576
         d -0.31234
-        o_g -0.22653
-        o_p -0.011631
-        nominal 90.0
+        o_g -0.19079
+        o_p 0.0076155
+        nominal -90.0
     }
 }
 
@@ -119,6 +119,9 @@ proc trim::codes {readings constants} {
         set $name [dict get $constants $name]
     }
 
+    if {abs(abs($nominal) - 90.0) > 1e-9} {
+        error "constants: nominal is $nominal degrees, +90 for the wanted tone or -90 for the image"
+    }
     lassign [errors [dict get $readings reset] $nominal] errorGain errorPhase
     lassign [errors [dict get $readings stepped] $nominal] steppedGain steppedPhase
     lassign [dict get $readings step] stepGain stepPhase
@@ -140,10 +143,12 @@ proc trim::codes {readings constants} {
         }
     }
 
-    # the phase correction follows the reading, because an LO-path phase error reads with
-    # the opposite sign in the image ratio that the trim must null (a gain error reads alike)
+    # A reading of the wanted tone (nominal +90) shows an LO-path phase error with the sign opposite
+    # to the image's, which the trim must null, so the correction follows it. A reading of the image
+    # tone (nominal -90) shows the image's own error, which the correction opposes. Gain reads alike.
+    set mirror [expr {$nominal > 0 ? 1.0 : -1.0}]
     set correctionGain [expr {$o_g - $errorGain}]
-    set correctionPhase [expr {$o_p + $errorPhase}]
+    set correctionPhase [expr {$o_p + $mirror * $errorPhase}]
 
     set perGainDb [expr {$gainScale * $a}]
     set perGainDeg [expr {$gainScale * $c}]

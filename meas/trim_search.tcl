@@ -40,11 +40,11 @@ proc trimsearch::angle_deg {x} {
     return [expr {atan2([lindex $x 1], [lindex $x 0]) * 180.0 / $pi}]
 }
 
-# Q against I in dB and degrees, less the 90 degrees of the wanted sequence
-proc trimsearch::iq_error {phasorI phasorQ} {
+# Q against I in dB and degrees, less the 90 degrees of the wanted sequence or the -90 of the image's
+proc trimsearch::iq_error {phasorI phasorQ {nominal 90.0}} {
     set ratio [divide $phasorQ $phasorI]
     return [dict create gain_db [expr {20.0 * log10([magnitude $ratio])}] \
-        phase_deg [irr::wrap_deg [expr {[angle_deg $ratio] - 90.0}]]]
+        phase_deg [irr::wrap_deg [expr {[angle_deg $ratio] - $nominal}]]]
 }
 
 # The combiner's output is Y = HI * I + HQ * Q. The wanted and the image window give two such

@@ -17,6 +17,7 @@ proc near {value expected tolerance} {
 
 set design {a 0.0375 b 0.0 c 0.0 d -0.25 o_g 0.0 o_p 0.0 nominal 90.0}
 set coupled {a 0.0375 b 0.002 c 0.045 d -0.25 o_g 0.05 o_p -0.4 nominal 90.0}
+set imageDesign {a 0.0375 b 0.0 c 0.0 d -0.25 o_g 0.0 o_p 0.0 nominal -90.0}
 
 proc solve {name {constants {}}} {
     if {$constants eq ""} {
@@ -38,7 +39,8 @@ set keyCases [list \
     trim_plus_minus.txt $design {-3 9} \
     trim_minus_plus.txt $design {12 -3} \
     trim_wrap.txt $design {5 -8} \
-    trim_coupled.txt $coupled {-5 -5}]
+    trim_coupled.txt $coupled {-5 -5} \
+    trim_image_plus_plus.txt $imageDesign {-8 4}]
 
 # each key case as match, miss or error, with the algorithm sourced from script
 proc keyResults {script} {
@@ -92,7 +94,7 @@ test trim-1.1 {the product's constants hold every constant the algorithm takes} 
         lappend result [dict get $trim::design $name]
     }
     set result
-} -result {0.037796 -0.021709 -0.019576 -0.31234 -0.22653 -0.011631 90.0}
+} -result {0.037796 -0.021709 -0.019576 -0.31234 -0.19079 0.0076155 -90.0}
 
 test trim-1.2 {phase differences wrap into (-180, 180]} -body {
     lmap degrees {180 -180 181 -181 540 -190 0.5} {trim::wrap $degrees}
@@ -280,7 +282,7 @@ test trim-8.1 {the key cases pass on an unpatched copy} -body {
         file delete -force $folder
         unset folder
     }
-} -result {match match match match match match}
+} -result {match match match match match match match}
 
 test trim-8.2 {the planted phase sign slip fails every key case} -body {
     set header [lindex [split [contents $fault] \n] 0]
@@ -295,5 +297,15 @@ test trim-8.2 {the planted phase sign slip fails every key case} -body {
         unset folder
     }
 } -result {1 1 miss}
+
+# e_g +0.30 dB, e_p +1.00 deg read on the image tone: -0.30 / 0.0375 = -8, -1.00 / -0.25 = +4,
+# the phase code opposite to that of the same errors read on the wanted tone
+test trim-9.1 {readings of the image tone oppose the phase error} -body {
+    list [codes trim_image_plus_plus.txt $imageDesign] [codes trim_plus_plus.txt]
+} -result {{-8 4 0 0} {-8 -4 0 0}}
+
+test trim-9.2 {a nominal phase other than +90 or -90 is refused} -body {
+    codes trim_plus_plus.txt [dict replace $design nominal 45.0]
+} -returnCodes error -match glob -result {*nominal is 45.0 degrees*}
 
 cleanupTests

@@ -62,4 +62,9 @@ test trim_search-2.1 {I/Q error of the wanted sequence, phase wrapped} -body {
         [near [dict get $error phase_deg] -2.0 1e-9]
 } -result {1 1}
 
+test trim_search-2.2 {I/Q error of the image sequence} -body {
+    set error [trimsearch::iq_error [trimsearch::polar 0.2 10.0] [trimsearch::polar 0.2 -81.0] -90.0]
+    list [near [dict get $error gain_db] 0.0 1e-9] [near [dict get $error phase_deg] -1.0 1e-9]
+} -result {1 1}
+
 cleanupTests
