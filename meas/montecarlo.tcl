@@ -4,13 +4,13 @@ namespace eval montecarlo {
     # lowest is worst for a figure with a lower limit, largest magnitude for an error or a code
     variable benches {
         chain {
-            row irr_mismatch log post.log check irr_db
+            row irr_mismatch log post.log check irr_db folders 0
             figures {irr_db gain_db mismatch_db phase_error_deg}
             worst {irr_db lowest gain_db lowest mismatch_db magnitude phase_error_deg magnitude}
             limits {irr_db 22 gain_db 0}
         }
         trim {
-            row trimmed_irr log command.log check trimmed_irr_db
+            row trimmed_irr log command.log check trimmed_irr_db folders 1
             figures {untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code
                 output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg}
             worst {untrimmed_irr_db lowest trimmed_irr_db lowest trimmed_gain_db lowest gain_code magnitude
@@ -29,7 +29,7 @@ proc montecarlo::use {name} {
         error "no bench \"$name\", one of [join [dict keys $benches] {, }]"
     }
     set bench $name
-    foreach key {row log check figures worst limits} {
+    foreach key {row log check folders figures worst limits} {
         variable $key [dict get $benches $name $key]
     }
 }
@@ -98,18 +98,54 @@ proc montecarlo::read_figures {path} {
 }
 
 # one dict a sample: where, seed, netlist and the figures
+# The trim row is judged without mismatch in CI, so values.csv lists no sample of it, and the
+# samples are the bench's run folders, each named after its corner and sample.
+proc montecarlo::sample_folders {folder} {
+    variable bench
+    variable row
+    set netlists {}
+    foreach line [lrange [read_lines [file join $folder spec values.csv]] 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $row && [llength $fields] == 5} {
+            lappend netlists [lindex $fields 4]
+        }
+    }
+    if {[llength [lsort -unique $netlists]] != 1} {
+        error "[file join $folder spec values.csv]: no single view of row $row"
+    }
+    set entries {}
+    foreach path [glob -nocomplain -types d -directory [file join $folder spec $bench] *] {
+        set name [file tail $path]
+        if {[regexp {^(\w+)_sample_([0-9]+)$} $name -> corner sample]} {
+            lappend entries [list "$corner sample $sample" "" [lindex $netlists 0]]
+        } elseif {![regexp {^\w+$} $name]} {
+            error "$path: unparsed run folder"
+        }
+    }
+    if {![llength $entries]} {
+        error "[file join $folder spec $bench]: no mismatch sample of bench $bench"
+    }
+    return $entries
+}
+
 proc montecarlo::collect {folder} {
     variable bench
     variable row
     variable log
     variable check
+    variable folders
     set samples {}
-    foreach entry [read_samples [file join $folder spec values.csv] $row] {
+    if {$folders} {
+        set entries [sample_folders $folder]
+    } else {
+        set entries [read_samples [file join $folder spec values.csv] $row]
+    }
+    foreach entry $entries {
         lassign $entry where value netlist
         regsub -all {[^\w.+-]} $where _ name
         set path [file join $folder spec $bench $name $log]
         set values [read_figures $path]
-        if {abs([dict get $values $check] - $value) > 1e-9 * max(1.0, abs($value))} {
+        if {$value ne "" && abs([dict get $values $check] - $value) > 1e-9 * max(1.0, abs($value))} {
             error "$path: $check [dict get $values $check] against $value in values.csv"
         }
         lappend samples [dict merge $values [dict create where $where \
