@@ -82,7 +82,7 @@ Findings on the plan, with the fix taken into the architecture and the test or r
 Beyond the specification
 ------------------------
 
-Findings on the plan's work beyond the specification (noise, linearity, the model across the channel and the trim). The trim circuits are not built yet, so R18, R24 and R25 stand open for them, and R19 is covered only in the sequencer.
+Findings on the plan's work beyond the specification (noise, linearity, the model across the channel and the trim). R27 and R28 were found while the trim was built.
 
 .. list-table::
    :header-rows: 1
@@ -94,11 +94,11 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
    * - R18. A reading with the LO off cannot see the phase error that the trim must remove
      - serious
      - readings in test mode with the LO running (OBSERVE), mux gates widened to a 150 MHz pole, the combiner's residue as a fixed offset from a named tt run
-     - not covered yet: the trim search on mismatch samples comes with the trim, which is not built (signoff/pending, iq_trim)
+     - the trim search (benches/trim.tcl), which prints the observe readings, the codes, the untrimmed and trimmed IRR and the observe error beside the differential error, without mismatch in the CI run (row trimmed_irr) and on 24 mismatch samples outside CI (doc/records/trim_montecarlo.txt); the mux taps at 115 ohm, a pole near 137 MHz with the tester load (testmode bench at tt, doc/notes/testmode-mux-pole.md)
    * - R19. A trim whose reset code is mid-scale would be set to full scale by every bench
      - serious
      - signed trim steps about mid-scale, so all zeros means no trim, and readback recirculates SDO into SDI
-     - the sequencer bench's cases for the reset value, readback with SDO fed back to SDI and a reload of the trims alone (tests/seq), met in a ``signoff sim`` run of the sequencer bench; not covered yet: every locked row run with the trim pins low waits for the trim circuits and a CI run
+     - the sequencer bench's cases for the reset value, readback with SDO fed back to SDI and a reload of the trims alone (tests/seq), and every locked row of the CI run with the trim pins tied low
    * - R20. Two more chain runs a corner broke the CPU budget
      - serious
      - one transient carries both wanted tones in one 500 ns window and both images in the next, with the model bench budgeted at 7 CPU-minutes a corner
@@ -118,12 +118,20 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
    * - R24. The Monte Carlo records hold totals at the amplifier outputs only
      - minor
      - each sample's phase at the mixer nodes is recorded beside the amplifier outputs
-     - not covered yet: the 200-sample trim run comes with the trim
+     - the trim Monte Carlo record (doc/records/trim_montecarlo.txt, 24 of the 200 samples, R28), with each sample's I/Q phase at the mixer nodes beside the amplifier outputs
    * - R25. A gain step moves the Q path's phase through its loop gain
      - minor
      - the trim algorithm includes the phase that a gain step brings
-     - not covered yet: the trim bench and the tester's algorithm come with the trim
+     - the trim_steps bench, which prints the phase that the gain range moves at every corner of the CI run, and the cross terms b and c in meas/trim.tcl with their tests (tests/trim.test)
    * - R26. More coupling capacitance gains little swing and slows VBIAS
      - minor
      - the coupling capacitors stay at their size
      - the factor-2 interface of attempt 2 (doc/notes/noise-linearity-attempt-2.md), whose idle run failed its VBIAS settling check with the coupling capacitors doubled, and the core bench's gate_amplitude_v held to 0.30 V at every corner of the CI run in the core's configuration
+   * - R27. The trim circuits and the trim search broke the CPU budget
+     - serious
+     - the search runs as one transient that stops for each of the tester's changes, and CI runs it without mismatch, with the samples run outside CI and recorded (doc/notes/trim-cpu-budget.md)
+     - the CPU time of the whole CI run in the README, and the trim Monte Carlo record, whose seeds 1 to 12 are those of irr_mismatch
+   * - R28. Readings of the wanted tone assume that the random phase error lies in the LO path
+     - serious
+     - the tester reads the image tone, whose Q-to-I ratio is the one that the trim nulls, so the correction opposes the reading wherever the error lies (doc/notes/trim-phase-sign.md)
+     - the trim Monte Carlo record, in which the mixer-node phase holds the mean error and the amplifiers hold the spread, and the trimmed IRR on every sample of it

@@ -53,7 +53,7 @@ The register is 19 bits. Bits are shifted in on the rising CLK edge while SEN is
 | GAIN_TRIM | 9:5 | Q path gain, signed steps from -16 to +15 about mid-scale |
 | PHASE_TRIM | 4:0 | Q path phase at 16 MHz, signed steps from -16 to +15 about mid-scale |
 
-The trims are two's complement, so zero, the reset value, is no trim. They reach the analog side as loaded (outputs gain_trim and phase_trim, pins GAIN_TRIM0..4 and PHASE_TRIM0..4) and act in normal operation and in test mode alike. The trim circuits of the IF feedback cells are not in the transistor netlist yet, so at this commit the pins reach no device.
+The trims are two's complement, so zero, the reset value, is no trim. They reach the analog side as loaded (outputs gain_trim and phase_trim, pins GAIN_TRIM0..4 and PHASE_TRIM0..4) and act in normal operation and in test mode alike.
 
 Because SDO is the last bit of the shift register, a 19-bit shift reads out the word that the register held, and the load edge at its end takes whatever was shifted in. A tester that reads back feeds SDO to SDI, which leaves the register and every field as they were. The load still restarts state 0, as every load does.
 
@@ -68,64 +68,124 @@ With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the 
 | mux_sel[4:0] | MUX_SEL0..4 | bit 0 IFIP, 1 IFIN, 2 IFQP, 3 IFQN, 4 VBIAS to TEST |
 | gain_trim[4:0], phase_trim[4:0] | GAIN_TRIM0..4, PHASE_TRIM0..4 | the fields as loaded |
 
+## I/Q trim
+
+The trim corrects the I/Q error of the whole path up to the combiner on the Q path alone. Both IF feedback cells (sulharmix_iffb) carry the same trim network, and the I cell's trim pins are tied to VSS, so it holds the half-scale setting and both paths load alike. An inverter on each sign bit turns the two's-complement code into offset binary, so code 0 switches on the half-scale element.
+
+The gain trim is five binary branches in parallel with each Rin, each a poly segment of W 0.35 (162, 80.8, 40.4, 20.2 and 10.1 kohm) in series with an nfet switch of about 1% of its resistance. The main Rin is 1.11 kohm, which gives 1 kohm with the half-scale branch on. The phase trim is five binary groups of 7.6 fF MIM units across each Rf, from the amplifier output to a switch node that an nfet joins to the amplifier input. The half-scale group of 122 fF delays both paths by about 4.8 degrees at 16 MHz. A positive gain code raises the Q gain and a positive phase code delays Q.
+
+| figure (trim_steps bench, CI run) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain step, mean (dB) | 0.0378 | 0.0388 | 0.0365 | 0.0376 |
+| gain step, smallest and largest over the mean | 0.89, 1.13 | 0.89, 1.14 | 0.87, 1.16 | 0.89, 1.12 |
+| gain range, code +15 against -16 (dB) | 1.17 | 1.20 | 1.13 | 1.17 |
+| phase step, mean (degrees of Q delay) | 0.312 | 0.410 | 0.401 | 0.228 |
+| phase step, smallest and largest over the mean | 0.92, 1.07 | 0.90, 1.10 | 0.87, 1.12 | 0.96, 1.04 |
+| phase range, code +15 against -16 (degrees) | 9.68 | 12.7 | 12.4 | 7.07 |
+| Q delay over the gain range (degrees) | 0.61 | 0.74 | 1.45 | -0.60 |
+| Q gain over the phase range (dB) | -0.67 | -0.91 | -1.12 | -0.35 |
+
+The trim_steps bench drives both amplifiers with their feedback cells, the combiner and the open mux through 300 ohm and the mixer shunts, and steps each code with the other at 0 in an .ac at 16 MHz (schematic cells). At ff_cold the poly runs 16% low and the small MIM units 20% low, so the phase range is smallest there.
+
+A capacitor across Rf also lowers the closed-loop gain, because the loop gain at 16 MHz is only a few times unity, so the phase trim moves the gain and the gain trim moves the phase. The tester's algorithm takes both cross terms.
+
+### Trim sequence
+
+The tester trims at room temperature and nominal supply with the LO running, TEST loaded by its 10 pF and 1 Mohm, and its tone at the image frequency, 2.424 GHz (-30 dBm available). The image's Q-to-I ratio is the one that the trim must null, so its reading needs no assumption about where the error arises (doc/notes/trim-phase-sign.md).
+
+1. Load TEST_EN = 1, OBSERVE = 1, MUX = 1 (IFIP) and both trims at 0. After the IF path settles, read the 16 MHz component of TEST, amplitude and phase against the tone.
+2. Load MUX = 3 (IFQP) and read again.
+3. Load GAIN_TRIM = +8 and PHASE_TRIM = +8, read IFQP, then load MUX = 1 and read IFIP.
+4. Give the four readings to meas/trim.tcl, which returns both codes.
+5. Load TEST_EN = 0 with the two codes. The mux opens and the trims stay.
+
+meas/trim.tcl takes the Q-to-I ratio of each pair of readings as a gain error e_g in dB and a phase error e_p in degrees against 0 dB and -90 degrees. The step read back between the two pairs fixes the scale of each trim against its constants, so the steps' spread over process is measured on the part. The correction is G = o_g - e_g in gain and P = o_p - e_p in phase, and the codes solve the two linear equations of both trims with their cross terms, rounded and held to -16..+15. A step read back at less than half or more than twice its constant, or a missing reading, stops the trim. For readings of the wanted tone (nominal +90 degrees) the phase term takes the reading's sign, which is right for an LO-path error only.
+
+| constant | value | run |
+|---|---|---|
+| a, gain per gain code | 0.037796 dB | trim_steps bench at tt |
+| b, gain per phase code | -0.021709 dB | trim_steps bench at tt |
+| c, phase per gain code | -0.019576 degrees | trim_steps bench at tt, as Q against I |
+| d, phase per phase code | -0.31234 degrees | trim_steps bench at tt, as Q against I |
+| o_g, o_p, combiner residue | -0.19079 dB, +0.0076 degrees | trim search at tt with both offsets at zero, on the bench of commit 4f371ea |
+
+The combiner's residue is the correction that nulls the image at tt beyond what the readings ask for. The trim search finds it in place from the untrimmed chain, where the wanted and the image window give the combiner's two input responses with its real loads.
+
+### Trimmed image rejection
+
+| run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase | gain trimmed |
+|---|---|---|---|---|
+| trim search without mismatch (the CI run of commit 12a18a6) | 33.78 dB | 51.75 dB | -4, +6 | 6.31 dB |
+| 24 mismatch samples, worst (`make trim-montecarlo`, commit 4f371ea) | 29.86 dB (sample 12) | 38.33 dB (sample 11) | -8 to +2, +3 to +10 | 6.19 dB |
+| the same 24 samples, mean and standard deviation | 34.17 dB, 1.98 dB | 48.11 dB, 5.44 dB | | 6.32 dB |
+
+Two of the 24 samples stay below the 40 dB of the trim row (38.33 and 39.73 dB). TEST shows one output of each amplifier, and over the samples the single-ended I/Q error of the readings differs from the differential one by 0.22 degrees and 0.050 dB in standard deviation, which limits the trim on those two (doc/notes/trim-phase-sign.md). Codes found at 27 C and applied at -40 and 85 C on the same sample moved the trimmed IRR by at most 3.3 dB (`make trim-temperature`, two samples and the run without mismatch, doc/montecarlo.md).
+
+The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer nodes with a spread of 0.15 degrees over the samples, and -1.75 degrees with a spread of 0.45 degrees at the amplifier outputs. The mean error lies in the LO path and most of its spread in the amplifiers.
+
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 6be0258 with an empty HOME (the CI run), unless the text names another run. Both sign-off configurations ended in SIGNOFF PASS. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 12a18a6 with an empty HOME (the CI run), unless the text names another run. The plots were drawn from the earlier CI run of commit 6be0258, on the design before the trim cells, and were not drawn again, so their curves differ from the tables by the trim cells' effect (0.3 dB of gain at tt). Both sign-off configurations ended in SIGNOFF PASS. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
 | IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.72 dB | tt | extracted core | chain |
-| IRR at IFP/IFN (irr) | at least 25 dB | 33.70 dB | ss_cold | extracted core | chain |
-| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 30.94 dB | tt, sample 4 | extracted core | chain |
-| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.00 dB | ss_cold | extracted core | core, in the core's own configuration |
+| IRR at IFP/IFN (irr) | at least 25 dB | 33.68 dB | ss_cold | extracted core | chain |
+| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 29.82 dB | tt, sample 12 | extracted core | chain |
+| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.01 dB | ss_cold | extracted core | core, in the core's own configuration |
 | LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | 0.354 V | ss_hot | extracted core | core, in the core's own configuration |
-| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 6.12 dB | ss_hot | extracted core | chain |
-| IF output offset (offset) | at most 40 mV | 1.14 mV | tt, sample 5 | extracted core | idle |
+| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 5.61 dB | ss_hot | extracted core | chain |
+| IF output offset (offset) | at most 40 mV | 0.84 mV | tt, sample 1 | extracted core | idle |
 | LO leakage at the RF port, below +10 dBm (lo_leakage) | at least 25 dB | 100.1 dB | ss_hot | extracted core | idle |
-| amplifier output common mode from VCM after the supply ramp (startup) | at most 50 mV | 4.94 mV | ss_cold | extracted core | idle |
+| amplifier output common mode from VCM after the supply ramp (startup) | at most 50 mV | 4.96 mV | ss_cold | extracted core | idle |
 | supply power (power) | at most 5 mW | 4.16 mW | tt | extracted core | idle |
-| test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.057 dB | tt, sample 6 | extracted core | testmode |
-| differential loop phase margin (stability_dm) | at least 45 degrees | 71.4 degrees | ff_cold | schematic | loop |
+| test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.027 dB | tt, sample 8 | extracted core | testmode |
+| differential loop phase margin (stability_dm) | at least 45 degrees | 79.8 degrees | ff_cold | schematic | loop |
 | common-mode loop phase margin (stability_cm) | at least 45 degrees | 58.9 degrees | ff_cold | schematic | loop |
-| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.36 dB | tt | model against extracted core | model |
-| IRR on the model (irr_model) | at least 25 dB | 33.89 dB | ss_hot | model | model |
-| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.58 dB | ss_hot | model against extracted core | model |
+| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.39 dB | tt | model against extracted core | model |
+| IRR on the model (irr_model) | at least 25 dB | 33.96 dB | ss_cold | model | model |
+| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.51 dB | ss_hot | model against extracted core | model |
 | model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | 0.21 dB | ss_hot | model against extracted core | model |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | routing and DRC violations of the sequencer (flow_violations) | 0 | 0 | | stock flow layout | flow |
-| setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 11.43 ns | slow | stock flow layout | flow |
-| hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.127 ns | fast | stock flow layout | flow |
+| setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 11.66 ns | slow | stock flow layout | flow |
+| hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.112 ns | fast | stock flow layout | flow |
+| trim gain range, code +15 against -16 (trim_gain_range) | at least 1.0 dB | 1.13 dB | ss_hot | schematic | trim_steps |
+| trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 7.07 degrees | ff_cold | schematic | trim_steps |
+| smallest and largest gain step over the mean (trim_gain_monotonic, trim_gain_no_missing_code) | above 0, at most 2 | 0.87, 1.16 | ss_hot | schematic | trim_steps |
+| smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.87, 1.12 | ss_hot | schematic | trim_steps |
+| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | 51.75 dB | tt, no mismatch | extracted core | trim |
 
-The rows gate_swing, model_channel_irr and model_channel_gain are the project's own, beyond the specification.
+The rows gate_swing, model_channel_irr, model_channel_gain and the trim rows are the project's own, beyond the specification.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN (dB) | 33.72 | 33.70 | 33.96 | 36.86 | extracted core |
-| IRR of the core alone (dB) | 36.35 | 34.00 | 34.03 | 38.76 | extracted core |
-| IRR on the model (dB) | 34.08 | 33.92 | 33.89 | 36.70 | model |
-| model against the chain (dB) | 0.36 | 0.22 | 0.07 | 0.16 | model |
-| conversion gain (dB) | 6.77 | 7.66 | 6.12 | 7.31 | extracted core |
+| IRR at IFP/IFN (dB) | 33.72 | 33.68 | 33.92 | 36.86 | extracted core |
+| IRR of the core alone (dB) | 36.35 | 34.01 | 34.06 | 38.77 | extracted core |
+| IRR on the model (dB) | 34.10 | 33.96 | 33.97 | 36.71 | model |
+| model against the chain (dB) | 0.39 | 0.29 | 0.05 | 0.14 | model |
+| conversion gain (dB) | 6.45 | 7.24 | 5.61 | 7.12 | extracted core |
 | LO leakage (dB) | 101.6 | 101.0 | 100.1 | 102.4 | extracted core |
-| startup (mV) | 3.67 | 4.94 | 3.12 | 2.94 | extracted core |
-| differential loop margin (degrees) | 72.1 | 73.4 | 72.8 | 71.4 | schematic |
-| common-mode loop margin (degrees) | 61.3 | 68.5 | 63.6 | 58.9 | schematic |
-| in-band IIP3 on the model (dBm) | -3.22 | -3.28 | -3.34 | -2.72 | model |
-| DSB noise figure, estimate (dB) | 22.1 | 21.7 | 22.3 | 22.0 | extracted core |
+| startup (mV) | 3.68 | 4.96 | 3.14 | 2.94 | extracted core |
+| differential loop margin (degrees) | 81.8 | 87.5 | 84.3 | 79.8 | schematic |
+| common-mode loop margin (degrees) | 61.3 | 68.3 | 63.5 | 58.9 | schematic |
+| in-band IIP3 on the model (dBm) | -3.24 | -3.27 | -3.34 | -2.66 | model |
+| DSB noise figure, estimate (dB) | 22.1 | 21.7 | 22.4 | 22.0 | extracted core |
 
 ![IRR and gain at the corners and crossings](corners.png)
 
-The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.90 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.57 dB, and the combiner passes the wanted sequence at -2.90 dB. The I/Q error at the amplifier outputs is 0.026 dB and -1.75 degrees (IRR expression 36.30 dB), and the combiner rejects the unwanted sequence by 38.8 dB at 16 MHz.
+The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.83 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.18 dB, and the combiner passes the wanted sequence at -2.90 dB. The I/Q error at the amplifier outputs is 0.025 dB and -1.75 degrees (IRR expression 36.30 dB), and the combiner rejects the unwanted sequence by 38.8 dB at 16 MHz.
 
-The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.04 and 34.59 dB at tt, 32.51 and 32.85 dB at ss_cold, 32.94 and 31.22 dB at ss_hot, and 29.38 and 37.99 dB at ff_cold (the model bench's channel run, extracted core).
+The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.04 and 34.58 dB at tt, 32.51 and 32.81 dB at ss_cold, 32.95 and 31.18 dB at ss_hot, and 29.38 and 37.98 dB at ff_cold (the model bench's channel run, extracted core).
 
-Each amplifier's differential loop crosses unity at 36.8 MHz at tt with 72.1 degrees of margin. Its tail source keeps at least 382 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
+Each amplifier's differential loop crosses unity at 37.2 MHz at tt with 81.8 degrees of margin, with the half-scale trim capacitor across each Rf. Its tail source keeps at least 382 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
 
 ![loop gain of the I amplifier](loop.png)
 
 ### Mismatch
 
-A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin, and it has not been repeated. The 12 samples of the CI run on the present design read 30.94 to 38.17 dB. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
+A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin. On the present design the 12 samples of the CI run read 29.82 to 37.70 dB, and the trim's Monte Carlo record (doc/records/trim_montecarlo.txt) gives each sample's untrimmed IRR beside its trimmed one. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
 
 ![IRR over 200 mismatch samples](montecarlo.png)
 
@@ -148,7 +208,7 @@ The plot shows TEST through the eight states of one mismatch sample at tt (`sign
 
 Both stretch rows are unmet and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 33.1% of the output noise in Rin, 47.9% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.8% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-Four planted faults are caught in the CI run. A tenfold cut of the Miller capacitors fails the differential margin (33.6 to 37.3 degrees). PH2 taken round the core as a met1 ring drops the core's IRR to 19.5 to 20.0 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.0 to 24.9 dB through the combiner's own bench. A state counter that skips state 3 gives 1210843 failed checks in the sequencer bench. A fifth fault, the register decoded with GAIN_TRIM and PHASE_TRIM in each other's place (tests/faults/seq_trim_swap.patch), has not been through a CI run. Applied by hand to a copy of the tree at the commit that added it, it gave 1019 failed checks in `signoff sim signoff/sulharmix.toml sequencer`, against none on the clean tree.
+Five planted faults are caught in the CI run. A tenfold cut of the Miller capacitors fails the common-mode margin (-1.1 to 18.3 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.5 to 20.0 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.0 to 25.0 dB through the combiner's own bench. A state counter that skips state 3 gives 1211871 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1019. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
 
 ## Real-number model
 
@@ -156,7 +216,7 @@ rtl/sulharmix_model.sv is a real-number SystemVerilog model of the whole IP for 
 
 The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over a real pole and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST.
 
-The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code in gain and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
+The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code and trim_phase_gain_db per phase code in gain, and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
 Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
 
@@ -170,22 +230,22 @@ Each parameter is named after the block bench that gives it. The model bench (be
 | ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.732 V, 0.733 V |
 | combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.00 kohm and 3.99 pF in the first stage, 4.00 kohm and 3.06 pF in the second |
 | testmode_switch_gain | benches/channel.sp, mixer node over the RF pins at 1 MHz with one gate fully on, the mean over the eight test states | 0.990 |
-| trim_gain_step_db, trim_phase_step_deg, trim_gain_phase_deg | the trim bench at tt, once the trim circuits are built, and placeholders until then (the model bench does not set them) | 0.0375 dB, -0.25 degrees, 0 degrees |
+| trim_gain_step_db, trim_phase_gain_db, trim_phase_step_deg, trim_gain_phase_deg | the trim_steps bench at tt, Q against I at 16 MHz per gain code and per phase code (the model bench does not set them, so a chip simulation at another corner keeps the tt steps) | 0.0378 dB, -0.0217 dB, -0.312 degrees, -0.0196 degrees |
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| IRR on the model at 14, 16 and 18 MHz (dB) | 35.21, 34.08, 34.86 | 32.70, 33.92, 32.51 | 33.17, 33.89, 30.64 | 29.36, 36.70, 37.71 |
-| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.04, 33.72, 34.59 | 32.51, 33.70, 32.85 | 32.94, 33.96, 31.22 | 29.38, 36.86, 37.99 |
-| gain on the model at 14, 16 and 18 MHz (dB) | 6.78, 6.75, 6.55 | 7.68, 7.63, 7.43 | 6.24, 6.09, 5.78 | 7.17, 7.29, 7.24 |
-| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.70, 6.77, 6.69 | 7.61, 7.66, 7.56 | 6.08, 6.12, 5.99 | 7.16, 7.31, 7.30 |
-| model IM3 at -20 dBm a tone (dBc) | -33.6 | -33.4 | -33.3 | -34.6 |
-| model IIP3 (dBm) | -3.22 | -3.28 | -3.34 | -2.72 |
-| mixer output at 1 dB compression, I (V) | 0.0681 | 0.0720 | 0.0685 | 0.0699 |
-| amplifier output at 1 dB compression, I (V) | 0.732 | 0.735 | 0.758 | 0.691 |
+| IRR on the model at 14, 16 and 18 MHz (dB) | 35.21, 34.10, 34.86 | 32.71, 33.96, 32.52 | 33.21, 33.97, 30.67 | 29.35, 36.71, 37.74 |
+| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.04, 33.72, 34.58 | 32.51, 33.68, 32.81 | 32.95, 33.92, 31.18 | 29.38, 36.86, 37.98 |
+| gain on the model at 14, 16 and 18 MHz (dB) | 6.54, 6.43, 6.15 | 7.37, 7.21, 6.90 | 5.85, 5.58, 5.17 | 7.03, 7.10, 7.00 |
+| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.45, 6.45, 6.29 | 7.29, 7.24, 7.04 | 5.68, 5.61, 5.38 | 7.01, 7.12, 7.07 |
+| model IM3 at -20 dBm a tone (dBc) | -33.5 | -33.5 | -33.3 | -34.7 |
+| model IIP3 (dBm) | -3.24 | -3.27 | -3.34 | -2.66 |
+| mixer output at 1 dB compression, I (V) | 0.0684 | 0.0724 | 0.0688 | 0.0702 |
+| amplifier output at 1 dB compression, I (V) | 0.726 | 0.729 | 0.766 | 0.682 |
 
-These figures are from the model bench in the CI run. The bench took about 383 s a corner from its first file to its last in the CI run, with eight runs sharing eight cores, and a lone run at tt took 389 s of user and system time, within the plan's 7 CPU-minutes a corner. About 175 s of it is the channel transient and about 141 s the chain.
+These figures are from the model bench in the CI run. A lone run at tt took 389 s of user and system time before the trim cells (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, the model's own commits), within the plan's 7 CPU-minutes a corner, and the trim cells add about 20% to every transistor run (doc/notes/trim-cpu-budget.md).
 
-At tt the model's IM3 of -33.6 dBc at -20 dBm a tone lies 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone`, extracted core), so the model's IIP3 of -3.22 dBm is 0.9 dB below the transistors' -2.36 dBm. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
+Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone` on the cells of commit 18900e8, extracted core), so the model's IIP3 of -3.22 dBm was 0.9 dB below the transistors' -2.36 dBm. The CI run reads -33.5 dBc and -3.24 dBm on the model with the trim cells, and the two-tone run of the transistors was not repeated. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
 
 ![two-tone output of the model](twotone.png)
 

@@ -55,3 +55,39 @@ An earlier run of the same 200 samples on commit 49308f3, whose per-sample data 
 ## CPU time
 
 The 201 runs took about 345 CPU-minutes of user and system time (about 103 s a run) and 116 minutes of wall time on three cores under nice, on a machine shared with other work. The CPU time was summed from /proc over the signoff process and its children while the run went on, so it leaves out at most the last few seconds. The run on commit 49308f3 took 308 CPU-minutes of user time and 78 minutes of wall time on four cores, the netlists included.
+
+## Trim search
+
+`make trim-montecarlo` (mk/trim.mk) runs the trim search bench on mismatch samples at tt with the core extracted,
+
+```
+signoff sim signoff/sulharmix.toml trim --corner tt --samples N --seed 0 -j CORES --out build/trim_montecarlo
+```
+
+and then `tclsh meas/montecarlo.tcl -bench trim -samples N build/trim_montecarlo`. Because CI judges the trim row without mismatch, spec/values.csv lists no sample of it, so the script takes the samples from the bench's run folders (spec/trim/tt_sample_N) and each sample's figures from its command.log. The limits on a sample are 22 dB untrimmed, 40 dB trimmed and 0 dB of trimmed gain. Each sample's I/Q phase error at the mixer nodes stands beside that at the amplifier outputs and that of the observe readings, so the error splits between the LO path and the IF path.
+
+The run for doc/records/trim_montecarlo.txt was `nice -n 5 make trim-montecarlo TRIM_SAMPLES=24 TRIM_CORES=8` on commit 4f371ea, with the readings taken on the image tone. It covers seeds 1 to 24, which hold the 12 samples of irr_mismatch. The 200 samples of the plan were not run, because each takes about 6.5 CPU-minutes.
+
+| figure | worst | worst sample | mean | standard deviation | no mismatch (tt) |
+|---|---|---|---|---|---|
+| untrimmed_irr_db | 29.86 dB | 12 | 34.17 dB | 1.98 dB | 33.78 dB |
+| trimmed_irr_db | 38.33 dB | 11 | 48.11 dB | 5.44 dB | 51.75 dB |
+| trimmed_gain_db | 6.187 dB | 12 | 6.317 dB | 0.078 dB | 6.312 dB |
+| gain_code | -8 | 12 | -3.5 | 3.2 | -4 |
+| phase_code | 10 | 14 | 5.6 | 1.8 | 6 |
+| mixer_phase_error_deg | -2.13 degrees | 14 | -1.72 degrees | 0.15 degrees | -1.73 degrees |
+| output_phase_error_deg | -2.39 degrees | 20 | -1.75 degrees | 0.45 degrees | -1.75 degrees |
+| observe_phase_error_deg (image tone) | 3.33 degrees | 14 | 1.71 degrees | 0.60 degrees | 1.75 degrees |
+
+Samples 11 (38.33 dB) and 16 (39.73 dB) miss the 40 dB of the trim row, and signoff/pending lists them. The mean phase error of -1.7 degrees lies in the LO path, at the mixer nodes, but its spread of 0.45 degrees at the amplifier outputs comes mostly from the amplifiers, whose phase at 16 MHz follows their loop gain. doc/notes/trim-phase-sign.md gives the analysis and the attempt before this one.
+
+The codes found at 27 C were also applied at -40 and 85 C on the same samples (`make trim-temperature` on commit 4f371ea, tt otherwise, core extracted):
+
+| sample | trimmed IRR at 27 C | at -40 C | at 85 C |
+|---|---|---|---|
+| no mismatch | 51.75 dB | 50.38 dB | 52.18 dB |
+| 1 | 52.35 dB | 55.67 dB | 49.95 dB |
+| 2 | 46.00 dB | 44.44 dB | 46.35 dB |
+
+The trimmed IRR moves by at most 3.3 dB over temperature on these three runs and stays above 44 dB.
+
