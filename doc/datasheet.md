@@ -125,7 +125,7 @@ The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer n
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 12a18a6 with an empty HOME (the CI run), unless the text names another run. The plots were drawn from the earlier CI run of commit 6be0258, on the design before the trim cells, and were not drawn again, so their curves differ from the tables by the trim cells' effect (0.3 dB of gain at tt). Both sign-off configurations ended in SIGNOFF PASS. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 12a18a6 with an empty HOME (the CI run), unless the text names another run. The plots of the corners, the loop, the test mode and the model's two tones were drawn after the CI run by `make datasheet` on commit 6a3581f, from the CI run's report and from fresh loop, testmode and model runs at tt. Both sign-off configurations ended in SIGNOFF PASS. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ The supply and temperature ranges also allow ss at -40 C and 1.7 V with low resi
 
 ![test mode readings of one sample](testmode.png)
 
-The plot shows TEST through the eight states of one mismatch sample at tt (`signoff sim signoff/sulharmix.toml testmode --corner tt --samples 2`, sample 1, extracted core, commit 6be0258 with only documentation and the datasheet make fragment changed), with the sequencer in d_cosim at 8 MHz, mux code 6 and 16 clocks a state, and a 40 mV differential tone at 1 MHz. The I/Q mismatch read at TEST agrees with the .ac reference of the same sample within 0.023 dB.
+The plot shows TEST through the eight states of one mismatch sample at tt (`signoff sim signoff/sulharmix.toml testmode --corner tt --samples 2`, sample 1, extracted core, commit 6a3581f with only the plots changed), with the sequencer in d_cosim at 8 MHz, mux code 6 and 16 clocks a state, and a 40 mV differential tone at 1 MHz. The I/Q mismatch read at TEST agrees with the .ac reference of the same sample within 0.004 dB.
 
 ### Noise and linearity
 
@@ -249,7 +249,7 @@ Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 
 
 ![two-tone output of the model](twotone.png)
 
-The spectrum is IFP - IFN of the model at tt with two tones of -20 dBm at 15 and 17 MHz above twice the LO (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, commit 6be0258 with only documentation and the datasheet make fragment changed).
+The spectrum is IFP - IFN of the model at tt with two tones of -20 dBm at 15 and 17 MHz above twice the LO (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, commit 6a3581f with only the plots changed).
 
 ## Drawn core
 
