@@ -59,8 +59,7 @@ proc set_codes {gain phase} {
     foreach {prefix code} [list vgain $gain vphase $phase] {
         set bits [expr {$code & 0x1f}]
         for {set bit 0} {$bit < 5} {incr bit} {
-            set level [expr {($bits >> $bit) & 1 ? $::env(SIGNOFF_VDD) : 0}]
-            lappend commands "alter $prefix$bit dc=$level"
+            lappend commands "alter $prefix$bit dc=[level [expr {($bits >> $bit) & 1}]]"
         }
     }
     return $commands
