@@ -30,7 +30,8 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + on0 on1 on2 on3 on4 on5 on6 on7
 + off0 off1 off2 off3 off4 off5 off6 off7
 + 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix
++ 0 0 0 0 0 0 0 0 0 0
++ VDD 0 VDD 0 sulharmix
 
 xlo LOP LON lo_source
 

@@ -9,7 +9,8 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix
++ 0 0 0 0 0 0 0 0 0 0
++ VDD 0 VDD 0 sulharmix
 
 * LO as its two 50 ohm sources, driven only in the first .ac
 vlop lopen 0 dc 0 ac 1.414

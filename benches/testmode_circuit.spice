@@ -27,7 +27,8 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + ret_off0 ret_off1 ret_off2 ret_off3 ret_off4 ret_off5 ret_off6 ret_off7
 + mux_sel0 mux_sel1 mux_sel2 mux_sel3 mux_sel4
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
-+ phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4 VDD 0 sulharmix
++ phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4
++ VDD 0 VDD 0 sulharmix
 
 * logic output resistance
 ron0 fon0 ret_on0 500

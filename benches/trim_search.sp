@@ -12,7 +12,8 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
 + sel0 0 sel2 0 0
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
-+ phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4 VDD 0 sulharmix
++ phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4
++ VDD 0 VDD 0 sulharmix
 
 xlo LOP LON lo_source
 

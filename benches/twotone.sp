@@ -11,7 +11,8 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix
++ 0 0 0 0 0 0 0 0 0 0
++ VDD 0 VDD 0 sulharmix
 
 xlo LOP LON lo_source
 

@@ -5,7 +5,7 @@
 + RET_OFF0 RET_OFF1 RET_OFF2 RET_OFF3 RET_OFF4 RET_OFF5 RET_OFF6 RET_OFF7
 + MUX_SEL0 MUX_SEL1 MUX_SEL2 MUX_SEL3 MUX_SEL4
 + GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
-+ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD VSS
++ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 EN SIDEBAND VDD VSS
 
 * bias
 xbias IREF VCM VBIAS IAMPI IAMPQ VDD VSS sulharmix_bias
