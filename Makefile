@@ -29,6 +29,7 @@ include mk/montecarlo.mk
 include mk/crossings.mk
 include mk/twotone.mk
 include mk/trim.mk
+include mk/combiner.mk
 include mk/datasheet.mk
 
 .PHONY: check core chain model

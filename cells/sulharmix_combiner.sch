@@ -12,8 +12,8 @@ C {opin.sym} -400 -220 0 0 {name=p5 lab=OP}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=ON}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R10
-W=1
-L=4.99
+W=2.85
+L=16.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -24,8 +24,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C10 model=cap_mim_m3_1 W=44.5 
 C {lab_pin.sym} 100 -30 0 0 {name=l4 sig_type=std_logic lab=IQN}
 C {lab_pin.sym} 100 30 0 0 {name=l5 sig_type=std_logic lab=A0}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R20
-W=1
-L=11.14
+W=2.85
+L=33.89
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -36,8 +36,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=C20 model=cap_mim_m3_1 W=39 
 C {lab_pin.sym} 100 270 0 0 {name=l9 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 100 330 0 0 {name=l10 sig_type=std_logic lab=OP}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R11
-W=1
-L=4.99
+W=2.85
+L=16.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -48,8 +48,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C11 model=cap_mim_m3_1 W=44.5 
 C {lab_pin.sym} 300 -30 0 0 {name=l14 sig_type=std_logic lab=IIP}
 C {lab_pin.sym} 300 30 0 0 {name=l15 sig_type=std_logic lab=A1}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R21
-W=1
-L=11.14
+W=2.85
+L=33.89
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -60,8 +60,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C21 model=cap_mim_m3_1 W=39 
 C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=B1}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R12
-W=1
-L=4.99
+W=2.85
+L=16.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -72,8 +72,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C12 model=cap_mim_m3_1 W=44.5 
 C {lab_pin.sym} 500 -30 0 0 {name=l24 sig_type=std_logic lab=IQP}
 C {lab_pin.sym} 500 30 0 0 {name=l25 sig_type=std_logic lab=A2}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R22
-W=1
-L=11.14
+W=2.85
+L=33.89
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -84,8 +84,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C22 model=cap_mim_m3_1 W=39 
 C {lab_pin.sym} 500 270 0 0 {name=l29 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 500 330 0 0 {name=l30 sig_type=std_logic lab=ON}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R13
-W=1
-L=4.99
+W=2.85
+L=16.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -96,8 +96,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C13 model=cap_mim_m3_1 W=44.5 
 C {lab_pin.sym} 700 -30 0 0 {name=l34 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 700 30 0 0 {name=l35 sig_type=std_logic lab=A3}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R23
-W=1
-L=11.14
+W=2.85
+L=33.89
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -107,11 +107,11 @@ C {lab_pin.sym} 580 300 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C23 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l39 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 700 330 0 0 {name=l40 sig_type=std_logic lab=B3}
-T {stage 1: 2 kohm and 3.99 pF, pole at 20 MHz, twice the impedance to unload the output stages} -40 60 0 0 0.2 0.2 {}
+T {stage 1: 2 kohm and 3.99 pF, pole at 20 MHz, twice the impedance to unload the output stages. Resistors at W 2.85, because at W 1 their mismatch left the worst of 12 samples 46 dB below the wanted response} -40 60 0 0 0.2 0.2 {}
 T {stage 2: 4 kohm and 3.06 pF, pole at 13 MHz} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RD
-W=1
-L=29.6
+W=2.85
+L=86.53
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -297,3 +297,58 @@ writeLines response_garbled.txt [lreplace $lines 5 5 [string map {e+06 x+06} [li
 writeLines response_falling.txt [linsert [lreplace $lines 5 5] 7 [lindex $lines 5]]
 writeLines response_missing.txt [concat [list " frequency  h_re  other_re  other_im"] \
     [lmap line [lrange $lines 1 end] {lreplace [regexp -all -inline {\S+} $line] 2 2}]]
+
+# Differential trim readings of the image tone at IFIP, IFIN, IFQP and IFQN, reset codes and step
+# +8 +8, with the design constants a 0.0375, b 0, c 0, d -0.25. Q/I at the amplifier outputs is
+# g at -90 - theta + phi degrees in the upper sideband and -90 + theta + phi in the lower, where
+# theta is the LO-path phase error, phi the IF path's, and the inverted Q is already in the lower's.
+# Each output also carries a common-mode part, cmI or cmQ, that the subtraction removes.
+proc trimLines {note gainDb lo ifPath sideband {cmI {0.0 0.0}} {cmQ {0.0 0.0}} {order {ip in qp qn}}} {
+    set sign [expr {$sideband eq "upper" ? -1.0 : 1.0}]
+    set lines [list "# $::banner" "# $note"]
+    foreach {gainCode phaseCode} {0 0 8 8} {
+        set ratio [expr {10.0 ** (($gainDb + 0.0375 * $gainCode) / 20.0)}]
+        set angle [expr {-90.0 + $sign * $lo + $ifPath - 0.25 * $phaseCode}]
+        set paths [dict create i [list 0.0246 -35.0] q [list [expr {0.0246 * $ratio}] [expr {-35.0 + $angle}]]]
+        foreach output $order {
+            set path [string index $output 0]
+            lassign [dict get $paths $path] amplitude phase
+            lassign [expr {$path eq "i" ? $cmI : $cmQ}] cmAmplitude cmPhase
+            set half [expr {[string index $output 1] eq "p" ? 0.5 : -0.5}]
+            set re [expr {$cmAmplitude * cos($cmPhase * $::pi / 180.0)
+                + $half * $amplitude * cos($phase * $::pi / 180.0)}]
+            set im [expr {$cmAmplitude * sin($cmPhase * $::pi / 180.0)
+                + $half * $amplitude * sin($phase * $::pi / 180.0)}]
+            lappend lines [format "%-3s %2d %2d  %.9g  %.6f" $output $gainCode $phaseCode \
+                [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180.0 / $::pi}]]
+        }
+    }
+    return $lines
+}
+writeLines trim_differential.txt [trimLines "g +0.30 dB, phi +1.00 deg, no LO-path error" 0.30 0.0 1.0 upper]
+writeLines trim_differential_cm.txt [trimLines "the same with common-mode parts 4 mV at 20 deg on I and 3 mV at -70 deg on Q" \
+    0.30 0.0 1.0 upper {0.004 20.0} {0.003 -70.0}]
+writeLines trim_differential_reversed.txt [trimLines "the same, each pair's N output read first" \
+    0.30 0.0 1.0 upper {0.004 20.0} {0.003 -70.0} {qn qp in ip}]
+writeLines trim_single_cm.txt [lmap line [trimLines "P outputs alone of trim_differential_cm.txt" \
+    0.30 0.0 1.0 upper {0.004 20.0} {0.003 -70.0} {ip qp}] {regsub {^([iq])p } $line {\1  }}]
+writeLines trim_differential_missing.txt [lrange [trimLines "IFQN missing at the step" \
+    0.30 0.0 1.0 upper] 0 end-1]
+writeLines trim_upper_lo.txt [trimLines "g +0.15 dB, theta +1.00 deg, phi +0.50 deg, upper sideband" \
+    0.15 1.0 0.5 upper {0.002 60.0} {0.002 10.0}]
+writeLines trim_lower_lo.txt [trimLines "g +0.15 dB, theta +1.00 deg, phi +0.50 deg, lower sideband" \
+    0.15 1.0 0.5 lower {0.002 60.0} {0.002 10.0}]
+
+# combiner bench runs: nominal, and samples whose unwanted response moves by 0.7 mV (60 dB below a
+# wanted response of 0.7 V) and by 7 mV (40 dB), in both orders, and one with a garbled figure
+proc combinerLog {folder unwantedRe unwantedIm} {
+    file mkdir [file join $::cases $folder]
+    writeLines $folder/run.log [list "* $::banner" "wanted_db = -3.098" "rejection_db = 38.9" \
+        "wanted_re = 0.0" "wanted_im = -0.7" "unwanted_re = $unwantedRe" "unwanted_im = $unwantedIm"]
+}
+combinerLog combiner_nominal/tt 0.0 0.008
+combinerLog combiner_samples/tt_sample_1 0.0007 0.008
+combinerLog combiner_samples/tt_sample_2 0.0 0.001
+combinerLog combiner_swapped/tt_sample_1 0.0 0.001
+combinerLog combiner_swapped/tt_sample_2 0.0007 0.008
+combinerLog combiner_garbled/tt_sample_1 0.0007 0.008x
