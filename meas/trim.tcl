@@ -6,15 +6,18 @@ namespace eval trim {
     variable scaleRange {0.5 2.0}
 
     # a to d are the trim bench's steps at tt, turned from Q delay into the reading's Q-to-I phase.
-    # o_g and o_p are the combiner's residue from the trim search at tt. The tester reads the image.
+    # The tester reads the image tone. Each sideband keeps its own combiner residue (o_g, o_p), from
+    # the trim search at tt in that sideband.
     variable design {
         a 0.037796
         b -0.021709
         c -0.019576
         d -0.31234
-        o_g -0.19079
-        o_p 0.0076155
         nominal -90.0
+    }
+    variable offsets {
+        upper {o_g -0.19079 o_p 0.0076155}
+        lower {o_g -0.19079 o_p 0.0076155}
     }
 }
 
@@ -26,7 +29,9 @@ proc trim::number {field} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $field]
 }
 
-# readings -> reset {i {amplitude phase} q {...}} stepped {...} step {gain phase}
+# Each reading is one amplifier output at TEST: ip and in, qp and qn in turn, which the differential
+# readings subtract coherently. A file of i and q lines holds the single-ended readings of IFIP and IFQP.
+# readings -> reset {ip {amplitude phase} ...} stepped {...} step {gain phase} form differential|single
 proc trim::readings {path} {
     variable lowest
     variable highest
@@ -35,6 +40,7 @@ proc trim::readings {path} {
     close $channel
 
     set pairs [dict create]
+    set names {}
     foreach line $lines {
         set text [string trim $line]
         if {$text eq "" || [string index $text 0] eq "#"} {
@@ -42,7 +48,7 @@ proc trim::readings {path} {
         }
         set fields [regexp -all -inline {\S+} $text]
         lassign $fields which gainField phaseField amplitude phase
-        if {[llength $fields] != 5 || $which ni {i q}
+        if {[llength $fields] != 5 || $which ni {ip in qp qn i q}
                 || ![regexp {^[+-]?[0-9]+$} $gainField] || ![regexp {^[+-]?[0-9]+$} $phaseField]
                 || ![number $amplitude] || ![number $phase]} {
             error "$path: unparsed line \"$text\""
@@ -60,7 +66,15 @@ proc trim::readings {path} {
             error "$path: two $which readings at codes $pair"
         }
         dict set pairs $pair $which [list [expr {double($amplitude)}] [expr {double($phase)}]]
+        lappend names $which
     }
+
+    set differential [expr {[llength [lsearch -all -inline -regexp $names {^[iq][pn]$}]] > 0}]
+    set single [expr {[llength [lsearch -all -inline -regexp $names {^[iq]$}]] > 0}]
+    if {$differential && $single} {
+        error "$path: differential and single-ended readings mixed"
+    }
+    set outputs [expr {$single ? {i q} : {ip in qp qn}}]
 
     if {![dict exists $pairs {0 0}]} {
         error "$path: no readings at the reset codes 0 0"
@@ -77,21 +91,55 @@ proc trim::readings {path} {
         error "$path: the step $step leaves one trim unmoved"
     }
     foreach pair [list {0 0} $step] {
-        foreach which {i q} {
+        foreach which $outputs {
             if {![dict exists $pairs $pair $which]} {
                 error "$path: no $which reading at codes $pair"
             }
         }
     }
-    return [dict create reset [dict get $pairs {0 0}] stepped [dict get $pairs $step] step $step]
+    return [dict create reset [dict get $pairs {0 0}] stepped [dict get $pairs $step] step $step \
+        form [expr {$single ? "single" : "differential"}]]
 }
 
-# gain (dB) and phase (deg) error of one pair of readings
-proc trim::errors {pair nominal} {
-    lassign [dict get $pair i] amplitudeI phaseI
-    lassign [dict get $pair q] amplitudeQ phaseQ
-    return [list [expr {20.0 * log10($amplitudeQ / $amplitudeI)}] \
-        [wrap [expr {$phaseQ - $phaseI - $nominal}]]]
+proc trim::phasor {reading} {
+    lassign $reading amplitude phase
+    set angle [expr {$phase * acos(-1.0) / 180.0}]
+    return [list [expr {$amplitude * cos($angle)}] [expr {$amplitude * sin($angle)}]]
+}
+
+# I and Q of one code pair as phasors, each output pair subtracted
+proc trim::paths {pair} {
+    if {[dict exists $pair i]} {
+        return [list [phasor [dict get $pair i]] [phasor [dict get $pair q]]]
+    }
+    set result {}
+    foreach path {i q} {
+        lassign [phasor [dict get $pair ${path}p]] re im
+        lassign [phasor [dict get $pair ${path}n]] reN imN
+        lappend result [list [expr {$re - $reN}] [expr {$im - $imN}]]
+    }
+    return $result
+}
+
+# Gain (dB) and phase (deg) error of one code pair. SIDEBAND inverts the Q path ahead of the amplifier
+# outputs, so in the lower sideband Q is turned back by 180 degrees and the tone's sequence at the
+# mixer is the mirror of the upper sideband's.
+proc trim::errors {pair nominal {sideband upper}} {
+    lassign [paths $pair] pathI pathQ
+    lassign $pathI reI imI
+    lassign $pathQ reQ imQ
+    if {$sideband eq "lower"} {
+        set reQ [expr {-$reQ}]
+        set imQ [expr {-$imQ}]
+        set nominal [expr {-$nominal}]
+    }
+    set amplitudeI [expr {hypot($reI, $imI)}]
+    set amplitudeQ [expr {hypot($reQ, $imQ)}]
+    if {$amplitudeI == 0.0 || $amplitudeQ == 0.0} {
+        error "a differential reading of zero amplitude"
+    }
+    set ratio [expr {(atan2($imQ, $reQ) - atan2($imI, $reI)) * 180.0 / acos(-1.0)}]
+    return [list [expr {20.0 * log10($amplitudeQ / $amplitudeI)}] [wrap [expr {$ratio - $nominal}]]]
 }
 
 proc trim::clip {value} {
@@ -107,8 +155,19 @@ proc trim::clip {value} {
     return [list $code 0]
 }
 
-proc trim::codes {readings constants} {
+# The gain code serves both sidebands, so the lower sideband's search may hold it at the upper's
+# and solve the phase code alone.
+proc trim::codes {readings constants {sideband upper} {heldGain {}}} {
     variable scaleRange
+    variable lowest
+    variable highest
+    if {$sideband ni {upper lower}} {
+        error "sideband \"$sideband\", upper or lower"
+    }
+    if {$heldGain ne "" && (![string is integer -strict $heldGain]
+            || $heldGain < $lowest || $heldGain > $highest)} {
+        error "held gain code \"$heldGain\" outside $lowest to $highest"
+    }
     foreach name {a b c d o_g o_p nominal} {
         if {![dict exists $constants $name]} {
             error "constants: no $name"
@@ -122,8 +181,8 @@ proc trim::codes {readings constants} {
     if {abs(abs($nominal) - 90.0) > 1e-9} {
         error "constants: nominal is $nominal degrees, +90 for the wanted tone or -90 for the image"
     }
-    lassign [errors [dict get $readings reset] $nominal] errorGain errorPhase
-    lassign [errors [dict get $readings stepped] $nominal] steppedGain steppedPhase
+    lassign [errors [dict get $readings reset] $nominal $sideband] errorGain errorPhase
+    lassign [errors [dict get $readings stepped] $nominal $sideband] steppedGain steppedPhase
     lassign [dict get $readings step] stepGain stepPhase
     set readGain [expr {$steppedGain - $errorGain}]
     set readPhase [wrap [expr {$steppedPhase - $errorPhase}]]
@@ -146,6 +205,7 @@ proc trim::codes {readings constants} {
     # A reading of the wanted tone (nominal +90) shows an LO-path phase error with the sign opposite
     # to the image's, which the trim must null, so the correction follows it. A reading of the image
     # tone (nominal -90) shows the image's own error, which the correction opposes. Gain reads alike.
+    # The tone's part, not its sequence, sets the sign, so it holds in the lower sideband too.
     set mirror [expr {$nominal > 0 ? 1.0 : -1.0}]
     set correctionGain [expr {$o_g - $errorGain}]
     set correctionPhase [expr {$o_p + $mirror * $errorPhase}]
@@ -155,9 +215,15 @@ proc trim::codes {readings constants} {
     set perPhaseDb [expr {$phaseScale * $b}]
     set perPhaseDeg [expr {$phaseScale * $d}]
     set scaled [expr {$gainScale * $phaseScale * $determinant}]
-    set gainExact [expr {($perPhaseDeg * $correctionGain - $perPhaseDb * $correctionPhase) / $scaled}]
-    set phaseExact [expr {($perGainDb * $correctionPhase - $perGainDeg * $correctionGain) / $scaled}]
-    lassign [clip $gainExact] gainCode gainClipped
+    if {$heldGain eq ""} {
+        set gainExact [expr {($perPhaseDeg * $correctionGain - $perPhaseDb * $correctionPhase) / $scaled}]
+        set phaseExact [expr {($perGainDb * $correctionPhase - $perGainDeg * $correctionGain) / $scaled}]
+        lassign [clip $gainExact] gainCode gainClipped
+    } else {
+        set gainCode $heldGain
+        set gainClipped 0
+        set phaseExact [expr {($correctionPhase - $perGainDeg * $heldGain) / $perPhaseDeg}]
+    }
     lassign [clip $phaseExact] phaseCode phaseClipped
 
     # what the codes leave of the correction, in the linear model
@@ -181,18 +247,26 @@ proc trim::codes {readings constants} {
         residual_phase_deg $residualPhase]
 }
 
-proc trim::figures {path} {
+proc trim::constants {sideband} {
     variable design
-    return [codes [readings $path] $design]
+    variable offsets
+    if {![dict exists $offsets $sideband]} {
+        error "sideband \"$sideband\", upper or lower"
+    }
+    return [dict merge $design [dict get $offsets $sideband]]
+}
+
+proc trim::figures {path {sideband upper}} {
+    return [codes [readings $path] [constants $sideband] $sideband]
 }
 
 package provide trim 1.0
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [file normalize [info script]]] post.tcl]
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh meas/trim.tcl READINGS"
+    if {[llength $argv] ni {1 2}} {
+        puts stderr "usage: tclsh meas/trim.tcl READINGS ?upper|lower?"
         exit 1
     }
-    post::main trim {} [list trim::figures [lindex $argv 0]] %.6g
+    post::main trim {} [list trim::figures {*}$argv] %.6g
 }

@@ -40,7 +40,8 @@ set keyCases [list \
     trim_minus_plus.txt $design {12 -3} \
     trim_wrap.txt $design {5 -8} \
     trim_coupled.txt $coupled {-5 -5} \
-    trim_image_plus_plus.txt $imageDesign {-8 4}]
+    trim_image_plus_plus.txt $imageDesign {-8 4} \
+    trim_differential_cm.txt $imageDesign {-8 4}]
 
 # each key case as match, miss or error, with the algorithm sourced from script
 proc keyResults {script} {
@@ -88,13 +89,18 @@ proc contents {path} {
 }
 
 # the trim bench's steps at tt and the combiner's residue of the trim search at tt
-test trim-1.1 {the product's constants hold every constant the algorithm takes} -body {
+test trim-1.1 {the product's constants hold every constant the algorithm takes, in each sideband} -body {
     set result {}
-    foreach name {a b c d o_g o_p nominal} {
-        lappend result [dict get $trim::design $name]
+    foreach sideband {upper lower} {
+        set constants [trim::constants $sideband]
+        lappend result [lmap name {a b c d o_g o_p nominal} {dict get $constants $name}]
     }
     set result
-} -result {0.037796 -0.021709 -0.019576 -0.31234 -0.19079 0.0076155 -90.0}
+} -result {{0.037796 -0.021709 -0.019576 -0.31234 -0.19079 0.0076155 -90.0} {0.037796 -0.021709 -0.019576 -0.31234 -0.19079 0.0076155 -90.0}}
+
+test trim-1.3 {a sideband other than upper or lower is refused} -body {
+    trim::constants middle
+} -returnCodes error -result {sideband "middle", upper or lower}
 
 test trim-1.2 {phase differences wrap into (-180, 180]} -body {
     lmap degrees {180 -180 181 -181 540 -190 0.5} {trim::wrap $degrees}
@@ -257,7 +263,7 @@ test trim-7.1 {the command line prints the codes and the figures} -body {
     set parsed [lmap line $lines {
         expr {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]}
     }]
-    set expected [trim::codes [trim::readings [case trim_plus_plus.txt]] $trim::design]
+    set expected [trim::codes [trim::readings [case trim_plus_plus.txt]] [trim::constants upper]]
     set printed [lmap name {gain_code phase_code gain_clipped phase_clipped} {
         format "%s = %s" $name [dict get $expected $name]
     }]
@@ -272,7 +278,7 @@ test trim-7.2 {the command line exits 1 on a broken reading} -body {
 test trim-7.3 {the command line exits 1 without a readings file} -body {
     list [catch {exec [info nameofexecutable] $script} message options] \
         [lindex [dict get $options -errorcode] 2] $message
-} -result {1 1 {usage: tclsh meas/trim.tcl READINGS}}
+} -result {1 1 {usage: tclsh meas/trim.tcl READINGS ?upper|lower?}}
 
 test trim-8.1 {the key cases pass on an unpatched copy} -body {
     set folder [copyAlgorithm {}]
@@ -282,7 +288,7 @@ test trim-8.1 {the key cases pass on an unpatched copy} -body {
         file delete -force $folder
         unset folder
     }
-} -result {match match match match match match match}
+} -result {match match match match match match match match}
 
 test trim-8.2 {the planted phase sign slip fails every key case} -body {
     set header [lindex [split [contents $fault] \n] 0]
@@ -307,5 +313,76 @@ test trim-9.1 {readings of the image tone oppose the phase error} -body {
 test trim-9.2 {a nominal phase other than +90 or -90 is refused} -body {
     codes trim_plus_plus.txt [dict replace $design nominal 45.0]
 } -returnCodes error -match glob -result {*nominal is 45.0 degrees*}
+
+proc sidebandCodes {name sideband {held {}}} {
+    set figures [trim::codes [trim::readings [case $name]] $::imageDesign $sideband $held]
+    return [list [dict get $figures gain_code] [dict get $figures phase_code]]
+}
+
+# g +0.30 dB and phi +1.00 deg on the image tone: -8 and +4, as in trim-9.1
+test trim-10.1 {differential readings give the codes of the differential error} -body {
+    sidebandCodes trim_differential.txt upper
+} -result {-8 4}
+
+test trim-10.2 {common-mode parts at each output cancel in the differential readings} -body {
+    list [sidebandCodes trim_differential_cm.txt upper] [sidebandCodes trim_differential_reversed.txt upper]
+} -result {{-8 4} {-8 4}}
+
+# the P outputs alone carry half the differential tone and the whole common-mode part
+test trim-10.3 {single-ended readings of the same outputs take the common mode for I/Q error} -body {
+    set single [trim::codes [trim::readings [case trim_single_cm.txt]] $imageDesign]
+    list [dict get [trim::readings [case trim_single_cm.txt]] form] \
+        [expr {[list [dict get $single gain_code] [dict get $single phase_code]] ne {-8 4}}] \
+        [expr {abs([dict get $single error_phase_deg] - 1.0) > 1.0}]
+} -result {single 1 1}
+
+test trim-10.4 {a differential reading with one output missing is refused} -body {
+    trim::readings [case trim_differential_missing.txt]
+} -returnCodes error -match glob -result {*: no qn reading at codes 8 8}
+
+test trim-10.5 {differential and single-ended readings in one file are refused} -body {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim-mixed-[pid].txt]
+    set channel [open $path w]
+    puts $channel [contents [case trim_differential.txt]]
+    puts $channel "i 0 0 0.0123 -35.0"
+    close $channel
+    trim::readings $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*: differential and single-ended readings mixed}
+
+# g +0.15 dB, theta +1.00 deg, phi +0.50 deg: the upper sideband's image reads -0.50 deg and the
+# lower's +1.50 deg, so the phase codes are -2 and +6 and the gain code -4 in both
+test trim-11.1 {readings in each sideband give that sideband's codes} -body {
+    list [sidebandCodes trim_upper_lo.txt upper] [sidebandCodes trim_lower_lo.txt lower]
+} -result {{-4 -2} {-4 6}}
+
+test trim-11.2 {the upper sideband's phase code leaves twice the LO-path error in the lower} -body {
+    set upper [trim::codes [trim::readings [case trim_upper_lo.txt]] $imageDesign upper]
+    set lower [trim::codes [trim::readings [case trim_lower_lo.txt]] $imageDesign lower]
+    set left [expr {[dict get $lower correction_phase_deg] - 0.0 * [dict get $upper gain_code]
+        - (-0.25) * [dict get $upper phase_code]}]
+    list [near $left -2.0 1e-3] [near [dict get $lower residual_phase_deg] 0.0 1e-3] \
+        [near [dict get $upper residual_phase_deg] 0.0 1e-3]
+} -result {1 1 1}
+
+test trim-11.3 {the lower sideband holds the upper's gain code and solves the phase code} -body {
+    list [sidebandCodes trim_lower_lo.txt lower -4] [sidebandCodes trim_lower_lo.txt lower 3]
+} -result {{-4 6} {3 6}}
+
+test trim-11.4 {a held gain code outside the range is refused} -body {
+    sidebandCodes trim_lower_lo.txt lower 16
+} -returnCodes error -result {held gain code "16" outside -16 to 15}
+
+test trim-11.5 {a sideband other than upper or lower is refused by the solver} -body {
+    sidebandCodes trim_lower_lo.txt both
+} -returnCodes error -result {sideband "both", upper or lower}
+
+test trim-11.6 {the command line takes the sideband} -body {
+    set lines [split [string trim [exec [info nameofexecutable] $script [case trim_lower_lo.txt] lower]] \n]
+    set expected [trim::codes [trim::readings [case trim_lower_lo.txt]] [trim::constants lower] lower]
+    expr {[lrange $lines 0 1] eq [list "gain_code = [dict get $expected gain_code]" \
+        "phase_code = [dict get $expected phase_code]"]}
+} -result 1
 
 cleanupTests
