@@ -2,7 +2,7 @@
 
 The chain-type transients (chain, idle's LO, the model bench's chains and the trim search) could run at a 20 ps step limit in place of 10 ps if that moved no figure, because the step limit sets most of their run time. The rule for taking it was that a run at tt and at ss_hot moves the IRR by less than 0.05 dB and the conversion gain by less than 0.02 dB against 10 ps.
 
-The chain bench was run on the committed cells of this change (core extracted, EN high, trims at reset, upper sideband), once as it stands and once with only the step limit of its transient changed to 20 ps in a scratch copy, each by `signoff sim signoff/sulharmix.toml chain --corner C --samples 0`:
+The chain bench was run on the cells of commit 658c9f5 (core extracted, trims at reset), once as it stands and once with only the step limit of its transient changed to 20 ps in a scratch copy, each by `signoff sim signoff/sulharmix.toml chain --corner C --samples 0`:
 
 | corner | IRR at 10 ps | IRR at 20 ps | gain at 10 ps | gain at 20 ps |
 |---|---|---|---|---|
