@@ -1,31 +1,47 @@
-# One ngspice process keeps the mismatch sample from the readings to the trimmed chain, so this
-# script drives ngspice through a pipe and feeds it the codes that meas/trim.tcl returns.
+# One ngspice process keeps the mismatch sample from the readings to the trimmed chain, so this script
+# drives ngspice through a pipe and feeds it the codes that meas/trim.tcl returns. It searches the
+# sideband named on its command line, upper by default.
 set here [file dirname [file normalize [info script]]]
 foreach file {run.tcl irr.tcl trim.tcl trim_search.tcl} {
     source [file join $here .. meas $file]
 }
 
 set intermediate 16e6
-set wantedRf 2.456e9
-set imageRf 2.424e9
 set window 125e-9
 
 # the tester's second point
 set stepGain 8
 set stepPhase 8
 
-# One transient carries every reading, the untrimmed chain and the trimmed chain. It stops at the end of
-# each window, where the tester's change is made, and resumes. Windows start after 25 ns for a mux change,
-# 62.5 ns for a trim change and 100 ns for a change to the image tone. The readings are taken on the image
-# tone, and the untrimmed wanted window waits 200 ns after the change back, because 100 ns left its I/Q
-# phase 0.3 degrees off at tt.
-set windows {
-    i_reset 200e-9 q_reset 350e-9 q_step 537.5e-9 i_step 687.5e-9
-    untrimmed_image 875e-9 untrimmed_wanted 1200e-9 trimmed_wanted 1387.5e-9 trimmed_image 1612.5e-9
-}
-set stop 1737.5e-9
+# RF tones, and the level of v(tone) that selects each
+set rf {upper 2.456e9 lower 2.424e9}
+set toneLevel {upper 0 lower 1}
+set image {upper lower lower upper}
+set wanted {upper upper lower lower}
 
-# the codes' other temperatures, a transient each with the image window first
+# mux code bits of the four amplifier outputs
+set muxBit {ip 0 in 1 qp 2 qn 3}
+
+set sideband [expr {[llength $argv] ? [lindex $argv 0] : "upper"}]
+
+# Settling before a window after each kind of change. The untrimmed wanted window waits 200 ns after
+# the tone goes back, because 100 ns left its I/Q phase 0.3 degrees off at tt.
+set settle {start 200e-9 mux 25e-9 trim 62.5e-9 tone 100e-9 wanted 200e-9}
+
+# One transient carries the eight readings on the image tone and the chain untrimmed and trimmed with
+# the mux open, and stops at the end of each window for the tester's next change.
+set plan {ip_reset start in_reset mux qp_reset mux qn_reset mux qn_step trim qp_step mux in_step mux ip_step mux
+    untrimmed_image trim untrimmed_wanted wanted trimmed_wanted trim trimmed_image tone}
+set windows {}
+set time 0.0
+foreach {name after} $plan {
+    set time [expr {$time + [dict get $settle $after]}]
+    dict set windows $name $time
+    set time [expr {$time + $window}]
+}
+set stop $time
+
+# the codes at other temperatures, a transient each with the image window first
 set movedWindows {image 200e-9 wanted 425e-9}
 set movedStop 550e-9
 
@@ -54,6 +70,10 @@ proc spice {commands {stopping 0}} {
     error "ngspice stopped before the marker"
 }
 
+proc level {on} {
+    return [expr {$on ? $::env(SIGNOFF_VDD) : 0}]
+}
+
 proc set_codes {gain phase} {
     set commands {}
     foreach {prefix code} [list vgain $gain vphase $phase] {
@@ -65,8 +85,17 @@ proc set_codes {gain phase} {
     return $commands
 }
 
-proc level {on} {
-    return [expr {$on ? $::env(SIGNOFF_VDD) : 0}]
+# the mux on one amplifier output, or open
+proc set_mux {output} {
+    set commands {}
+    foreach {name bit} $::muxBit {
+        lappend commands "alter vsel$bit dc=[level [expr {$name eq $output}]]"
+    }
+    return $commands
+}
+
+proc set_tone {which} {
+    return [list "alter vtone dc=[level [dict get $::toneLevel $which]]"]
 }
 
 # run on to the end of a window, then make the changes for the next
@@ -103,31 +132,47 @@ proc fit {record plus minus frequency t0} {
     return [trimsearch::polar [dict get $tone amplitude] [dict get $tone phase_deg]]
 }
 
+proc reading {phasor} {
+    return [list [trimsearch::magnitude $phasor] [trimsearch::angle_deg $phasor]]
+}
+
 proc irr_of {record wanted image} {
     set ifWanted [trimsearch::magnitude [fit $record ifp ifn $::intermediate $wanted]]
-    set rfWanted [trimsearch::magnitude [fit $record rfp rfn $::wantedRf $wanted]]
+    set rfWanted [trimsearch::magnitude [fit $record rfp rfn [dict get $::rf [dict get $::wanted $::sideband]] $wanted]]
     set ifImage [trimsearch::magnitude [fit $record ifp ifn $::intermediate $image]]
-    set rfImage [trimsearch::magnitude [fit $record rfp rfn $::imageRf $image]]
+    set rfImage [trimsearch::magnitude [fit $record rfp rfn [dict get $::rf [dict get $::image $::sideband]] $image]]
     return [list [expr {20.0 * log10(($ifWanted / $rfWanted) / ($ifImage / $rfImage))}] \
         [expr {20.0 * log10($ifWanted / $rfWanted)}]]
 }
 
-# TEST single-ended in the I and Q windows, and the differential outputs in the same windows
-proc observe {record i q} {
-    set readingI [fit $record test "" $::intermediate $i]
-    set readingQ [fit $record test "" $::intermediate $q]
-    set differentialI [fit $record xdut.ifip xdut.ifin $::intermediate $i]
-    set differentialQ [fit $record xdut.ifqp xdut.ifqn $::intermediate $q]
-    return [dict create i $readingI q $readingQ \
-        differential [trimsearch::iq_error $differentialI $differentialQ [dict get $trim::design nominal]]]
-}
+# Readings at TEST, reset and stepped: the readings file for meas/trim.tcl, and the I/Q error of the
+# P outputs alone and of the differential outputs in the reset windows.
+proc readings {record} {
+    set path readings.txt
+    set channel [open $path w]
+    foreach {codes part} [list "0 0" reset "$::stepGain $::stepPhase" step] {
+        foreach output {ip in qp qn} {
+            set phasor [fit $record test "" $::intermediate [dict get $::windows ${output}_$part]]
+            dict set phasors $part $output $phasor
+            puts $channel [format "%s %s %.9g %.9g" $output $codes {*}[reading $phasor]]
+        }
+    }
+    close $channel
 
-proc reading_line {path gain phase phasor} {
-    return [format "%s %d %d %.9g %.9g" $path $gain $phase \
-        [trimsearch::magnitude $phasor] [trimsearch::angle_deg $phasor]]
+    set nominal [dict get $trim::design nominal]
+    set single [trim::errors [dict create i [reading [dict get $phasors reset ip]] \
+        q [reading [dict get $phasors reset qp]]] $nominal $::sideband]
+    set outputs [trim::errors [dict create \
+        i [reading [fit $record xdut.ifip xdut.ifin $::intermediate [dict get $::windows ip_reset]]] \
+        q [reading [fit $record xdut.ifqp xdut.ifqn $::intermediate [dict get $::windows qp_reset]]]] \
+        $nominal $::sideband]
+    return [dict create path $path phasors $phasors single $single outputs $outputs]
 }
 
 if {[catch {
+    if {$sideband ni {upper lower} || [llength $argv] > 1} {
+        error "usage: tclsh benches/trim.tcl ?upper|lower?"
+    }
     run::require_environment
     set root [pwd]
     set directory $env(SIGNOFF_DIR)
@@ -139,36 +184,34 @@ if {[catch {
 
     spice {"source trim_search.sp" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"}
 
-    # readings at the reset codes and stepped, with the mux on IFIP from the operating point
+    # from the operating point in the sideband searched, mux on IFIP and the image tone
     set running 0
-    spice [list "alter vsel0 dc=[level 1]" "alter vtone dc=1"]
-    window i_reset [list "alter vsel0 dc=0" "alter vsel2 dc=[level 1]"]
-    window q_reset [set_codes $stepGain $stepPhase]
-    window q_step [list "alter vsel2 dc=0" "alter vsel0 dc=[level 1]"]
-    window i_step [concat [set_codes 0 0] [list "alter vsel0 dc=0"]]
-    window untrimmed_image [list "alter vtone dc=0"]
+    spice [concat [list "alter vsideband dc=[level [expr {$sideband eq "lower"}]]"] [set_mux ip] \
+        [set_tone [dict get $image $sideband]]]
+    window ip_reset [set_mux in]
+    window in_reset [set_mux qp]
+    window qp_reset [set_mux qn]
+    window qn_reset [set_codes $stepGain $stepPhase]
+    window qn_step [set_mux qp]
+    window qp_step [set_mux in]
+    window in_step [set_mux ip]
+    window ip_step [concat [set_codes 0 0] [set_mux {}]]
+    window untrimmed_image [set_tone [dict get $wanted $sideband]]
     window untrimmed_wanted {}
 
     set partial [reaches [irr::read_record [write_record partial.txt]] \
         [expr {[dict get $windows untrimmed_wanted] + $window}]]
-    set resetReadings [observe $partial [dict get $windows i_reset] [dict get $windows q_reset]]
-    set stepReadings [observe $partial [dict get $windows i_step] [dict get $windows q_step]]
-    set channel [open readings.txt w]
-    puts $channel [reading_line i 0 0 [dict get $resetReadings i]]
-    puts $channel [reading_line q 0 0 [dict get $resetReadings q]]
-    puts $channel [reading_line i $stepGain $stepPhase [dict get $stepReadings i]]
-    puts $channel [reading_line q $stepGain $stepPhase [dict get $stepReadings q]]
-    close $channel
-    set result [trim::codes [trim::readings readings.txt] $trim::design]
+    set observed [readings $partial]
+    file delete partial.txt
+    set result [trim::codes [trim::readings [dict get $observed path]] [trim::constants $sideband] $sideband]
     set gainCode [dict get $result gain_code]
     set phaseCode [dict get $result phase_code]
 
     # the chain with the codes found and the mux open
     spice [set_codes $gainCode $phaseCode]
-    window trimmed_wanted [list "alter vtone dc=1"]
+    window trimmed_wanted [set_tone [dict get $image $sideband]]
     spice [list "delete all" "resume"]
     set record [reaches [irr::read_record [write_record search.txt]] $stop]
-    file delete partial.txt
 
     lassign [irr_of $record [dict get $windows untrimmed_wanted] [dict get $windows untrimmed_image]] \
         untrimmedIrr untrimmedGain
@@ -185,9 +228,11 @@ if {[catch {
     }
     set required [trimsearch::required_correction [dict get $parts wanted] [dict get $parts image]]
     set outputs [trimsearch::iq_error [dict get $parts wanted i] [dict get $parts wanted q]]
+
+    # the lower sideband's wanted tone has the upper's image sequence at the mixer nodes
     set t0 [dict get $windows untrimmed_wanted]
     set mixer [trimsearch::iq_error [fit $record xdut.mip xdut.min $intermediate $t0] \
-        [fit $record xdut.mqp xdut.mqn $intermediate $t0]]
+        [fit $record xdut.mqp xdut.mqn $intermediate $t0] [expr {$sideband eq "upper" ? 90.0 : -90.0}]]
     set t0 [dict get $windows trimmed_wanted]
     set trimmedOutputs [trimsearch::iq_error [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
         [fit $record xdut.ifqp xdut.ifqn $intermediate $t0]]
@@ -200,9 +245,9 @@ if {[catch {
                 error "TRIM_TEMPERATURES holds \"$temperature\", not a temperature"
             }
             set end [expr {[dict get $movedWindows image] + $window}]
-            spice [list "option temp=$temperature" "alter vtone dc=1" "delete all" "stop when time > $end" \
-                "tran 20p $movedStop 200n 10p"] 1
-            spice [list "alter vtone dc=0" "delete all" "resume"]
+            spice [concat [list "option temp=$temperature"] [set_tone [dict get $image $sideband]] \
+                [list "delete all" "stop when time > $end" "tran 20p $movedStop 200n 10p"]] 1
+            spice [concat [set_tone [dict get $wanted $sideband]] [list "delete all" "resume"]]
             lassign [irr_of [reaches [irr::read_record [write_record moved.txt]] $movedStop] \
                 [dict get $movedWindows wanted] [dict get $movedWindows image]] movedIrr
             lappend moved trimmed_irr_[string map {- m . p} $temperature]c_db $movedIrr
@@ -222,16 +267,20 @@ if {[catch {
 }
 
 set figures {}
-foreach {name phasor} [list i_reset [dict get $resetReadings i] q_reset [dict get $resetReadings q] \
-        i_step [dict get $stepReadings i] q_step [dict get $stepReadings q]] {
-    lappend figures reading_${name}_mv [expr {1e3 * [trimsearch::magnitude $phasor]}] \
-        reading_${name}_deg [trimsearch::angle_deg $phasor]
+foreach part {reset step} {
+    foreach output {ip in qp qn} {
+        lassign [reading [dict get $observed phasors $part $output]] amplitude phase
+        lappend figures reading_${output}_${part}_mv [expr {1e3 * $amplitude}] reading_${output}_${part}_deg $phase
+    }
 }
+set constants [trim::constants $sideband]
 lappend figures \
     observe_gain_error_db [dict get $result error_gain_db] \
     observe_phase_error_deg [dict get $result error_phase_deg] \
-    observe_differential_gain_error_db [dict get $resetReadings differential gain_db] \
-    observe_differential_phase_error_deg [dict get $resetReadings differential phase_deg] \
+    observe_single_gain_error_db [lindex [dict get $observed single] 0] \
+    observe_single_phase_error_deg [lindex [dict get $observed single] 1] \
+    observe_outputs_gain_error_db [lindex [dict get $observed outputs] 0] \
+    observe_outputs_phase_error_deg [lindex [dict get $observed outputs] 1] \
     output_gain_error_db [dict get $outputs gain_db] \
     output_phase_error_deg [dict get $outputs phase_deg] \
     mixer_gain_error_db [dict get $mixer gain_db] \
@@ -245,9 +294,9 @@ lappend figures \
     required_gain_db [dict get $required gain_db] \
     required_phase_deg [dict get $required phase_deg] \
     combiner_offset_gain_db [expr {[dict get $required gain_db] - [dict get $result correction_gain_db]
-        + [dict get $trim::design o_g]}] \
+        + [dict get $constants o_g]}] \
     combiner_offset_phase_deg [irr::wrap_deg [expr {[dict get $required phase_deg]
-        - [dict get $result correction_phase_deg] + [dict get $trim::design o_p]}]] \
+        - [dict get $result correction_phase_deg] + [dict get $constants o_p]}]] \
     untrimmed_irr_db $untrimmedIrr \
     untrimmed_gain_db $untrimmedGain \
     trimmed_irr_db $trimmedIrr \

@@ -10,24 +10,30 @@ iref VDD IREF 20u
 xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
-+ sel0 0 sel2 0 0
++ sel0 sel1 sel2 sel3 0
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 + phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4
-+ VDD 0 VDD 0 sulharmix
++ VDD sideband VDD 0 sulharmix
 
 xlo LOP LON lo_source
 
-* -30 dBm available from 50 ohm, the wanted tone while v(tone) is low and the image while it is high
+* -30 dBm available from 50 ohm, 2.424 GHz while v(tone) is high and 2.456 GHz while it is low
 vtone tone 0 dc 0
 brf rfsrc 0 v = v(tone) > 0.5 ? 0.02 * sin(2 * pi * 2.424e9 * time) : 0.02 * sin(2 * pi * 2.456e9 * time)
 rrf rfsrc RFIN 50
 xbalun RFIN RFP RFN balun
 
-* mux taps for IFIP and IFQP, set by the search
+* mux taps for IFIP, IFIN, IFQP and IFQN, and the sideband, set by the search
 vsel0 fsel0 0 dc 0
+vsel1 fsel1 0 dc 0
 vsel2 fsel2 0 dc 0
+vsel3 fsel3 0 dc 0
 rsel0 fsel0 sel0 500
+rsel1 fsel1 sel1 500
 rsel2 fsel2 sel2 500
+rsel3 fsel3 sel3 500
+vsideband fsideband 0 dc 0
+rsideband fsideband sideband 500
 
 * trim codes, two's complement, set by the search
 vgain0 fgain0 0 dc 0

@@ -135,3 +135,35 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
      - serious
      - the tester reads the image tone, whose Q-to-I ratio is the one that the trim nulls, so the correction opposes the reading wherever the error lies (doc/notes/trim-phase-sign.md)
      - the trim Monte Carlo record, in which the mixer-node phase holds the mean error and the amplifiers hold the spread, and the trimmed IRR on every sample of it
+   * - R29. One set of trim codes cannot serve both sidebands
+     - serious
+     - the tester trims in each sideband on its own image tone and keeps a phase code and a combiner offset for each; meas/trim.tcl turns the inverted Q back in the lower sideband and can hold the upper sideband's gain code
+     - the trim search in each sideband at tt in CI (rows trimmed_irr and trimmed_irr_lower), and tests/trim.test, where the upper sideband's phase code leaves twice the LO-path error in the lower
+   * - R30. Power-down would still draw the reference current
+     - serious
+     - a series switch opens IREF, the bench's reference is a pfet mirror with its compliance limit, and the power-down row counts every current from VDD; the sequencer's leakage comes from the flow's power report
+     - the powerdown bench's pd_current_ua at every corner of the CI run, and the flow bench's leakage figures in the datasheet
+   * - R31. The IF network floats in power-down, and checks would pass an IP that stays off
+     - serious
+     - the amplifier outputs are pulled to VSS in power-down, the wake-up end values must show the IP running, the wake-up also starts from the outputs held high, and the idle bench holds VCM
+     - the powerdown bench's wakeup_us and wakeup_high_us at every corner, and idle vcm_error_pct at every corner and on 12 samples
+   * - R32. The CPU plan dropped the circuit fault that moves a model figure
+     - serious
+     - the combiner fault stays on irr_model. The split of the model bench is not made, because the locked rows irr_model, iip3 and model_agreement all name figures of the one bench "model"
+     - the README's CPU table by bench, and the planted combiner fault on irr_model in the CI run
+   * - R33. The rule for widening the combiner's resistors could never be met
+     - serious
+     - each sample's residue, its unwanted-sequence response less the nominal one, is judged against 46 dB below the wanted response; at W 1 the worst of 12 samples read 45.98 dB, so the resistors were widened to W 2.85
+     - `make combiner-residue`, recorded in doc/records/combiner_residue.txt
+   * - R34. A register of the wrong width could pass the testmode bench on noise
+     - minor
+     - the testmode bench shifts the register's width, read from the RTL, and its readings fail below 1 mV
+     - testmode agreement_db on 12 samples, and tests/testmode.test
+   * - R35. The top-level nets keep estimated wire loads until the top level is drawn
+     - minor
+     - the estimated loads stay in spice/sulharmix.spice
+     - every transistor run of the chain
+   * - R36. SIDEBAND changes the sign of every Q reading and needs settling
+     - minor
+     - the tester takes the sign from the register, meas/trim.tcl turns it back, and the settling after a change of SIDEBAND is measured
+     - tests/trim.test and the settling run recorded in doc/notes/sideband-select.md

@@ -12,10 +12,23 @@ namespace eval montecarlo {
         trim {
             row trimmed_irr log command.log check trimmed_irr_db folders 1
             figures {untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code
-                output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg}
+                output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg
+                observe_single_phase_error_deg observe_outputs_phase_error_deg}
             worst {untrimmed_irr_db lowest trimmed_irr_db lowest trimmed_gain_db lowest gain_code magnitude
                 phase_code magnitude output_gain_error_db magnitude output_phase_error_deg magnitude
-                mixer_phase_error_deg magnitude observe_phase_error_deg magnitude}
+                mixer_phase_error_deg magnitude observe_phase_error_deg magnitude
+                observe_single_phase_error_deg magnitude observe_outputs_phase_error_deg magnitude}
+            limits {untrimmed_irr_db 22 trimmed_irr_db 40 trimmed_gain_db 0}
+        }
+        trim_lower {
+            row trimmed_irr_lower log command.log check trimmed_irr_db folders 1
+            figures {untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code
+                output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg
+                observe_single_phase_error_deg observe_outputs_phase_error_deg}
+            worst {untrimmed_irr_db lowest trimmed_irr_db lowest trimmed_gain_db lowest gain_code magnitude
+                phase_code magnitude output_gain_error_db magnitude output_phase_error_deg magnitude
+                mixer_phase_error_deg magnitude observe_phase_error_deg magnitude
+                observe_single_phase_error_deg magnitude observe_outputs_phase_error_deg magnitude}
             limits {untrimmed_irr_db 22 trimmed_irr_db 40 trimmed_gain_db 0}
         }
     }
@@ -264,7 +277,7 @@ proc montecarlo::main {arguments} {
     while {[string match -* [lindex $arguments 0]]} {
         set option [lindex $arguments 0]
         if {![dict exists $options $option] || [llength $arguments] < 2} {
-            error "usage: montecarlo.tcl ?-bench chain|trim? ?-samples N? ?-record FILE -run TEXT? FOLDER"
+            error "usage: montecarlo.tcl ?-bench chain|trim|trim_lower? ?-samples N? ?-record FILE -run TEXT? FOLDER"
         }
         dict set options $option [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
@@ -279,7 +292,7 @@ proc montecarlo::main {arguments} {
         error "-record and -run go together: the record's first line names the run"
     }
     if {[llength $arguments] != 1} {
-        error "usage: montecarlo.tcl ?-bench chain|trim? ?-samples N? ?-record FILE -run TEXT? FOLDER"
+        error "usage: montecarlo.tcl ?-bench chain|trim|trim_lower? ?-samples N? ?-record FILE -run TEXT? FOLDER"
     }
     use [dict get $options -bench]
     set samples [collect [lindex $arguments 0]]

@@ -7,13 +7,15 @@ TRIM_OUT := build/trim_montecarlo
 TRIM_TEMPERATURE_SAMPLES := 6
 TRIM_TEMPERATURE_OUT := build/trim_temperature
 
-# trim search on mismatch samples at tt, core extracted
-# the summary still runs when a sample misses its row, and the target fails after it
+# trim search in each sideband on mismatch samples at tt, core extracted
+# the summaries still run when a sample misses its row, and the target fails after them
 trim-montecarlo: netlists seq layout
 	@status=0; \
-	signoff sim signoff/sulharmix.toml trim --corner tt --samples $(TRIM_SAMPLES) --seed $(TRIM_SEED) \
-		-j $(TRIM_CORES) --out $(TRIM_OUT) || status=1; \
-	tclsh meas/montecarlo.tcl -bench trim -samples $(TRIM_SAMPLES) $(TRIM_OUT) || status=1; \
+	for bench in trim trim_lower; do \
+		signoff sim signoff/sulharmix.toml $$bench --corner tt --samples $(TRIM_SAMPLES) --seed $(TRIM_SEED) \
+			-j $(TRIM_CORES) --out $(TRIM_OUT)/$$bench || status=1; \
+		tclsh meas/montecarlo.tcl -bench $$bench -samples $(TRIM_SAMPLES) $(TRIM_OUT)/$$bench || status=1; \
+	done; \
 	exit $$status
 
 # codes found at 27 C, then applied at -40 C and 85 C on the same sample

@@ -274,7 +274,7 @@ test montecarlo-5.2 {trim record carries every figure of the sample} -setup {
     list $status [regexp -all -inline {\S+} [lindex $lines 1]] [regexp -all -inline {\S+} [lindex $lines 3]]
 } -cleanup {
     removeDirectory montecarlo_trim_record
-} -result {1 {sample seed untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg} {2 2 33.0 46.0000 6.8 -1 -9 0.02 -2.5 -2.2 -2.5}}
+} -result {1 {sample seed untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg observe_single_phase_error_deg observe_outputs_phase_error_deg} {2 2 33.0 46.0000 6.8 -1 -9 0.02 -2.5 -2.2 -2.5 -2.2 -2.5}}
 
 test montecarlo-5.3 {an unknown bench fails} -body {
     lassign [summary -bench nobench [case montecarlo_trim_run]] status output
