@@ -4,7 +4,7 @@ current_design sulharmix_seq
 create_clock -name clk -period 20 [get_ports CLK]
 
 set inputs [get_ports {RST_N SEN SDI}]
-set outputs [get_ports {SDO ret_on[*] ret_off[*] mux_sel[*] gain_trim[*] phase_trim[*]}]
+set outputs [get_ports {SDO ret_on[*] ret_off[*] mux_sel[*] gain_trim[*] phase_trim[*] sideband}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 

@@ -10,7 +10,8 @@ module sulharmix_seq (
     output logic [7:0] ret_off,
     output logic [4:0] mux_sel,
     output logic [4:0] gain_trim,
-    output logic [4:0] phase_trim
+    output logic [4:0] phase_trim,
+    output logic       sideband
 );
 
     localparam logic [2:0] MUX_IFIP   = 3'd1;
@@ -26,7 +27,9 @@ module sulharmix_seq (
     localparam logic [4:0] SEL_IFQN  = 5'b01000;
     localparam logic [4:0] SEL_VBIAS = 5'b10000;
 
-    logic [18:0] shift;
+    localparam integer width = 20;
+
+    logic [width - 1:0] shift;
     logic        sen_last;
     logic        test_en;
     logic [2:0]  mux;
@@ -40,7 +43,7 @@ module sulharmix_seq (
     logic [1:0]  path;
     logic [4:0]  selected;
 
-    // serial port, fields in shift order test_en, mux, dwell, observe, gain_trim, phase_trim
+    // serial port, fields in shift order test_en, mux, dwell, observe, gain_trim, phase_trim, sideband
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             shift    <= '0;
@@ -48,14 +51,14 @@ module sulharmix_seq (
         end else begin
             sen_last <= SEN;
             if (SEN)
-                shift <= {shift[17:0], SDI};
+                shift <= {shift[width - 2:0], SDI};
         end
     end
 
-    assign SDO  = shift[18];
+    assign SDO  = shift[width - 1];
     assign load = sen_last && !SEN;
 
-    // the trims are signed steps about mid-scale, so the reset value of zero is no trim
+    // the trims are signed steps about mid-scale, so the reset value of zero is no trim in the upper sideband
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             test_en    <= 1'b0;
@@ -64,8 +67,9 @@ module sulharmix_seq (
             observe    <= 1'b0;
             gain_trim  <= '0;
             phase_trim <= '0;
+            sideband   <= 1'b0;
         end else if (load) begin
-            {test_en, mux, dwell, observe, gain_trim, phase_trim} <= shift;
+            {test_en, mux, dwell, observe, gain_trim, phase_trim, sideband} <= shift;
         end
     end
 
