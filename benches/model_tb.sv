@@ -32,7 +32,7 @@ module model_tb;
     integer file;
 
     sulharmix_model #(`MODEL_PARAMETERS) dut (
-        .VDD(vdd), .VSS(vss), .LOP(lop), .LON(lon), .RFP(rfp), .RFN(rfn), .IREF(iref),
+        .VDD(vdd), .VSS(vss), .LOP(lop), .LON(lon), .RFP(rfp), .RFN(rfn), .IREF(iref), .EN(1'b1),
         .IFP(ifp), .IFN(ifn), .TEST(test),
         .CLK(clk), .RST_N(rst_n), .SEN(sen), .SDI(sdi), .SDO(sdo)
     );

@@ -70,6 +70,7 @@ module sulharmix_model #(
     input  real  RFN,
     // current sunk by the IP, in amperes
     input  real  IREF,
+    input  logic EN,
     output real  IFP,
     output real  IFN,
     output real  TEST,
@@ -100,12 +101,20 @@ module sulharmix_model #(
     logic [4:0] mux_sel;
     logic [4:0] gain_trim;
     logic [4:0] phase_trim;
+    logic       sideband;
 
     sulharmix_seq sequencer (
         .CLK(CLK), .RST_N(RST_N), .SEN(SEN), .SDI(SDI), .SDO(SDO),
         .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
-        .gain_trim(gain_trim), .phase_trim(phase_trim)
+        .gain_trim(gain_trim), .phase_trim(phase_trim), .sideband(sideband)
     );
+
+    // Wake-up is one pole at the DC-blocked input's time constant (20 kohm against 30 pF), the
+    // slowest path of the IP. The model starts awake, as the transistor benches start from their
+    // operating point, and EN low pulls the outputs to VSS at once.
+    localparam real wake_s = 0.6e-6;
+    localparam real wake_alpha = 1.0 - $exp(-step_s / wake_s);
+    real awake;
 
     // one-pole coefficient of the IF nodes
     localparam real node_alpha = 1.0 - $exp(-2.0 * pi * node_pole_hz * step_s);
@@ -132,7 +141,7 @@ module sulharmix_model #(
     real node_i1, node_i2, node_q1, node_q2;
     real mixer_i, mixer_q;
     real path_i, path_q;
-    logic normal, powered;
+    logic normal, powered, lower;
     integer k;
 
     // Each amplifier is a first-order section (zero1, pole) and a second-order section (zero2, pair), each
@@ -432,6 +441,7 @@ module sulharmix_model #(
         if_i_last = 0.0;
         if_q_last = 0.0;
 
+        awake = 1.0;
         IFP = 0.0;
         IFN = 0.0;
         TEST = 0.0;
@@ -489,8 +499,10 @@ module sulharmix_model #(
         mixer_q = normal ? mixer_vsat_q * $tanh(node_q2 / mixer_vsat_q) : node_q2;
 
         // amplifiers, then compression
+        // the sideband switches cross the Q input ahead of its amplifier, so TEST sees the sign too
+        lower = (sideband === 1'b1);
         amp_in_i = mixer_i;
-        amp_in_q = mixer_q;
+        amp_in_q = lower ? -mixer_q : mixer_q;
         `SULHARMIX_AMPLIFIER(i)
         `SULHARMIX_AMPLIFIER(q)
 
@@ -527,8 +539,9 @@ module sulharmix_model #(
         if_out = node4 - node6 + core_offset_v;
 
         // outputs, and the test mux on the amplifier outputs or VBIAS
-        powered = (VDD - VSS > vdd_min_v) && (IREF > iref_min_a);
+        powered = (VDD - VSS > vdd_min_v) && (IREF > iref_min_a) && (EN === 1'b1);
         if (powered) begin
+            awake = awake + wake_alpha * (1.0 - awake);
             IFP = core_output_cm_v + if_out / 2.0;
             IFN = core_output_cm_v - if_out / 2.0;
             case (mux_sel)
@@ -539,7 +552,13 @@ module sulharmix_model #(
                 5'b10000: TEST = core_vbias_v;
                 default:  TEST = VSS;
             endcase
+            if (awake < 1.0) begin
+                IFP = VSS + awake * (IFP - VSS);
+                IFN = VSS + awake * (IFN - VSS);
+                TEST = VSS + awake * (TEST - VSS);
+            end
         end else begin
+            awake = 0.0;
             IFP = VSS;
             IFN = VSS;
             TEST = VSS;

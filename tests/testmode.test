@@ -144,4 +144,42 @@ test testmode-2.5 {a dead path fails instead of giving a mismatch} -body {
     testmode::measure [file join $scratch dead]
 } -returnCodes error -result {state 1 reads 0}
 
+test testmode-2.7 {readings below the 1 mV floor fail, as from a register loaded short} -body {
+    writeRun [file join $scratch floor] {3e-4 2e-4 3e-4 2e-4 3e-4 2e-4 3e-4 2e-4} $gainsQHigh
+    testmode::measure [file join $scratch floor]
+} -returnCodes error -match glob -result {state 0 reads 0.000* V at TEST, below the 0.001 V floor}
+
+test testmode-2.8 {one reading below the floor fails though the others pass} -body {
+    writeRun [file join $scratch floor_one] {0.09 0.105 0.11 0.105 0.10 0.0008 0.10 0.105} $gainsQHigh
+    testmode::measure [file join $scratch floor_one]
+} -returnCodes error -match glob -result {state 5 reads 0.000* V at TEST*}
+
+test testmode-2.9 {readings of 2 mV are above the floor} -body {
+    writeRun [file join $scratch above_floor] {0.002 0.0021 0.002 0.0021 0.002 0.0021 0.002 0.0021} $gainsQHigh
+    set figures [testmode::measure [file join $scratch above_floor]]
+    near [figure $figures test_mismatch_db] [expr {20.0 * log10(1.05)}] 1e-3
+} -result 1
+
+proc writeRtl {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+test testmode-3.1 {register width read from the sequencer's declaration} -body {
+    set path [file join $scratch width.sv]
+    writeRtl $path "module m;\n    localparam integer width = 20;\n    logic \[width - 1:0\] shift;\nendmodule"
+    testmode::register_width $path
+} -result 20
+
+test testmode-3.2 {sequencer without a width declaration fails} -body {
+    set path [file join $scratch nowidth.sv]
+    writeRtl $path "module m;\n    logic \[19:0\] shift;\nendmodule"
+    testmode::register_width $path
+} -returnCodes error -match glob -result {*no single localparam width}
+
+test testmode-3.3 {missing sequencer fails} -body {
+    testmode::register_width [file join $scratch missing.sv]
+} -returnCodes error -match glob -result {*missing.sv*}
+
 cleanupTests

@@ -14,10 +14,11 @@ module seq_tester #(
     input  logic [7:0] ret_off,
     input  logic [4:0] mux_sel,
     input  logic [4:0] gain_trim,
-    input  logic [4:0] phase_trim
+    input  logic [4:0] phase_trim,
+    input  logic       sideband
 );
 
-    localparam integer width = 19;
+    localparam integer width = 20;
 
     integer failures = 0;
 
@@ -29,6 +30,7 @@ module seq_tester #(
     logic       expected_observe = 1'b0;
     logic [4:0] expected_gain = '0;
     logic [4:0] expected_phase = '0;
+    logic       expected_sideband = 1'b0;
     integer     cycle = 0;
     logic       loading = 1'b0;
 
@@ -106,6 +108,8 @@ module seq_tester #(
                 fail($sformatf("gain_trim %b, expected %b", gain_trim, expected_gain));
             if (phase_trim !== expected_phase)
                 fail($sformatf("phase_trim %b, expected %b", phase_trim, expected_phase));
+            if (sideband !== expected_sideband)
+                fail($sformatf("sideband %b, expected %b", sideband, expected_sideband));
         end
     end
 
@@ -120,11 +124,14 @@ module seq_tester #(
         expected_observe = 1'b0;
         expected_gain = '0;
         expected_phase = '0;
+        expected_sideband = 1'b0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
         if (ret_on !== 0 || ret_off !== 0 || mux_sel !== 0 || gain_trim !== 0 || phase_trim !== 0)
             fail("not in normal operation after reset");
+        if (sideband !== 1'b0)
+            fail($sformatf("sideband %b after reset, expected the upper sideband", sideband));
     endtask
 
     // sdo is read before the rising edge that shifts the bit in
@@ -143,7 +150,8 @@ module seq_tester #(
         sdi = 1'b0;
         loading = 1'b1;
         @(posedge clk);
-        {expected_en, expected_mux, expected_dwell, expected_observe, expected_gain, expected_phase} <= shifted;
+        {expected_en, expected_mux, expected_dwell, expected_observe, expected_gain, expected_phase,
+         expected_sideband} <= shifted;
         @(negedge clk);
         loading = 1'b0;
     endtask
@@ -164,7 +172,7 @@ module seq_tester #(
     endtask
 
     task automatic load(input logic en, input logic [2:0] mux, input logic [3:0] dwell);
-        load_word({en, mux, dwell, 11'd0});
+        load_word({en, mux, dwell, {(width - 8){1'b0}}});
     endtask
 
     // readback as a tester does it, sdo fed back to sdi, then the load edge
@@ -232,6 +240,19 @@ module seq_tb;
     localparam integer observe_settle_cycles = 15;
     localparam integer observe_samples = $rtoi(250.0 / step_ns);
 
+    // In either sideband the wanted tone must beat its image by the lower-sideband IRR row's 25 dB, and the two
+    // wanted gains differ by the Q path's small mismatch only. In observe the lower sideband negates the Q
+    // reading, which is exact but for the amplifiers' state at the load.
+    localparam real sideband_irr_db = 25.0;
+    localparam real sideband_gain_db = 0.5;
+    localparam real sideband_match = 1e-3;
+
+    // EN low puts VSS on every output from the next step. After EN rises the outputs settle with the model's
+    // wake-up pole, read at one time constant and at 5 us, the wake-up row's bound.
+    localparam real wake_check_ns = 5000.0;
+    localparam real wake_match = 0.01;
+    localparam real awake_v = 1e-3;
+
     // TEST against the model's own output on the selected path, then that output against the model's gain
     // at the IF (the 1 ns step moves the loss of the IF node poles by about 0.02%) and Q's phase against I's
     localparam real observe_match = 1e-6;
@@ -261,16 +282,20 @@ module seq_tb;
     wire logic [4:0] mux_sel;
     wire logic [4:0] gain_trim;
     wire logic [4:0] phase_trim;
+    wire logic       sideband;
 
     real full_i, full_q;
     real gain_i_re, gain_i_im, gain_q_re, gain_q_im;
     real amplitude_mv [0:7];
     real source_t;
     logic lo_on = 1'b0;
+    logic en = 1'b1;
+    real rf_hz = observe_rf_hz;
+    logic q_inverted = 1'b0;
 
     // the model, loaded and read at its pins
     sulharmix_model #(.step_s(step_ns * 1e-9)) dut (
-        .VDD(vdd), .VSS(vss), .LOP(lop), .LON(lon), .RFP(rfp), .RFN(rfn), .IREF(iref),
+        .VDD(vdd), .VSS(vss), .LOP(lop), .LON(lon), .RFP(rfp), .RFN(rfn), .IREF(iref), .EN(en),
         .IFP(ifp), .IFN(ifn), .TEST(test),
         .CLK(clk), .RST_N(rst_n), .SEN(sen), .SDI(sdi), .SDO(sdo)
     );
@@ -278,7 +303,7 @@ module seq_tb;
     seq_tester #(.label("model"), .half_period_ns(clock_ns / 2.0)) tester (
         .clk(clk), .rst_n(rst_n), .sen(sen), .sdi(sdi), .sdo(sdo),
         .ret_on(dut.ret_on), .ret_off(dut.ret_off), .mux_sel(dut.mux_sel),
-        .gain_trim(dut.gain_trim), .phase_trim(dut.phase_trim)
+        .gain_trim(dut.gain_trim), .phase_trim(dut.phase_trim), .sideband(dut.sideband)
     );
 
     // The sequencer alone runs on a 1 ns clock, which its zero-delay RTL allows, so the long dwell
@@ -286,24 +311,28 @@ module seq_tb;
     sulharmix_seq sequencer (
         .CLK(seq_clk), .RST_N(seq_rst_n), .SEN(seq_sen), .SDI(seq_sdi), .SDO(seq_sdo),
         .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
-        .gain_trim(gain_trim), .phase_trim(phase_trim)
+        .gain_trim(gain_trim), .phase_trim(phase_trim), .sideband(sideband)
     );
 
     seq_tester #(.label("sequencer"), .half_period_ns(0.5)) driver (
         .clk(seq_clk), .rst_n(seq_rst_n), .sen(seq_sen), .sdi(seq_sdi), .sdo(seq_sdo),
         .ret_on(ret_on), .ret_off(ret_off), .mux_sel(mux_sel),
-        .gain_trim(gain_trim), .phase_trim(phase_trim)
+        .gain_trim(gain_trim), .phase_trim(phase_trim), .sideband(sideband)
     );
 
-    // register word in shift order
-    function automatic logic [18:0] word(input logic en, input logic [2:0] mux, input logic [3:0] dwell,
+    // register word in shift order, upper sideband
+    function automatic logic [19:0] word(input logic en, input logic [2:0] mux, input logic [3:0] dwell,
                                          input logic observe, input logic [4:0] gain, input logic [4:0] phase);
-        return {en, mux, dwell, observe, gain, phase};
+        return {en, mux, dwell, observe, gain, phase, 1'b0};
     endfunction
 
-    function automatic logic [18:0] fields();
+    function automatic logic [19:0] lower(input logic [19:0] value);
+        return {value[19:1], 1'b1};
+    endfunction
+
+    function automatic logic [19:0] fields();
         return {sequencer.test_en, sequencer.mux, sequencer.dwell, sequencer.observe,
-                sequencer.gain_trim, sequencer.phase_trim};
+                sequencer.gain_trim, sequencer.phase_trim, sequencer.sideband};
     endfunction
 
     // tone, or the LO and its RF tone, set half a step ahead of the model's sample
@@ -313,7 +342,7 @@ module seq_tb;
             source_t = ($realtime + step_ns / 2.0) * 1e-9;
             if (lo_on) begin
                 lop = observe_lo_v * $sin(2.0 * pi * observe_lo_hz * source_t);
-                rfp = observe_rf_v / 2.0 * $sin(2.0 * pi * observe_rf_hz * source_t);
+                rfp = observe_rf_v / 2.0 * $sin(2.0 * pi * rf_hz * source_t);
             end else begin
                 lop = 0.0;
                 rfp = tone_v / 2.0 * $sin(2.0 * pi * tone_hz * source_t);
@@ -380,6 +409,8 @@ module seq_tb;
             level = dut.core_output_cm_v;
             if ((tap >= 3) == q_path)
                 sign = (tap % 2 == 1) ? state_sign : -state_sign;
+            if (q_path && q_inverted)
+                sign = -sign;
         end
     endtask
 
@@ -395,7 +426,7 @@ module seq_tb;
         gain_re = q_path ? gain_q_re : gain_i_re;
         gain_im = q_path ? gain_q_im : gain_i_im;
         bound = tolerance * ((full_i > full_q) ? full_i : full_q);
-        if (en && mux == 3'd6)
+        if (en && mux == 3'd6 && !q_inverted)
             amplitude_mv[state] = amplitude * 1e3;
 
         if (mean - level > bound || level - mean > bound)
@@ -461,11 +492,11 @@ module seq_tb;
 
     // figure names carry m for a negative code
     // load, settle and read, TEST being the model's own output on the selected path
-    task automatic observe_reading(input logic [18:0] value, output real path_re, output real path_im,
+    task automatic observe_reading(input logic [19:0] value, output real path_re, output real path_im,
                                    output real other_re, output real other_im);
         real test_re, test_im, ifip_re, ifip_im, ifqp_re, ifqp_im, error;
         logic q_path;
-        q_path = value[17:15] == 3'd3;
+        q_path = value[18:16] == 3'd3;
         tester.load_word(value);
         tester.wait_cycle(observe_settle_cycles);
         read_observed(test_re, test_im, ifip_re, ifip_im, ifqp_re, ifqp_im);
@@ -553,7 +584,7 @@ module seq_tb;
     endtask
 
     task automatic model_cases();
-        logic [18:0] word_now, previous, readback;
+        logic [19:0] word_now, previous, readback;
         integer m;
 
         // each amplifier's gain at the tone, from the model's own poles and zeros
@@ -588,16 +619,115 @@ module seq_tb;
             read_states(1'b1, m[2:0]);
         end
 
+        // the lower sideband: every Q reading changes sign and the I readings stay
+        word_now = lower(word(1'b1, 3'd6, reading_dwell, 1'b0, 5'd0, 5'd0));
+        tester.shift_in(word_now, readback);
+        if (readback !== previous)
+            tester.fail($sformatf("SDO read back %h, expected %h", readback, previous));
+        q_inverted = 1'b1;
+        read_states(1'b1, 3'd6);
+        q_inverted = 1'b0;
+
         // TEST_EN clear, every return back at VBIAS and the mux open
         tester.load(1'b0, 3'd1, reading_dwell);
         tester.wait_cycle(settle_cycles);
         check_reading(1'b0, 3'd1, 0);
 
         observe_cases();
+        sideband_cases();
+        power_cases();
+    endtask
+
+    // IFP - IFN at the IF over whole cycles, as a phasor
+    task automatic read_output(output real re, output real im);
+        integer n;
+        real t;
+        re = 0.0;
+        im = 0.0;
+        #(step_ns / 2.0);
+        for (n = 0; n < observe_samples; n = n + 1) begin
+            t = ($realtime - step_ns / 2.0) * 1e-9;
+            re += (ifp - ifn) * 2.0 * $cos(2.0 * pi * observe_if_hz * t) / observe_samples;
+            im -= (ifp - ifn) * 2.0 * $sin(2.0 * pi * observe_if_hz * t) / observe_samples;
+            #(step_ns);
+        end
+    endtask
+
+    // normal operation with the LO running, each sideband against the tone above and below twice the LO
+    task automatic sideband_cases();
+        real re, im, q_re, q_im, i_re, i_im, lower_q_re, lower_q_im, lower_i_re, lower_i_im;
+        real amplitude [0:3];
+        real upper_irr_db, lower_irr_db, wanted_db;
+        integer n;
+
+        lo_on = 1'b1;
+        for (n = 0; n < 4; n = n + 1) begin
+            rf_hz = 2.0 * observe_lo_hz + ((n % 2 == 0) ? observe_if_hz : -observe_if_hz);
+            tester.load_word((n < 2) ? word(1'b0, 3'd0, 4'd0, 1'b0, 5'd0, 5'd0)
+                                     : lower(word(1'b0, 3'd0, 4'd0, 1'b0, 5'd0, 5'd0)));
+            tester.wait_cycle(observe_settle_cycles);
+            read_output(re, im);
+            amplitude[n] = magnitude(re, im);
+        end
+        rf_hz = observe_rf_hz;
+        upper_irr_db = 20.0 * $log10(amplitude[0] / amplitude[1]);
+        lower_irr_db = 20.0 * $log10(amplitude[3] / amplitude[2]);
+        wanted_db = 20.0 * $log10(amplitude[3] / amplitude[0]);
+        if (!(upper_irr_db >= sideband_irr_db))
+            tester.fail($sformatf("upper sideband: wanted over image %.2f dB", upper_irr_db));
+        if (!(lower_irr_db >= sideband_irr_db))
+            tester.fail($sformatf("lower sideband: wanted over image %.2f dB", lower_irr_db));
+        if (wanted_db > sideband_gain_db || -wanted_db > sideband_gain_db)
+            tester.fail($sformatf("lower sideband's wanted tone %.3f dB from the upper's", wanted_db));
+        $display("sideband_upper_irr_db = %.3f", upper_irr_db);
+        $display("sideband_lower_irr_db = %.3f", lower_irr_db);
+        $display("sideband_wanted_db = %.4f", wanted_db);
+
+        // observe readings, Q negated and I unmoved
+        observe_reading(word(1'b1, 3'd3, 4'd0, 1'b1, 5'd0, 5'd0), q_re, q_im, i_re, i_im);
+        observe_reading(lower(word(1'b1, 3'd3, 4'd0, 1'b1, 5'd0, 5'd0)), lower_q_re, lower_q_im, lower_i_re, lower_i_im);
+        if (magnitude(lower_q_re + q_re, lower_q_im + q_im) > sideband_match * magnitude(q_re, q_im))
+            tester.fail($sformatf("observe IFQP in the lower sideband %.5f mV at %.3f deg, upper %.5f mV at %.3f deg",
+                                  1e3 * magnitude(lower_q_re, lower_q_im), angle_deg(lower_q_re, lower_q_im),
+                                  1e3 * magnitude(q_re, q_im), angle_deg(q_re, q_im)));
+        if (magnitude(lower_i_re - i_re, lower_i_im - i_im) > sideband_match * magnitude(i_re, i_im))
+            tester.fail("the lower sideband moved the I path in observe");
+        lo_on = 1'b0;
+    endtask
+
+    // EN low and back, with TEST on VBIAS in observe and the register kept through it
+    task automatic power_cases();
+        real expected, bound;
+        tester.load_word(word(1'b1, 3'd5, 4'd0, 1'b1, 5'd0, 5'd0));
+        tester.wait_cycle(settle_cycles);
+        if (test != dut.core_vbias_v)
+            tester.fail($sformatf("TEST at %.5f V on VBIAS before power-down, expected %.5f V", test, dut.core_vbias_v));
+
+        en = 1'b0;
+        #(2.0 * step_ns);
+        repeat (1000) begin
+            if (ifp != vss || ifn != vss || test != vss)
+                tester.fail($sformatf("EN low: IFP %.5f V, IFN %.5f V, TEST %.5f V, expected VSS", ifp, ifn, test));
+            #(step_ns);
+        end
+
+        en = 1'b1;
+        #(dut.wake_s * 1e9);
+        expected = vss + (1.0 - $exp(-1.0)) * (dut.core_vbias_v - vss);
+        bound = wake_match * (dut.core_vbias_v - vss);
+        if (test - expected > bound || expected - test > bound)
+            tester.fail($sformatf("TEST at %.5f V one wake-up time constant after EN, expected %.5f V", test, expected));
+        $display("wake_test_v = %.5f", test);
+        #(wake_check_ns - dut.wake_s * 1e9);
+        if (test - dut.core_vbias_v > awake_v || dut.core_vbias_v - test > awake_v)
+            tester.fail($sformatf("TEST at %.5f V 5 us after EN, expected %.5f V", test, dut.core_vbias_v));
+        if ((ifp + ifn) / 2.0 - dut.core_output_cm_v > awake_v || dut.core_output_cm_v - (ifp + ifn) / 2.0 > awake_v)
+            tester.fail($sformatf("IFP and IFN at %.5f V 5 us after EN, expected %.5f V", (ifp + ifn) / 2.0,
+                                  dut.core_output_cm_v));
     endtask
 
     task automatic sequencer_cases();
-        logic [18:0] readback, loaded, reloaded;
+        logic [19:0] readback, loaded, reloaded;
         logic [7:0] on_before, off_before;
         logic [4:0] sel_before;
         logic bit_readback;
@@ -606,10 +736,10 @@ module seq_tb;
         driver.reset();
 
         // reset value, every field zero and the register reading back zero
-        if (fields() !== 19'd0 || sequencer.shift !== 19'd0)
+        if (fields() !== 20'd0 || sequencer.shift !== 20'd0 || sideband !== 1'b0)
             driver.fail($sformatf("fields %h and register %h after reset, expected zero", fields(), sequencer.shift));
         driver.recirculate(readback);
-        if (readback !== 19'd0)
+        if (readback !== 20'd0)
             driver.fail($sformatf("sdo read back %h after reset, expected zero", readback));
 
         // every mux code through all eight states
@@ -654,19 +784,20 @@ module seq_tb;
         end
 
         // readback of the previous word on sdo
-        driver.shift_in(19'h5A7C3, readback);
-        driver.shift_in(19'h2C5B4, readback);
-        if (readback !== 19'h5A7C3)
-            driver.fail($sformatf("sdo read back %h, expected 5a7c3", readback));
-        driver.shift_in(19'h00000, readback);
-        if (readback !== 19'h2C5B4)
-            driver.fail($sformatf("sdo read back %h, expected 2c5b4", readback));
+        driver.shift_in(20'hB4F87, readback);
+        driver.shift_in(20'h58B68, readback);
+        if (readback !== 20'hB4F87)
+            driver.fail($sformatf("sdo read back %h, expected b4f87", readback));
+        driver.shift_in(20'h00000, readback);
+        if (readback !== 20'h58B68)
+            driver.fail($sformatf("sdo read back %h, expected 58b68", readback));
 
         // readback with sdo fed back to sdi leaves the register and every field as loaded
-        for (k = 0; k < 3; k = k + 1) begin
-            loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'b10110, 5'b01101)
+        for (k = 0; k < 4; k = k + 1) begin
+            loaded = (k == 0) ? lower(word(1'b1, 3'd3, 4'd2, 1'b1, 5'b10110, 5'b01101))
                    : (k == 1) ? word(1'b1, 3'd6, 4'd1, 1'b0, 5'b01001, 5'b10010)
-                   : word(1'b0, 3'd5, 4'd9, 1'b1, 5'b11111, 5'b10000);
+                   : (k == 2) ? lower(word(1'b0, 3'd5, 4'd9, 1'b1, 5'b11111, 5'b10000))
+                   : lower(word(1'b0, 3'd0, 4'd0, 1'b0, 5'd0, 5'd0));
             driver.load_word(loaded);
             repeat (7) @(negedge seq_clk);
             driver.recirculate(readback);
@@ -680,7 +811,7 @@ module seq_tb;
         // a reload of the trims alone, in observe and in normal operation, leaves the returns and the mux
         for (k = 0; k < 2; k = k + 1) begin
             loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'd0, 5'd0) : word(1'b0, 3'd3, 4'd2, 1'b0, 5'd0, 5'd0);
-            reloaded = {loaded[18:10], 5'b01000, 5'b11000};
+            reloaded = {loaded[19:11], 5'b01000, 5'b11000, loaded[0]};
             driver.load_word(loaded);
             repeat (5) @(negedge seq_clk);
             on_before = ret_on;
@@ -694,6 +825,28 @@ module seq_tb;
             end
             if (fields() !== reloaded)
                 driver.fail($sformatf("fields %h after the trim reload, expected %h", fields(), reloaded));
+        end
+
+        // a reload of SIDEBAND alone, either way, leaves every other field, the returns and the mux
+        for (k = 0; k < 3; k = k + 1) begin
+            loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'b01011, 5'b10101)
+                   : (k == 1) ? word(1'b0, 3'd3, 4'd2, 1'b0, 5'b10001, 5'b01110)
+                   : lower(word(1'b0, 3'd5, 4'd7, 1'b1, 5'b11111, 5'b00001));
+            reloaded = {loaded[19:1], ~loaded[0]};
+            driver.load_word(loaded);
+            repeat (5) @(negedge seq_clk);
+            on_before = ret_on;
+            off_before = ret_off;
+            sel_before = mux_sel;
+            driver.load_word(reloaded);
+            repeat (5) begin
+                @(negedge seq_clk);
+                if (ret_on !== on_before || ret_off !== off_before || mux_sel !== sel_before)
+                    driver.fail($sformatf("sideband reload moved the returns or the mux (word %h)", reloaded));
+            end
+            if (fields() !== reloaded || sideband !== reloaded[0])
+                driver.fail($sformatf("fields %h and sideband %b after the sideband reload, expected %h",
+                                      fields(), sideband, reloaded));
         end
 
         // in stepping test mode a trim reload restarts state 0, as every load does
