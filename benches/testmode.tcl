@@ -8,10 +8,12 @@ if {[catch {
     set directory $env(SIGNOFF_DIR)
     cd $directory
 
-    set printed {}
+    set width [testmode::register_width [file join $root rtl sulharmix_seq.sv]]
+    set printed [list register_width $width]
     foreach part {tran ac} {
+        set changes [expr {$part eq "tran" ? [list {$REGISTER_WIDTH} $width] : {}}]
         run::compose $root testmode_$part.sp testmode_$part.sp \
-            [list [file join $root spice sulharmix.spice] [file join $root benches testmode_circuit.spice]]
+            [list [file join $root spice sulharmix.spice] [file join $root benches testmode_circuit.spice]] $changes
         lappend printed {*}[run::printed [run::simulate testmode_$part.sp testmode_$part.log]]
     }
     set figures [testmode::measure $directory]

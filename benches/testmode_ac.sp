@@ -37,6 +37,9 @@ vphase2 fphase2 0 0
 vphase3 fphase3 0 0
 vphase4 fphase4 0 0
 
+* upper sideband
+vsideband fsideband 0 0
+
 * AC current into return 0 in normal operation, for the resistance of its VBIAS pass
 iprobe 0 xdut.ret0 dc 0 ac {normal}
 

@@ -28,7 +28,7 @@ xdut LOP LON RFP RFN IFP IFN IREF TEST
 + mux_sel0 mux_sel1 mux_sel2 mux_sel3 mux_sel4
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 + phase_trim0 phase_trim1 phase_trim2 phase_trim3 phase_trim4
-+ VDD 0 VDD 0 sulharmix
++ VDD sideband VDD 0 sulharmix
 
 * logic output resistance
 ron0 fon0 ret_on0 500
@@ -62,3 +62,4 @@ rphase1 fphase1 phase_trim1 500
 rphase2 fphase2 phase_trim2 500
 rphase3 fphase3 phase_trim3 500
 rphase4 fphase4 phase_trim4 500
+rsideband fsideband sideband 500

@@ -5,6 +5,19 @@ namespace eval testmode {
     variable duration 1e-6
     variable states 8
     variable vbiasTolerance 1e-4
+    variable readingFloor 1e-3
+}
+
+# the serial word's length, from the sequencer's own declaration
+proc testmode::register_width {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set widths [regexp -all -inline -line {^\s*localparam\s+integer\s+width\s*=\s*(\d+)\s*;} $text]
+    if {[llength $widths] != 2} {
+        error "$path: no single localparam width"
+    }
+    return [lindex $widths 1]
 }
 
 # rows of numbers keyed by state, one row for each of the eight states
@@ -71,11 +84,17 @@ proc testmode::measure {directory} {
     set record [irr::read_record [file join $directory testmode.txt]]
     set test [irr::column $record test]
 
+    # A register loaded short leaves TEST_EN clear, and noise at the pin could still agree.
+    variable readingFloor
     set readings [dict create]
     set expected [dict create]
     set figures {}
     dict for {state start} $windows {
         set fit [irr::fit_tone $record $test $tone [lindex $start 0] $duration]
+        if {!([dict get $fit amplitude] >= $readingFloor)} {
+            error [format "state %d reads %.3g V at TEST, below the %.3g V floor" $state [dict get $fit amplitude] \
+                $readingFloor]
+        }
         dict set readings $state [dict get $fit amplitude]
         dict set expected $state [lindex [dict get $references $state] [expr {$state % 2}]]
         lappend figures state${state}_test_v [dict get $readings $state] \
