@@ -105,6 +105,57 @@ if {![regexp -line {^worst slack max (\S+)$} [slurp [file join $reports 6_finish
     fail "6_finish.rpt does not show the setup slack of $final_json"
 }
 
+# Leakage at each Liberty corner, from the report_power table of the final report. The metrics file
+# repeats one key for both corners, so a value is taken from it only where it matches its corner's table.
+proc leakage {report metrics} {
+    set text [slurp $report]
+    set start [string first "finish report_power" $text]
+    if {$start < 0} {
+        fail "no report_power in $report"
+    }
+    set corner {}
+    set table {}
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^Corner: (\S+)$} $line -> name]} {
+            set corner $name
+        } elseif {[regexp {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> internal switching leak total]} {
+            if {$corner eq "" || [dict exists $table $corner] || ![string is double -strict $leak]} {
+                fail "unparsed power total \"$line\" in $report"
+            }
+            dict set table $corner $leak
+            set corner {}
+        }
+    }
+    set found {}
+    foreach line [split [slurp $metrics] \n] {
+        if {[regexp {^\s*"finish__power__leakage__total":\s*(\S+?),?\s*$} $line -> value]} {
+            lappend found $value
+        }
+    }
+    set figures {}
+    foreach corner {slow fast} {
+        if {![dict exists $table $corner]} {
+            fail "no $corner power in $report"
+        }
+        set printed [dict get $table $corner]
+        set matched {}
+        foreach value $found {
+            if {[string is double -strict $value] && $printed > 0 && abs($value - $printed) <= 0.006 * $printed} {
+                set matched $value
+            }
+        }
+        if {$matched eq ""} {
+            fail "no leakage in $metrics matches the $corner corner's $printed W"
+        }
+        lappend figures $corner $matched
+    }
+    return $figures
+}
+
+set power [leakage [file join $reports 6_finish.rpt] $final_json]
+
 puts "violations = [expr {$routing + int($antenna) + $layout}]"
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
+puts [format "leakage_slow_uw = %.4g" [expr {1e6 * [dict get $power slow]}]]
+puts [format "leakage_fast_uw = %.4g" [expr {1e6 * [dict get $power fast]}]]
