@@ -71,6 +71,12 @@ if {[catch {
     }
     lappend parameters {*}[model::compression sweep.txt]
 
+    # trim steps at this corner, on the trim_steps bench's circuit with the model's own four codes
+    run::compose $root trim_steps.sp model_trim.sp {} \
+        [model::trim_deck_changes [file join $root benches trim_steps.sp] [file join $root benches model_trim.sp]]
+    set trimSteps [model::trim_steps [run::simulate model_trim.sp model_trim.log]]
+    lappend parameters {*}$trimSteps
+
     # transistor chain across the channel, and the switch gain of the test states
     file mkdir channel
     cd channel

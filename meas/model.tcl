@@ -38,6 +38,9 @@ namespace eval model {
 
     # fundamental of vsat tanh(x / vsat) driven by a sine, at 1 dB compression, over vsat
     variable tanhOp1db 0.6352
+
+    # the Q path's steps per trim code at 16 MHz, as the trim deck prints them
+    variable trimNames {trim_gain_step_db trim_phase_gain_db trim_phase_step_deg trim_gain_phase_deg}
 }
 
 proc model::fit {record plus minus frequency t0 duration} {
@@ -162,6 +165,7 @@ proc model::core_compression {low high linearOutput} {
 # one `define line, which model_tb.sv passes to the model's parameter list
 proc model::write_parameters {path parameters} {
     variable combinerNames
+    variable trimNames
     set names [list core_i_gain core_q_gain core_q_phase_deg core_i_op1db_v core_q_op1db_v \
         core_offset_v core_output_cm_v core_vbias_v]
     foreach amplifier {i q} {
@@ -169,7 +173,7 @@ proc model::write_parameters {path parameters} {
             lappend names ifamp_${amplifier}_$name
         }
     }
-    lappend names {*}$combinerNames testmode_switch_gain
+    lappend names {*}$combinerNames testmode_switch_gain {*}$trimNames
     set items {}
     foreach name $names {
         if {![dict exists $parameters $name]} {
@@ -791,6 +795,62 @@ proc model::worst_difference {first second names} {
         error "no figures to compare"
     }
     return $worst
+}
+
+# the one .control section of a deck, from its line to the .endc line
+proc model::control_section {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sections {}
+    set section {}
+    foreach line [split $text \n] {
+        set keyword [string tolower [string trim $line]]
+        if {$keyword eq ".control"} {
+            set section [list $line]
+        } elseif {[llength $section]} {
+            lappend section $line
+            if {$keyword eq ".endc"} {
+                lappend sections [join $section \n]
+                set section {}
+            }
+        }
+    }
+    if {[llength $sections] != 1 || [llength $section]} {
+        error "$path: [llength $sections] .control sections, one expected"
+    }
+    return [lindex $sections 0]
+}
+
+# the title line and the control section of the trim_steps deck, changed for those of the model's trim deck
+proc model::trim_deck_changes {circuit control} {
+    set changes {}
+    foreach path [list $circuit $control] {
+        set channel [open $path r]
+        set title [lindex [split [read $channel] \n] 0]
+        close $channel
+        lappend changes $title [control_section $path]
+    }
+    lassign $changes circuitTitle circuitControl controlTitle controlSection
+    return [list $circuitTitle $controlTitle $circuitControl $controlSection]
+}
+
+# the four trim steps from the trim deck's log, each printed exactly once
+proc model::trim_steps {text} {
+    variable trimNames
+    set steps {}
+    foreach name $trimNames {
+        set lines [regexp -all -inline -line "^$name = .*\$" $text]
+        if {[llength $lines] != 1} {
+            error "[llength $lines] lines of $name in the trim deck's log, one expected"
+        }
+        set value [string trim [string range [lindex $lines 0] [string length "$name = "] end]]
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "$name is \"$value\" in the trim deck's log"
+        }
+        lappend steps $name $value
+    }
+    return $steps
 }
 
 package provide model 1.0

@@ -30,7 +30,7 @@ set names {core_i_gain core_q_gain core_q_phase_deg core_i_op1db_v core_q_op1db_
     core_offset_v core_output_cm_v core_vbias_v
     ifamp_i_dc_gain ifamp_i_zero1_hz ifamp_i_zero2_hz ifamp_i_pole_hz ifamp_i_pair_hz ifamp_i_pair_q ifamp_i_op1db_v
     ifamp_q_dc_gain ifamp_q_zero1_hz ifamp_q_zero2_hz ifamp_q_pole_hz ifamp_q_pair_hz ifamp_q_pair_q ifamp_q_op1db_v}
-lappend names {*}$model::combinerNames testmode_switch_gain
+lappend names {*}$model::combinerNames testmode_switch_gain {*}$model::trimNames
 
 test model-2.1 {parameters are written as one define for the model's parameter list} -body {
     set parameters {}
@@ -42,8 +42,9 @@ test model-2.1 {parameters are written as one define for the model's parameter l
     model::write_parameters $path $parameters
     set text [viewFile $path]
     list [string match "`define MODEL_PARAMETERS .core_i_gain(1.5), .core_q_gain(2.5), *" $text] \
-        [string match "*, .testmode_switch_gain(41.5)" $text]
-} -result {1 1}
+        [string match "*, .testmode_switch_gain(41.5), .trim_gain_step_db(42.5), *" $text] \
+        [string match "*, .trim_gain_phase_deg(45.5)" $text]
+} -result {1 1 1}
 
 test model-2.2 {a missing parameter is refused} -body {
     set parameters {}
@@ -347,5 +348,49 @@ test model-12.3 {another tone pair on other columns} -body {
 test model-12.4 {a two-tone record that ends inside the window is refused} -body {
     model::iip3 [file join $cases twotone_short.txt] -20.0
 } -returnCodes error -match glob -result {*is not inside the record*}
+
+# trim deck
+set trimLog {Circuit: sulharmix model bench
+No. of Data Rows : 1
+trim_gain_step_db = 0.0377961
+trim_gain_phase_deg = -0.0195871
+trim_phase_gain_db = -0.0217113
+trim_phase_step_deg = -0.312345
+Note: Simulation executed from .control section
+}
+
+test model-9.1 {trim steps read from the trim deck's log in the model's order} -body {
+    model::trim_steps $trimLog
+} -result {trim_gain_step_db 0.0377961 trim_phase_gain_db -0.0217113 trim_phase_step_deg -0.312345 trim_gain_phase_deg -0.0195871}
+
+test model-9.2 {a missing trim step fails} -body {
+    model::trim_steps [string map {"trim_phase_gain_db = -0.0217113\n" ""} $trimLog]
+} -returnCodes error -result "0 lines of trim_phase_gain_db in the trim deck's log, one expected"
+
+test model-9.3 {a garbled trim step fails} -body {
+    model::trim_steps [string map {"-0.312345" "-0.31e-"} $trimLog]
+} -returnCodes error -result {trim_phase_step_deg is "-0.31e-" in the trim deck's log}
+
+test model-9.4 {a trim step printed twice fails} -body {
+    model::trim_steps "$trimLog\ntrim_gain_step_db = 0.04\n"
+} -returnCodes error -result "2 lines of trim_gain_step_db in the trim deck's log, one expected"
+
+test model-9.5 {a failed measure's empty value fails} -body {
+    model::trim_steps [string map {"= 0.0377961" "="} $trimLog]
+} -returnCodes error -match glob -result {*trim_gain_step_db*}
+
+test model-9.6 {the trim_steps deck's title and control section are changed for the trim deck's} -body {
+    set circuit [makeFile "sulharmix trim steps\nv1 a 0 1\n.control\nac lin 1 1 1\necho sweep\n.endc\n.end" steps.sp]
+    set control [makeFile "sulharmix model trim\n* note\n.control\necho four codes\n.endc\n.end" trim.sp]
+    model::trim_deck_changes $circuit $control
+} -result [list "sulharmix trim steps" "sulharmix model trim" ".control\nac lin 1 1 1\necho sweep\n.endc" ".control\necho four codes\n.endc"]
+
+test model-9.7 {a deck without a control section fails} -body {
+    model::control_section [makeFile "sulharmix trim steps\nv1 a 0 1\n.end" nocontrol.sp]
+} -returnCodes error -match glob -result {*0 .control sections, one expected}
+
+test model-9.8 {a deck with two control sections fails} -body {
+    model::control_section [makeFile ".control\necho 1\n.endc\n.control\necho 2\n.endc" twocontrol.sp]
+} -returnCodes error -match glob -result {*2 .control sections, one expected}
 
 cleanupTests
