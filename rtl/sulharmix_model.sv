@@ -53,8 +53,8 @@ module sulharmix_model #(
     // channel deck of the model bench: mixer node over the RF pins at 1 MHz with one gate fully on and the
     // LO at rest, the mean over the eight test states
     parameter real testmode_switch_gain = 0.98964,
-    // trim bench at tt: the Q path's gain per gain code and per phase code (dB), and its phase against I
-    // at 16 MHz per phase code and per gain code (degrees, negative where Q is delayed)
+    // trim deck, on the trim_steps circuit: the Q path's gain per gain code and per phase code (dB), and its
+    // phase against I at 16 MHz per phase code and per gain code (degrees, negative where Q is delayed)
     parameter real trim_gain_step_db = 0.037796,
     parameter real trim_phase_gain_db = -0.021709,
     parameter real trim_phase_step_deg = -0.31234,
