@@ -30,7 +30,7 @@ A readback is itself a load, because the 20 clocks that shift the word out end w
 
 SIDEBAND was added as the last bit shifted in, so the other fields kept their order and each moved up one place. It is loaded on the same edge as every other field and, like the trims, acts in normal operation and in test mode alike. A word that changes only SIDEBAND leaves the returns and the mux where they were in normal operation and in observe, and in stepping test mode it restarts state 0, as every load does. The register's width is declared once, as the localparam width in the RTL, and the testmode bench reads it from there to set its SEN window and its reading times.
 
-A tester that still shifts 19 bits loads its word one place low. TEST_EN then lands in MUX, the top bit keeps the last bit of the word before (zero after reset), and the IP stays in normal operation with the mux open, so TEST carries no tone. The testmode bench refuses a reading below 1 mV at TEST for that reason, because noise can otherwise agree with the .ac reference.
+A tester that still shifts 19 bits loads its word one place low. TEST_EN then lands in MUX, the top bit keeps the last bit of the word before (zero after reset), and the IP stays in normal operation with the mux open, so TEST carries no tone. The testmode bench refuses a reading below 1 mV at TEST for that reason, because noise can otherwise agree with the .ac reference. A run of the testmode bench at tt on a copy whose width was forced to 19 read 1.3e-12 V at TEST in state 0 and failed on that floor, while the bench at 20 bits reads about 22 mV in every state (`signoff sim signoff/sulharmix.toml testmode --corner tt --samples 0`, schematic with the core extracted).
 
 With SIDEBAND set the Q path's sign changes ahead of its amplifier, so every Q reading at TEST in test mode and in observe has the opposite sign. The tester takes the sign from the register it loaded.
 
