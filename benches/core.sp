@@ -22,10 +22,10 @@ xbalun RFIN RFP RFN balun
 
 * IF amplifiers with the trims at the reset code, combiner and the IF load
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
++ 0 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
 xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD 0 sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
++ 0 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
 xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
 xcombiner IFIP IFQP IFIN IFQN IFP IFN 0 sulharmix_combiner
 rload IFP IFN 10k

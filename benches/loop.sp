@@ -16,7 +16,7 @@ xcsin MIN 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * amplifier under test, trims at the reset code
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
++ 0 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
 xampi INIP ININ OUTP OUTN CMSI VCM IAMPI VDDI 0 sulharmix_ifamp
 cwinip INIP 0 10f
 cwinin ININ 0 10f
@@ -33,7 +33,7 @@ xrswqn MQC MQN 0 sky130_fd_pr__res_high_po W=5 L=3.33
 xcsqp MQP 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xcsqn MQN 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
++ 0 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
 xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
 cwinqp INQP 0 10f
 cwinqn INQN 0 10f

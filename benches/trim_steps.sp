@@ -34,11 +34,11 @@ vphase4 PHASE_TRIM4 0 0
 
 * IF amplifiers as in the top level, the I path at the reset code
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
-+ 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
++ 0 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
 xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD 0 sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
-+ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD 0 sulharmix_iffb
++ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 0 VDD 0 sulharmix_iffb
 xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
 
 * combiner, IF load, the open test mux with the tester on TEST, and wire

@@ -21,8 +21,9 @@ C {ipin.sym} -300 60 0 0 {name=p15 lab=PHASE_TRIM1}
 C {ipin.sym} -300 80 0 0 {name=p16 lab=PHASE_TRIM2}
 C {ipin.sym} -300 100 0 0 {name=p17 lab=PHASE_TRIM3}
 C {ipin.sym} -300 120 0 0 {name=p18 lab=PHASE_TRIM4}
-C {iopin.sym} -300 140 0 0 {name=p19 lab=VDD}
-C {iopin.sym} -300 160 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -300 140 0 0 {name=p20 lab=SIDEBAND}
+C {iopin.sym} -300 160 0 0 {name=p19 lab=VDD}
+C {iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RINP W=2.85 L=8.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=XP}
@@ -55,11 +56,11 @@ C {lab_pin.sym} 280 200 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {matches RSP} 260 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CINP model=cap_mim_m3_1 W=122 L=122 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l19 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 0 430 0 0 {name=l20 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 430 0 0 {name=l20 sig_type=std_logic lab=YP}
 T {30 pF DC block, corner near 4 MHz with Rin and the switch} -40 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CINN model=cap_mim_m3_1 W=122 L=122 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l21 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 300 430 0 0 {name=l22 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 300 430 0 0 {name=l22 sig_type=std_logic lab=YN}
 T {matches CINP} 260 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RBP W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 370 0 0 {name=l23 sig_type=std_logic lab=MP}
@@ -184,7 +185,7 @@ T {matches MGAIN4P} 1160 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CPHASE0P model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l99 sig_type=std_logic lab=PHS0P}
 C {lab_pin.sym} 0 1430 0 0 {name=l100 sig_type=std_logic lab=OUTN}
-T {phase bit 0, one 1.8 um unit of 7.6 fF, about 0.3 degrees at 16 MHz across the 8 kohm Rf. The unit clears capm.1 (1 um) and the units sit 0.84 um apart (capm.2a). Bottom plate on OUTN, so the floating switch node carries the top plate.} -40 1445 0 0 0.15 0.15 {}
+T {phase bit 0, one 1.8 um unit of 7.6 fF, about 0.3 degrees at 16 MHz across the 8 kohm Rf. The unit clears capm.1 (1 um) and the units sit 0.84 um apart (capm.2a). Bottom plate on OUTN, so the switch node carries the top plate.} -40 1445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=CPHASE1P model=cap_mim_m3_1 W=1.8 L=1.8 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 1370 0 0 {name=l101 sig_type=std_logic lab=PHS1P}
 C {lab_pin.sym} 300 1430 0 0 {name=l102 sig_type=std_logic lab=OUTN}
@@ -305,3 +306,147 @@ C {lab_pin.sym} 880 2200 0 0 {name=l172 sig_type=std_logic lab=PHASE_TRIM4}
 C {lab_pin.sym} 920 2230 0 1 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2200 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {minimum inverter} 860 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MSTRAIGHTP L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l175 sig_type=std_logic lab=YP}
+C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=SIDEBAND_B}
+C {lab_pin.sym} 20 2430 0 1 {name=l177 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {Sideband select. 21 ohm at ss_hot, 1.8% of Rin there, so the crossing lowers the gain of both paths alike by about 0.15 dB. At the virtual ground the channel sees a few mV, so it stays linear. Fingers of 4 um as in the trim switches.} -40 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MCROSSP L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l179 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 280 2400 0 0 {name=l180 sig_type=std_logic lab=SIDEBAND}
+C {lab_pin.sym} 320 2430 0 1 {name=l181 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 320 2400 0 1 {name=l182 sig_type=std_logic lab=VSS}
+T {matches MSTRAIGHTP, on with SIDEBAND high, which inverts Q} 260 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MSTRAIGHTN L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l183 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 580 2400 0 0 {name=l184 sig_type=std_logic lab=SIDEBAND_B}
+C {lab_pin.sym} 620 2430 0 1 {name=l185 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 620 2400 0 1 {name=l186 sig_type=std_logic lab=VSS}
+T {matches MSTRAIGHTP} 560 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MCROSSN L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l187 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 880 2400 0 0 {name=l188 sig_type=std_logic lab=SIDEBAND}
+C {lab_pin.sym} 920 2430 0 1 {name=l189 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 920 2400 0 1 {name=l190 sig_type=std_logic lab=VSS}
+T {matches MSTRAIGHTP} 860 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MSINVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2400 0 0 {name=l192 sig_type=std_logic lab=SIDEBAND}
+C {lab_pin.sym} 1220 2430 0 1 {name=l193 sig_type=std_logic lab=SIDEBAND_B}
+C {lab_pin.sym} 1220 2400 0 1 {name=l194 sig_type=std_logic lab=VDD}
+T {minimum inverter, as for the trim sign bits} 1160 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2400 0 0 {name=MSINVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 1 {name=l195 sig_type=std_logic lab=SIDEBAND_B}
+C {lab_pin.sym} 1480 2400 0 0 {name=l196 sig_type=std_logic lab=SIDEBAND}
+C {lab_pin.sym} 1520 2430 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 2400 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {minimum inverter} 1460 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MHOLD0P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l199 sig_type=std_logic lab=PHS0P}
+C {lab_pin.sym} -20 2600 0 0 {name=l200 sig_type=std_logic lab=PHASE_TRIM0_B}
+C {lab_pin.sym} 20 2630 0 1 {name=l201 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 20 2600 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {Holds the switch node at CMS, the DC level of INP, while its capacitor is out, so the node no longer floats. It only carries leakage, so it is minimum size, about 10 kohm at ss_cold.} -40 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=MHOLD1P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=l203 sig_type=std_logic lab=PHS1P}
+C {lab_pin.sym} 280 2600 0 0 {name=l204 sig_type=std_logic lab=PHASE_TRIM1_B}
+C {lab_pin.sym} 320 2630 0 1 {name=l205 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 320 2600 0 1 {name=l206 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 260 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=MHOLD2P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 1 {name=l207 sig_type=std_logic lab=PHS2P}
+C {lab_pin.sym} 580 2600 0 0 {name=l208 sig_type=std_logic lab=PHASE_TRIM2_B}
+C {lab_pin.sym} 620 2630 0 1 {name=l209 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 620 2600 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 560 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MHOLD3P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 1 {name=l211 sig_type=std_logic lab=PHS3P}
+C {lab_pin.sym} 880 2600 0 0 {name=l212 sig_type=std_logic lab=PHASE_TRIM3_B}
+C {lab_pin.sym} 920 2630 0 1 {name=l213 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 920 2600 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 860 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MHOLD4P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l215 sig_type=std_logic lab=PHS4P}
+C {lab_pin.sym} 1180 2600 0 0 {name=l216 sig_type=std_logic lab=PHASE_TRIM4}
+C {lab_pin.sym} 1220 2630 0 1 {name=l217 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 1220 2600 0 1 {name=l218 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P, off at reset with the sign bit's switch on} 1160 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MHOLD0N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l219 sig_type=std_logic lab=PHS0N}
+C {lab_pin.sym} -20 2800 0 0 {name=l220 sig_type=std_logic lab=PHASE_TRIM0_B}
+C {lab_pin.sym} 20 2830 0 1 {name=l221 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 20 2800 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} -40 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2800 0 0 {name=MHOLD1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2770 0 1 {name=l223 sig_type=std_logic lab=PHS1N}
+C {lab_pin.sym} 280 2800 0 0 {name=l224 sig_type=std_logic lab=PHASE_TRIM1_B}
+C {lab_pin.sym} 320 2830 0 1 {name=l225 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 320 2800 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 260 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2800 0 0 {name=MHOLD2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2770 0 1 {name=l227 sig_type=std_logic lab=PHS2N}
+C {lab_pin.sym} 580 2800 0 0 {name=l228 sig_type=std_logic lab=PHASE_TRIM2_B}
+C {lab_pin.sym} 620 2830 0 1 {name=l229 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 620 2800 0 1 {name=l230 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 560 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2800 0 0 {name=MHOLD3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2770 0 1 {name=l231 sig_type=std_logic lab=PHS3N}
+C {lab_pin.sym} 880 2800 0 0 {name=l232 sig_type=std_logic lab=PHASE_TRIM3_B}
+C {lab_pin.sym} 920 2830 0 1 {name=l233 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 920 2800 0 1 {name=l234 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 860 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MHOLD4N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 1 {name=l235 sig_type=std_logic lab=PHS4N}
+C {lab_pin.sym} 1180 2800 0 0 {name=l236 sig_type=std_logic lab=PHASE_TRIM4}
+C {lab_pin.sym} 1220 2830 0 1 {name=l237 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 1220 2800 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {matches MHOLD0P} 1160 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MHINV0P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 3000 0 0 {name=l240 sig_type=std_logic lab=PHASE_TRIM0}
+C {lab_pin.sym} 20 3030 0 1 {name=l241 sig_type=std_logic lab=PHASE_TRIM0_B}
+C {lab_pin.sym} 20 3000 0 1 {name=l242 sig_type=std_logic lab=VDD}
+T {minimum inverter, each phase bit's complement for its hold switches} -40 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3000 0 0 {name=MHINV0N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 1 {name=l243 sig_type=std_logic lab=PHASE_TRIM0_B}
+C {lab_pin.sym} 280 3000 0 0 {name=l244 sig_type=std_logic lab=PHASE_TRIM0}
+C {lab_pin.sym} 320 3030 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3000 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {minimum inverter} 260 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3000 0 0 {name=MHINV1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 3000 0 0 {name=l248 sig_type=std_logic lab=PHASE_TRIM1}
+C {lab_pin.sym} 620 3030 0 1 {name=l249 sig_type=std_logic lab=PHASE_TRIM1_B}
+C {lab_pin.sym} 620 3000 0 1 {name=l250 sig_type=std_logic lab=VDD}
+T {minimum inverter} 560 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MHINV1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 1 {name=l251 sig_type=std_logic lab=PHASE_TRIM1_B}
+C {lab_pin.sym} 880 3000 0 0 {name=l252 sig_type=std_logic lab=PHASE_TRIM1}
+C {lab_pin.sym} 920 3030 0 1 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 3000 0 1 {name=l254 sig_type=std_logic lab=VSS}
+T {minimum inverter} 860 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MHINV2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=l255 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 3000 0 0 {name=l256 sig_type=std_logic lab=PHASE_TRIM2}
+C {lab_pin.sym} 1220 3030 0 1 {name=l257 sig_type=std_logic lab=PHASE_TRIM2_B}
+C {lab_pin.sym} 1220 3000 0 1 {name=l258 sig_type=std_logic lab=VDD}
+T {minimum inverter} 1160 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=MHINV2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2970 0 1 {name=l259 sig_type=std_logic lab=PHASE_TRIM2_B}
+C {lab_pin.sym} 1480 3000 0 0 {name=l260 sig_type=std_logic lab=PHASE_TRIM2}
+C {lab_pin.sym} 1520 3030 0 1 {name=l261 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 3000 0 1 {name=l262 sig_type=std_logic lab=VSS}
+T {minimum inverter} 1460 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3000 0 0 {name=MHINV3P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2970 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 3000 0 0 {name=l264 sig_type=std_logic lab=PHASE_TRIM3}
+C {lab_pin.sym} 1820 3030 0 1 {name=l265 sig_type=std_logic lab=PHASE_TRIM3_B}
+C {lab_pin.sym} 1820 3000 0 1 {name=l266 sig_type=std_logic lab=VDD}
+T {minimum inverter} 1760 3045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3000 0 0 {name=MHINV3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2970 0 1 {name=l267 sig_type=std_logic lab=PHASE_TRIM3_B}
+C {lab_pin.sym} 2080 3000 0 0 {name=l268 sig_type=std_logic lab=PHASE_TRIM3}
+C {lab_pin.sym} 2120 3030 0 1 {name=l269 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 3000 0 1 {name=l270 sig_type=std_logic lab=VSS}
+T {minimum inverter} 2060 3045 0 0 0.15 0.15 {}

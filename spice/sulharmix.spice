@@ -15,13 +15,13 @@ xcore LOP LON RET0 RET1 RET2 RET3 RET4 RET5 RET6 RET7 RFP RFN MIP MIN MQP MQN
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 G0 G1 G2 G3 G4 G5 G6 G7 VSS sulharmix_core
 
 * IF amplifiers
-* I path at the reset code, so both paths carry the half-scale trim
+* I path at the reset code and straight, so both paths carry the half-scale trim and the crossing
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS sulharmix_iffb
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS sulharmix_iffb
 xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD VSS sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
-+ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD VSS sulharmix_iffb
++ PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 SIDEBAND VDD VSS sulharmix_iffb
 xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD VSS sulharmix_ifamp
 
 * combiner, wanted sequence to IFP and IFN
