@@ -2,15 +2,41 @@ source [file join [file dirname [file normalize [info script]]] irr.tcl]
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 set intermediate 16e6
-set wantedRf 2.456e9
-set imageRf 2.424e9
 set duration 250e-9
+
+# The sideband names the RF tone of each window. The amplifier outputs carry the
+# combiner's wanted sequence in both sidebands, so irr_iq_db and phase_error_deg
+# need no change.
+proc tones {arguments} {
+    set sideband upper
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-sideband"} {
+        set sideband [lindex $arguments 1]
+    } elseif {[llength $arguments]} {
+        error "usage: chain_post.tcl ?-sideband upper|lower?"
+    }
+    switch -- $sideband {
+        upper {return {2.456e9 2.424e9}}
+        lower {return {2.424e9 2.456e9}}
+        default {error "sideband must be upper or lower, not \"$sideband\""}
+    }
+}
 
 proc fit {record plus minus frequency t0} {
     return [irr::fit_tone $record [irr::difference $record $plus $minus] $frequency $t0 $::duration]
 }
 
-proc measure {directory} {
+# a window whose RF is not the tone named for it is a sideband mix-up
+proc rf_amplitude {record frequency other t0} {
+    set amplitude [dict get [fit $record rfp rfn $frequency $t0] amplitude]
+    set stray [dict get [fit $record rfp rfn $other $t0] amplitude]
+    if {!($amplitude > 10.0 * $stray)} {
+        error "[dict get $record path]: RF at $other Hz, not $frequency Hz; wrong -sideband?"
+    }
+    return $amplitude
+}
+
+proc measure {directory arguments} {
+    lassign [tones $arguments] wantedRf imageRf
     set windows [irr::read_values [file join $directory window.txt] {wanted image}]
     set wanted [irr::read_record [file join $directory wanted.txt]]
     set image [irr::read_record [file join $directory image.txt]]
@@ -18,9 +44,9 @@ proc measure {directory} {
     set t0Image [dict get $windows image]
 
     set ifWanted [dict get [fit $wanted ifp ifn $::intermediate $t0] amplitude]
-    set rfWanted [dict get [fit $wanted rfp rfn $::wantedRf $t0] amplitude]
+    set rfWanted [rf_amplitude $wanted $wantedRf $imageRf $t0]
     set ifImage [dict get [fit $image ifp ifn $::intermediate $t0Image] amplitude]
-    set rfImage [dict get [fit $image rfp rfn $::imageRf $t0Image] amplitude]
+    set rfImage [rf_amplitude $image $imageRf $wantedRf $t0Image]
     foreach value [list $rfWanted $ifWanted $rfImage $ifImage] {
         if {!($value > 0)} {
             error "zero amplitude in a fit"
@@ -44,4 +70,4 @@ proc measure {directory} {
         combiner_loss_db [expr {20.0 * log10($ifWanted / [dict get $fitI amplitude])}]]
 }
 
-post::main chain_post SIGNOFF_DIR {measure $env(SIGNOFF_DIR)}
+post::main chain_post SIGNOFF_DIR {measure $env(SIGNOFF_DIR) $argv}

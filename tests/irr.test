@@ -105,10 +105,20 @@ test irr-5.1 {phase wraps into (-180, 180]} -body {
     list [irr::wrap_deg 180.0] [irr::wrap_deg -180.0] [irr::wrap_deg 270.0] [irr::wrap_deg -450.0]
 } -result {180.0 180.0 -90.0 -90.0}
 
-proc chainPost {directory} {
+proc chainPost {directory args} {
     set script [file join $::root meas chain_post.tcl]
-    set status [catch {exec env SIGNOFF_DIR=$directory [info nameofexecutable] $script 2>@1} output]
+    set status [catch {exec env SIGNOFF_DIR=$directory [info nameofexecutable] $script {*}$args 2>@1} output]
     return [list $status $output]
+}
+
+proc figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
 }
 
 test chain-1.1 {chain_post on a run with gain 5 dB and IRR 30 dB} -body {
@@ -150,5 +160,36 @@ test chain-1.3 {chain_post with a garbled window file fails with no figure} -set
 } -cleanup {
     removeDirectory chain_window
 } -result {1 0}
+
+test chain-2.1 {chain_post -sideband lower on a lower-sideband run with gain 5 dB and IRR 30 dB} -body {
+    lassign [chainPost [case chain_lsb_run] -sideband lower] status output
+    set figures [figures $output]
+    list $status [dict size $figures] \
+        [near [dict get $figures irr_db] 30.0 0.01] \
+        [near [dict get $figures gain_db] 5.0 0.01] \
+        [near [dict get $figures irr_iq_db] 30.8154 0.01] \
+        [near [dict get $figures phase_error_deg] 1.5 0.001]
+} -result {0 8 1 1 1 1}
+
+test chain-2.2 {chain_post -sideband upper on the upper-sideband run reads as with no option} -body {
+    lassign [chainPost [case chain_run] -sideband upper] status output
+    set figures [figures $output]
+    list $status [near [dict get $figures irr_db] 30.0 0.01] [near [dict get $figures gain_db] 5.0 0.01]
+} -result {0 1 1}
+
+test chain-2.3 {a lower-sideband run read as upper fails with no figure} -body {
+    lassign [chainPost [case chain_lsb_run]] status output
+    list $status [regexp -line {^\w+ = } $output] [string match {*wrong -sideband*} $output]
+} -result {1 0 1}
+
+test chain-2.4 {an upper-sideband run read as lower fails with no figure} -body {
+    lassign [chainPost [case chain_run] -sideband lower] status output
+    list $status [regexp -line {^\w+ = } $output] [string match {*wrong -sideband*} $output]
+} -result {1 0 1}
+
+test chain-2.5 {an unknown sideband fails with no figure} -body {
+    lassign [chainPost [case chain_lsb_run] -sideband middle] status output
+    list $status [regexp -line {^\w+ = } $output] [string match {*upper or lower*} $output]
+} -result {1 0 1}
 
 cleanupTests

@@ -97,6 +97,13 @@ set imageIf [expr {0.04 * pow(10.0, -25.0 / 20.0)}]
 writeRecord chain_run/wanted.txt $names [chainRows 199e-9 2.456e9 0.05 $wantedIf]
 writeRecord chain_run/image.txt $names [chainRows 549e-9 2.424e9 0.04 $imageIf]
 
+# the same run in the lower sideband, the RF tones of the two windows exchanged
+set run [file join $cases chain_lsb_run]
+file mkdir $run
+file copy -force [file join $cases chain_run window.txt] $run
+writeRecord chain_lsb_run/wanted.txt $names [chainRows 199e-9 2.424e9 0.05 $wantedIf]
+writeRecord chain_lsb_run/image.txt $names [chainRows 549e-9 2.456e9 0.04 $imageIf]
+
 # half-open window of exactly four IF cycles, 0 to 249.95 ns at 50 ps, and one step shorter
 proc halfOpenRows {count} {
     set rows {}
