@@ -11,8 +11,9 @@ C {opin.sym} -300 -240 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -300 -220 0 0 {name=p5 lab=CMS}
 C {ipin.sym} -300 -200 0 0 {name=p6 lab=VCM}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=IBIAS}
-C {iopin.sym} -300 -160 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -300 -140 0 0 {name=p9 lab=VSS}
+C {ipin.sym} -300 -160 0 0 {name=p10 lab=PD}
+C {iopin.sym} -300 -140 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 -120 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -143,3 +144,15 @@ C {lab_pin.sym} 1500 570 0 0 {name=l82 sig_type=std_logic lab=CTAIL}
 C {lab_pin.sym} 1500 630 0 0 {name=l83 sig_type=std_logic lab=SREF}
 C {lab_pin.sym} 1480 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {matches RDSENSE} 1460 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MPDP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l100 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -20 800 0 0 {name=l101 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 830 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l103 sig_type=std_logic lab=VSS}
+T {holds OUTP at VSS in power-down, and through Rf, CMS and the input network every node behind it. About 7 kohm at tt is ample against leakage, and L 1 keeps its own leakage small while EN is high} -40 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MPDN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l104 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 280 800 0 0 {name=l105 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 320 830 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 800 0 1 {name=l107 sig_type=std_logic lab=VSS}
+T {matches MPDP} 260 845 0 0 0.15 0.15 {}

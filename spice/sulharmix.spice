@@ -8,7 +8,7 @@
 + PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 EN SIDEBAND VDD VSS
 
 * bias
-xbias IREF VCM VBIAS IAMPI IAMPQ VDD VSS sulharmix_bias
+xbias IREF VCM VBIAS IAMPI IAMPQ EN PD VDD VSS sulharmix_bias
 
 * octature network and switch array
 xcore LOP LON RET0 RET1 RET2 RET3 RET4 RET5 RET6 RET7 RFP RFN MIP MIN MQP MQN
@@ -18,11 +18,11 @@ xcore LOP LON RET0 RET1 RET2 RET3 RET4 RET5 RET6 RET7 RFP RFN MIP MIN MQP MQN
 * I path at the reset code, so both paths carry the half-scale trim
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS sulharmix_iffb
-xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD VSS sulharmix_ifamp
+xampi INIP ININ IFIP IFIN CMSI VCM IAMPI PD VDD VSS sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
 + PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD VSS sulharmix_iffb
-xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD VSS sulharmix_ifamp
+xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ PD VDD VSS sulharmix_ifamp
 
 * combiner, wanted sequence to IFP and IFN
 xcombiner IFIP IFQP IFIN IFQN IFP IFN VSS sulharmix_combiner
@@ -53,6 +53,7 @@ cwifp IFP VSS 30f
 cwifn IFN VSS 30f
 cwvbias VBIAS VSS 60f
 cwvcm VCM VSS 60f
+cwpd PD VSS 40f
 cwret0 RET0 VSS 15f
 cwret1 RET1 VSS 15f
 cwret2 RET2 VSS 15f
