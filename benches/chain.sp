@@ -4,7 +4,8 @@ sulharmix chain, wanted then image tone
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 * sequencer outputs at reset
 xdut LOP LON RFP RFN IFP IFN IREF TEST

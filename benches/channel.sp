@@ -4,7 +4,8 @@ sulharmix channel, wanted tones 14 and 18 MHz above twice the LO, then their ima
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 * sequencer outputs as at reset, or one gate fully on and seven off as in test mode
 .param state=0 normal=1

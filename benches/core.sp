@@ -8,8 +8,9 @@ sulharmix core bench, drawn core with its real load
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
-xbias IREF VCM VBIAS IAMPI IAMPQ VDD 0 sulharmix_bias
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
+xbias IREF VCM VBIAS IAMPI IAMPQ VDD PD VDD 0 sulharmix_bias
 
 xlo LOP LON lo_source
 xcore LOP LON VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS RFP RFN MIP MIN MQP MQN
@@ -23,10 +24,10 @@ xbalun RFIN RFP RFN balun
 * IF amplifiers with the trims at the reset code, combiner and the IF load
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD 0 sulharmix_ifamp
+xampi INIP ININ IFIP IFIN CMSI VCM IAMPI PD VDD 0 sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
+xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ PD VDD 0 sulharmix_ifamp
 xcombiner IFIP IFQP IFIN IFQN IFP IFN 0 sulharmix_combiner
 rload IFP IFN 10k
 cload IFP IFN 1p

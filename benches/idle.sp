@@ -5,7 +5,8 @@ sulharmix idle, supply ramp with the LO on and RF terminated
 
 * supply ramps from zero while the LO runs
 vdd VDD 0 pwl(0 0 100n {vdd})
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0
@@ -46,7 +47,8 @@ let ifqn = v(xdut.ifqn)
 let vcm = v(xdut.vcm)
 let vbias = v(xdut.vbias)
 let power = -v(vdd) * i(vdd)
-wrdata idle.txt rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power
+let supply = v(vdd)
+wrdata idle.txt rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power supply
 echo "start 900e-9" > window.txt
 .endc
 .end

@@ -1,10 +1,12 @@
 sulharmix IF amplifier loop bench
+.include $ROOT/benches/sources.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
 vsupply VDD VDDI 0
-iref VDD IREF 20u
-xbias IREF VCM VBIAS IAMPI IAMPQ VDD 0 sulharmix_bias
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
+xbias IREF VCM VBIAS IAMPI IAMPQ VDD PD VDD 0 sulharmix_bias
 
 * I mixer as a source, 300 ohm of switch and the 2 pF shunts
 vsrcp MIC SRCIP dc 0 ac 0
@@ -17,7 +19,7 @@ xcsin MIN 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 * amplifier under test, trims at the reset code
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampi INIP ININ OUTP OUTN CMSI VCM IAMPI VDDI 0 sulharmix_ifamp
+xampi INIP ININ OUTP OUTN CMSI VCM IAMPI PD VDDI 0 sulharmix_ifamp
 cwinip INIP 0 10f
 cwinin ININ 0 10f
 
@@ -34,7 +36,7 @@ xcsqp MQP 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xcsqn MQN 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
+xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ PD VDD 0 sulharmix_ifamp
 cwinqp INQP 0 10f
 cwinqn INQN 0 10f
 

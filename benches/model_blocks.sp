@@ -1,9 +1,11 @@
 sulharmix model bench, IF amplifiers with their combiner load, and the combiner driven one input at a time
+.include $ROOT/benches/sources.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
-xbias IREF VCM VBIAS IAMPI IAMPQ VDD 0 sulharmix_bias
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
+xbias IREF VCM VBIAS IAMPI IAMPQ VDD PD VDD 0 sulharmix_bias
 
 * Mixer as a source, 300 ohm of switch and four 15.75 um shunt units a node. The level rises 3 dB
 * every 375 ns (six IF cycles, so each step falls on a zero crossing) from 20 mV differential.
@@ -41,10 +43,10 @@ xcsqn4 MQN 0 sky130_fd_pr__cap_mim_m3_1 W=15.75 L=15.75
 * both IF amplifiers with the trims at the reset code, the combiner and the IF load
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD 0 sulharmix_ifamp
+xampi INIP ININ IFIP IFIN CMSI VCM IAMPI PD VDD 0 sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
+xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ PD VDD 0 sulharmix_ifamp
 xcombiner IFIP IFQP IFIN IFQN IFP IFN 0 sulharmix_combiner
 rload IFP IFN 10k
 cload IFP IFN 1p

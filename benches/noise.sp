@@ -1,9 +1,11 @@
 sulharmix noise figure estimate from .noise at static LO states
+.include $ROOT/benches/sources.spice
 .include $ROOT/spice/sulharmix.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 xdut LOP LON RFP RFN IFP IFN IREF TEST
 + 0 0 0 0 0 0 0 0

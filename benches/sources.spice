@@ -20,3 +20,11 @@ r2 n2 latn 4.7
 cblockp latp OUTP 20p
 cblockn latn OUTN 20p
 .ends
+
+* reference current: the chip's reference generator as a diode on its own supply, mirrored by a
+* matched pfet from VDD, so the IP's supply carries the 20 uA and IREF cannot rise above VDD
+.subckt reference OUT VDD SUPPLY
+xdiode GATE GATE SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 L=4 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+isource GATE 0 20u
+xoutput OUT GATE VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+.ends

@@ -11,7 +11,8 @@ if {[catch {
     set printed {}
     foreach part {tran ac} {
         run::compose $root testmode_$part.sp testmode_$part.sp \
-            [list [file join $root spice sulharmix.spice] [file join $root benches testmode_circuit.spice]]
+            [list [file join $root benches sources.spice] [file join $root spice sulharmix.spice] \
+                [file join $root benches testmode_circuit.spice]]
         lappend printed {*}[run::printed [run::simulate testmode_$part.sp testmode_$part.log]]
     }
     set figures [testmode::measure $directory]

@@ -1,7 +1,8 @@
 * testmode bench circuit, shared by the sequencer transient and the .ac reference
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 * LO source off, its two 50 ohm stay
 rlop LOP 0 50

@@ -4,7 +4,8 @@ sulharmix trim search, observe readings at TEST and the chain before and after t
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 * returns as in normal operation, which is also the observe state's
 xdut LOP LON RFP RFN IFP IFN IREF TEST

@@ -1,10 +1,12 @@
 sulharmix trim steps, Q against I at 16 MHz over every gain and phase code
+.include $ROOT/benches/sources.spice
 .option num_threads=1
 .csparam supply={vdd}
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
-xbias IREF VCM VBIAS IAMPI IAMPQ VDD 0 sulharmix_bias
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
+xbias IREF VCM VBIAS IAMPI IAMPQ VDD PD VDD 0 sulharmix_bias
 
 * mixers as sources, 300 ohm of switch and the 2 pF shunts, both paths driven alike
 vsip SIP MIC dc 0 ac 0.5
@@ -35,11 +37,11 @@ vphase4 PHASE_TRIM4 0 0
 * IF amplifiers as in the top level, the I path at the reset code
 xfbi MIP MIN INIP ININ IFIP IFIN CMSI
 + 0 0 0 0 0 0 0 0 0 0 VDD 0 sulharmix_iffb
-xampi INIP ININ IFIP IFIN CMSI VCM IAMPI VDD 0 sulharmix_ifamp
+xampi INIP ININ IFIP IFIN CMSI VCM IAMPI PD VDD 0 sulharmix_ifamp
 xfbq MQP MQN INQP INQN IFQP IFQN CMSQ
 + GAIN_TRIM0 GAIN_TRIM1 GAIN_TRIM2 GAIN_TRIM3 GAIN_TRIM4
 + PHASE_TRIM0 PHASE_TRIM1 PHASE_TRIM2 PHASE_TRIM3 PHASE_TRIM4 VDD 0 sulharmix_iffb
-xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ VDD 0 sulharmix_ifamp
+xampq INQP INQN IFQP IFQN CMSQ VCM IAMPQ PD VDD 0 sulharmix_ifamp
 
 * combiner, IF load, the open test mux with the tester on TEST, and wire
 xcombiner IFIP IFQP IFIN IFQN IFP IFN 0 sulharmix_combiner
