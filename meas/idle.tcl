@@ -74,6 +74,7 @@ proc idle::measure {directory} {
 
     set offset [mean $record [irr::difference $record ifp ifn] $t0]
     set vcm [mean $record [irr::column $record vcm] $t0]
+    set third [expr {[mean $record [irr::column $record supply] $t0] / 3.0}]
     set distances {}
     foreach {plus minus} {ifip ifin ifqp ifqn} {
         set common {}
@@ -95,6 +96,7 @@ proc idle::measure {directory} {
         cm_i_mv [expr {1e3 * [lindex $distances 0]}] \
         cm_q_mv [expr {1e3 * [lindex $distances 1]}] \
         vcm_v $vcm \
+        vcm_error_pct [expr {100.0 * ($vcm - $third) / $third}] \
         vbias_v [mean $record [irr::column $record vbias] $t0] \
         {*}$settling]
 }

@@ -42,9 +42,10 @@ test idle-2.1 {figures of a run with known offset, leakage, power and common mod
         [near [dict get $figures cm_i_mv] 3.0 0.01] \
         [near [dict get $figures cm_q_mv] -7.0 0.01] \
         [near [dict get $figures vbias_v] 1.13 1e-4] \
+        [near [dict get $figures vcm_error_pct] -1.6393 1e-3] \
         [near [dict get $figures power_drift_pct] 0.0 0.01] \
         [near [dict get $figures vbias_drift_mv] 0.0 0.01]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # a slope of 4% across the window moves the mean of the second half 2% above the first
 test idle-2.2 {supply power still rising by 2% across the window fails with no figure} -body {
@@ -55,6 +56,24 @@ test idle-2.2 {supply power still rising by 2% across the window fails with no f
 test idle-2.3 {VBIAS still rising by 2 mV across the window fails with no figure} -body {
     lassign [idlePost [file join $cases idle_vbias_rising]] status figures output
     list $status [dict size $figures] [string match "*VBIAS moves by 2.00 mV*" $output]
+} -result {1 0 1}
+
+test idle-3.4 {record without the supply fails with no figure} -setup {
+    set directory [makeDirectory idle_supply]
+    file copy -force [file join $cases idle_run window.txt] $directory
+    set channel [open [file join $cases idle_run idle.txt] r]
+    set lines {}
+    foreach line [split [string trim [read $channel]] \n] {
+        if {[string index $line 0] eq "*"} continue
+        lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] "  "]
+    }
+    close $channel
+    makeFile [join $lines \n] idle.txt $directory
+} -body {
+    lassign [idlePost $directory] status figures output
+    list $status [dict size $figures] [string match "*no column supply*" $output]
+} -cleanup {
+    removeDirectory idle_supply
 } -result {1 0 1}
 
 test idle-3.1 {run without its record fails with no figure} -setup {

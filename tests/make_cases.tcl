@@ -110,7 +110,7 @@ writeRecord half_open.txt {time v(i)} [halfOpenRows 5000]
 writeRecord short_by_one.txt {time v(i)} [halfOpenRows 4999]
 
 # idle run folders: offset 12 mV, LO at the RF port -40 and -31 dBm, power 4.2 mW,
-# amplifier common modes 3 mV above and 7 mV below VCM, VBIAS 1.13 V; the unsettled
+# amplifier common modes 3 mV above and 7 mV below VCM, VBIAS 1.13 V, VDD 1.83 V; the unsettled
 # copies let the power rise by 2% or VBIAS by 2 mV over the window
 proc idleRun {name powerSlope vbiasSlope} {
     set run [file join $::cases $name]
@@ -133,13 +133,70 @@ proc idleRun {name powerSlope vbiasSlope} {
             [expr {0.603 + 0.004 + $ripple}] [expr {0.603 - 0.004 + $ripple}] \
             [expr {0.593 + 0.002}] [expr {0.593 - 0.002}] \
             $vcm [expr {1.13 + $vbiasSlope * $ramp + [tone 1e-3 1.22e9 0 $t]}] \
-            [expr {4.2e-3 * (1.0 + $powerSlope * $ramp) + [tone 1e-3 2.44e9 30 $t]}]]
+            [expr {4.2e-3 * (1.0 + $powerSlope * $ramp) + [tone 1e-3 2.44e9 30 $t]}] \
+            [expr {1.83 + [tone 1e-3 2.44e9 0 $t]}]]
     }
-    writeRecord $name/idle.txt {time rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power} $rows
+    writeRecord $name/idle.txt {time rfin ifp ifn ifip ifin ifqp ifqn vcm vbias power supply} $rows
 }
 idleRun idle_run 0.0 0.0
 idleRun idle_power_rising 0.04 0.0
 idleRun idle_vbias_rising 0.0 4e-3
+
+# power-down records at 100 ns a sample over 25 us: EN crosses half of VDD at 0.05, 10.05 and 15.05 us.
+# From outputs high the mixer node MIP is the slowest (0.6 us), which leaves the band at 3.34 us, so
+# the first sample inside is 3.35 us after the edge. From the powered-down state MQN is the slowest
+# (0.45 us), first inside at 2.25 us. The supply current with EN low is 0.25 uA under a 0.1 uA
+# sample-to-sample ripple. "off" never wakes a second time, "drifting" has MIP still moving at the
+# end, and "stuck" keeps EN high.
+proc powerdownRows {variant} {
+    set taus {vbias 0.3e-6 vcm 0.1e-6 cm_i 0.2e-6 cm_q 0.2e-6 mip 0.6e-6 min 0.5e-6 mqp 0.5e-6 mqn 0.3e-6}
+    set wakeTaus {vbias 0.3e-6 vcm 0.1e-6 cm_i 0.2e-6 cm_q 0.2e-6 mip 0.4e-6 min 0.3e-6 mqp 0.3e-6 mqn 0.45e-6}
+    set running {vbias 1.12 vcm 0.6 cm_i 0.59 cm_q 0.595 mip 0.59 min 0.59 mqp 0.595 mqn 0.595}
+    set rows {}
+    for {set k 0} {$k <= 250} {incr k} {
+        set t [expr {$k * 100e-9}]
+        set enable [expr {$k == 0 || ($k > 100 && $k <= 150) ? 0.0 : 1.8}]
+        if {$variant eq "stuck" && $k > 100} {
+            set enable 1.8
+        }
+        set values [dict create]
+        dict for {name final} $running {
+            if {$k <= 100} {
+                set start [expr {[string match cm_* $name] || [string match m* $name] ? 1.8 : 0.0}]
+                set tau [dict get $taus $name]
+                set value [expr {$final + ($start - $final) * exp(-($t - 50e-9) / $tau)}]
+                if {$k == 0} {
+                    set value $start
+                }
+            } elseif {$k <= 150 || $variant eq "off"} {
+                set value 0.0
+            } else {
+                set tau [dict get $wakeTaus $name]
+                if {$variant eq "drifting" && $name eq "mip"} {
+                    set tau 4e-6
+                }
+                set value [expr {$final * (1.0 - exp(-($t - 15.05e-6) / $tau))}]
+            }
+            dict set values $name $value
+        }
+        if {$k > 100 && $k <= 150} {
+            set current [expr {0.25e-6 + ($k % 2 ? 0.1e-6 : -0.1e-6)}]
+        } else {
+            set current 2.3e-3
+        }
+        set cmI [dict get $values cm_i]
+        set cmQ [dict get $values cm_q]
+        lappend rows [list $t $enable 1.8 $current [dict get $values vbias] [dict get $values vcm] \
+            [expr {$cmI + 0.01}] [expr {$cmI - 0.01}] [expr {$cmQ + 0.01}] [expr {$cmQ - 0.01}] \
+            [dict get $values mip] [dict get $values min] [dict get $values mqp] [dict get $values mqn]]
+    }
+    return $rows
+}
+set names {time en supply current vbias vcm ifip ifin ifqp ifqn mip min mqp mqn}
+foreach variant {run off drifting stuck} {
+    file mkdir [file join $cases powerdown_$variant]
+    writeRecord powerdown_$variant/powerdown.txt $names [powerdownRows $variant]
+}
 
 # static-state noise records: IF response a e^(j2 theta) + b e^(-j2 theta), added noise for a DSB NF of 10 dB at 27 C
 proc noiseLines {a b count} {
