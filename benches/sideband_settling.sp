@@ -4,7 +4,8 @@ sulharmix settling after SIDEBAND rises, lower-sideband wanted tone throughout
 .option num_threads=1
 
 vdd VDD 0 {vdd}
-iref VDD IREF 20u
+vrefsupply REFSUPPLY 0 {vdd}
+xiref IREF VDD REFSUPPLY reference
 
 * sequencer outputs at reset, SIDEBAND from the register through 1 kohm with a 1 ns edge at 400 ns
 vsideband sbsrc 0 pwl(0 0 400n 0 401n {vdd})

@@ -13,7 +13,8 @@ if {[catch {
     foreach part {tran ac} {
         set changes [expr {$part eq "tran" ? [list {$REGISTER_WIDTH} $width] : {}}]
         run::compose $root testmode_$part.sp testmode_$part.sp \
-            [list [file join $root spice sulharmix.spice] [file join $root benches testmode_circuit.spice]] $changes
+            [list [file join $root benches sources.spice] [file join $root spice sulharmix.spice] \
+                [file join $root benches testmode_circuit.spice]] $changes
         lappend printed {*}[run::printed [run::simulate testmode_$part.sp testmode_$part.log]]
     }
     set figures [testmode::measure $directory]
