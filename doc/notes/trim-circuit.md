@@ -14,7 +14,7 @@ Five branches are placed in parallel with each Rin (MP to XP, ahead of the 30 pF
 
 ## Phase
 
-Five binary arrays of cap_mim_m3_1 units are placed across each Rf, from the amplifier output to a switch node, and an nfet switch joins that node to the amplifier input, where the swing is smallest. The unit is 1.8 um square (7.6 fF), which clears the 1 um minimum width of capm.1, and the units must be drawn at least 0.84 um apart (capm.2a). Magic's generator defaults to a 2 um minimum, so the layout script must pass wmin and lmin of 1 with the size. The bottom plate is on the amplifier output and the top plate on the switch node, which floats while its switch is off. The switches are binary from W 0.5, so each stays under 0.5% of its array's reactance at 16 MHz and adds no gain step of its own. At the reset code the 16-unit array (122 fF) is on in both paths, which delays both by about 4.8 degrees at 16 MHz and leaves the I/Q phase as it was.
+Five binary arrays of cap_mim_m3_1 units are placed across each Rf, from the amplifier output to a switch node, and an nfet switch joins that node to the amplifier input, where the swing is smallest. The unit is 1.8 um square (7.6 fF), which clears the 1 um minimum width of capm.1, and the units must be drawn at least 0.84 um apart (capm.2a). Magic's generator defaults to a 2 um minimum, so the layout script must pass wmin and lmin of 1 with the size. The bottom plate is on the amplifier output and the top plate on the switch node, which a minimum nfet holds at CMS while the trim switch is off (Sideband select and the phase-trim hold switches, section Hold switches). The switches are binary from W 0.5, so each stays under 0.5% of its array's reactance at 16 MHz and adds no gain step of its own. At the reset code the 16-unit array (122 fF) is on in both paths, which delays both by about 4.8 degrees at 16 MHz and leaves the I/Q phase as it was.
 
 The range is set by ff_cold, where res_high_po is 16% low and the small MIM units 20% low, so the delay per code is a third below tt. The tt range is about 9.7 degrees, which holds 7.1 degrees at ff_cold against the 6 degree row. A tt range of 8 degrees would have left about 5.4 degrees there.
 
