@@ -311,7 +311,7 @@ C {lab_pin.sym} 20 2370 0 1 {name=l175 sig_type=std_logic lab=YP}
 C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=SIDEBAND_B}
 C {lab_pin.sym} 20 2430 0 1 {name=l177 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {Sideband select. 21 ohm at ss_hot, 1.8% of Rin there, so the crossing lowers the gain of both paths alike by about 0.15 dB. At the virtual ground the channel sees a few mV, so it stays linear. Fingers of 4 um as in the trim switches.} -40 2445 0 0 0.15 0.15 {}
+T {Sideband select. 21 ohm at ss_hot, 1.8% of Rin there, and the I path carries the same crossing held straight. At the virtual ground the channel sees a few mV, so it stays linear. Fingers of 4 um as in the trim switches.} -40 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MCROSSP L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2370 0 1 {name=l179 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 280 2400 0 0 {name=l180 sig_type=std_logic lab=SIDEBAND}

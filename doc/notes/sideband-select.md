@@ -16,7 +16,7 @@ sulharmix_iffb has the pin SIDEBAND after PHASE_TRIM4. The amplifier-side plates
 
 The Q instance (xfbq) takes SIDEBAND from the top level, and the I instance (xfbi) has it tied to VSS, so the I path carries the same switches in the straight position and both paths see the same resistance and capacitance. Every cell-level testbench ties the pin low.
 
-Each switch is W 120 um in 30 fingers of 4 um at L 0.15. With its channel at VCM and its gate at VDD it measures 21.1 ohm at ss_hot, where Rin (RINP beside the sign-bit gain branch) is about 1160 ohm, so the switch is 1.8% of Rin against the 2% allowed. The same device is 17.6 ohm at ss_cold. These figures are from an operating point of the device alone with the kit's combined models at each corner (channel at VDD/3, 1 mV across it). The switch adds the same resistance to both paths and lowers both gains alike.
+Each switch is W 120 um in 30 fingers of 4 um at L 0.15. With its channel at VCM and its gate at VDD it measures 21.1 ohm at ss_hot, where Rin (RINP beside the sign-bit gain branch) is about 1160 ohm, so the switch is 1.8% of Rin against the 2% allowed. The same device is 17.6 ohm at ss_cold. These figures are from an operating point of the device alone with the kit's combined models at each corner (channel at VDD/3, 1 mV across it). The switch adds the same resistance to both paths. The chain's gain at tt nevertheless rose by 0.05 dB with the switches in, and the cause was not isolated.
 
 ## Hold switches
 
@@ -53,10 +53,10 @@ The chain_lsb testbench is the chain testbench with SIDEBAND at VDD, the wanted 
 
 | figure (chain_lsb) | tt | ss_hot |
 |---|---|---|
-| irr_db (at least 25 dB) | 34.26 dB | |
-| gain_db (at least 0 dB) | 6.50 dB | |
-| irr_iq_db | 36.28 dB | |
-| mismatch_db, phase_error_deg | 0.043 dB, +1.73 degrees | |
-| run time, user and system | 896 s | |
+| irr_db (at least 25 dB) | 34.26 dB | 34.39 dB |
+| gain_db (at least 0 dB) | 6.50 dB | 5.70 dB |
+| irr_iq_db | 36.28 dB | 33.81 dB |
+| mismatch_db, phase_error_deg | 0.043 dB, +1.73 degrees | 0.032 dB, +2.33 degrees |
+| run time, user and system | 896 s | 876 s |
 
 The rows irr_lower_sideband and gain_lower_sideband hold these figures at every corner. Only tt and ss_hot were run here.
