@@ -59,4 +59,16 @@ The chain_lsb testbench is the chain testbench with SIDEBAND at VDD, the wanted 
 | mismatch_db, phase_error_deg | 0.043 dB, +1.73 degrees | 0.032 dB, +2.33 degrees |
 | run time, user and system | 896 s | 876 s |
 
-The rows irr_lower_sideband and gain_lower_sideband hold these figures at every corner. Only tt and ss_hot were run here.
+At ss_cold the same testbench read an IRR of 34.22 dB and a gain of 7.29 dB (869 s). The rows irr_lower_sideband and gain_lower_sideband hold these figures at every corner. ff_cold was not run.
+
+## Settling after a change of SIDEBAND
+
+The sideband_settling testbench drives the chain with the 2.424 GHz tone at -30 dBm throughout and raises SIDEBAND at 400 ns through 1 kohm with a 1 ns edge, so the tone turns from the image into the wanted signal. meas/settling.tcl fits the 16 MHz amplitude at IFP-IFN in windows of one IF cycle, one every 5 ns, and gives the time from the edge to the end of the first window after which every window lies within 0.1 dB of the last. Because each window spans 62.5 ns, the figure includes up to one IF cycle of averaging.
+
+| figure (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, 1334 s) | value |
+|---|---|
+| settling to within 0.1 dB, from the SIDEBAND edge | 117.5 ns |
+| IF amplitude before the edge (image) | 0.90 mV |
+| IF amplitude at the end of the run | 43.97 mV |
+
+The testbench has no row and `signoff run` skips it. The crossing moves no DC level, because INP, INN, YP and YN all sit at the output common mode, so the output settles with the amplifiers' input high-pass and the combiner, not with the 0.6 us time constant of the mixer nodes.
