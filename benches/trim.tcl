@@ -28,10 +28,17 @@ set sideband [expr {[llength $argv] ? [lindex $argv 0] : "upper"}]
 # the tone goes back, because 100 ns left its I/Q phase 0.3 degrees off at tt.
 set settle {start 200e-9 mux 25e-9 trim 62.5e-9 tone 100e-9 wanted 200e-9}
 
-# One transient carries the eight readings on the image tone and the chain untrimmed and trimmed with
-# the mux open, and stops at the end of each window for the tester's next change.
-set plan {ip_reset start in_reset mux qp_reset mux qn_reset mux qn_step trim qp_step mux in_step mux ip_step mux
-    untrimmed_image trim untrimmed_wanted wanted trimmed_wanted trim trimmed_image tone}
+# One transient carries the eight readings on the image tone and the trimmed chain with the mux open,
+# and stops at the end of each window for the tester's next change. With TRIM_UNTRIMMED set, the chain
+# also runs untrimmed ahead of the trimmed windows, for the untrimmed figures and the combiner's residue.
+set untrimmed [info exists env(TRIM_UNTRIMMED)]
+set plan {ip_reset start in_reset mux qp_reset mux qn_reset mux qn_step trim qp_step mux in_step mux ip_step mux}
+if {$untrimmed} {
+    lappend plan untrimmed_image trim untrimmed_wanted wanted trimmed_wanted trim
+} else {
+    lappend plan trimmed_wanted wanted
+}
+lappend plan trimmed_image tone
 set windows {}
 set time 0.0
 foreach {name after} $plan {
@@ -195,12 +202,18 @@ if {[catch {
     window qn_step [set_mux qp]
     window qp_step [set_mux in]
     window in_step [set_mux ip]
-    window ip_step [concat [set_codes 0 0] [set_mux {}]]
-    window untrimmed_image [set_tone [dict get $wanted $sideband]]
-    window untrimmed_wanted {}
+    if {$untrimmed} {
+        window ip_step [concat [set_codes 0 0] [set_mux {}]]
+        window untrimmed_image [set_tone [dict get $wanted $sideband]]
+        window untrimmed_wanted {}
+        set last untrimmed_wanted
+    } else {
+        window ip_step {}
+        set last ip_step
+    }
 
     set partial [reaches [irr::read_record [write_record partial.txt]] \
-        [expr {[dict get $windows untrimmed_wanted] + $window}]]
+        [expr {[dict get $windows $last] + $window}]]
     set observed [readings $partial]
     file delete partial.txt
     set result [trim::codes [trim::readings [dict get $observed path]] [trim::constants $sideband] $sideband]
@@ -208,32 +221,48 @@ if {[catch {
     set phaseCode [dict get $result phase_code]
 
     # the chain with the codes found and the mux open
-    spice [set_codes $gainCode $phaseCode]
+    spice [concat [set_codes $gainCode $phaseCode] [set_mux {}] [set_tone [dict get $wanted $sideband]]]
     window trimmed_wanted [set_tone [dict get $image $sideband]]
     spice [list "delete all" "resume"]
     set record [reaches [irr::read_record [write_record search.txt]] $stop]
 
-    lassign [irr_of $record [dict get $windows untrimmed_wanted] [dict get $windows untrimmed_image]] \
-        untrimmedIrr untrimmedGain
     lassign [irr_of $record [dict get $windows trimmed_wanted] [dict get $windows trimmed_image]] \
         trimmedIrr trimmedGain
+    set untrimmedFigures {}
+    if {$untrimmed} {
+        lassign [irr_of $record [dict get $windows untrimmed_wanted] [dict get $windows untrimmed_image]] \
+            untrimmedIrr untrimmedGain
 
-    # the combiner's inputs and output in both untrimmed windows, for the correction a perfect trim makes
-    foreach part {wanted image} {
-        set t0 [dict get $windows untrimmed_$part]
-        dict set parts $part [dict create \
-            i [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
-            q [fit $record xdut.ifqp xdut.ifqn $intermediate $t0] \
-            y [fit $record ifp ifn $intermediate $t0]]
+        # the combiner's inputs and output in both untrimmed windows, for the correction a perfect trim makes
+        foreach part {wanted image} {
+            set t0 [dict get $windows untrimmed_$part]
+            dict set parts $part [dict create \
+                i [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
+                q [fit $record xdut.ifqp xdut.ifqn $intermediate $t0] \
+                y [fit $record ifp ifn $intermediate $t0]]
+        }
+        set required [trimsearch::required_correction [dict get $parts wanted] [dict get $parts image]]
+        set outputs [trimsearch::iq_error [dict get $parts wanted i] [dict get $parts wanted q]]
+        set constants [trim::constants $sideband]
+        set untrimmedFigures [list \
+            output_gain_error_db [dict get $outputs gain_db] \
+            output_phase_error_deg [dict get $outputs phase_deg] \
+            required_gain_db [dict get $required gain_db] \
+            required_phase_deg [dict get $required phase_deg] \
+            combiner_offset_gain_db [expr {[dict get $required gain_db] - [dict get $result correction_gain_db]
+                + [dict get $constants o_g]}] \
+            combiner_offset_phase_deg [irr::wrap_deg [expr {[dict get $required phase_deg]
+                - [dict get $result correction_phase_deg] + [dict get $constants o_p]}]] \
+            untrimmed_irr_db $untrimmedIrr \
+            untrimmed_gain_db $untrimmedGain]
     }
-    set required [trimsearch::required_correction [dict get $parts wanted] [dict get $parts image]]
-    set outputs [trimsearch::iq_error [dict get $parts wanted i] [dict get $parts wanted q]]
 
-    # the lower sideband's wanted tone has the upper's image sequence at the mixer nodes
-    set t0 [dict get $windows untrimmed_wanted]
+    # The mixer nodes are read in the trimmed wanted window, where the gain trim's branches beside Rin
+    # load them as the codes found set them. The lower sideband's wanted tone has the upper's image
+    # sequence there.
+    set t0 [dict get $windows trimmed_wanted]
     set mixer [trimsearch::iq_error [fit $record xdut.mip xdut.min $intermediate $t0] \
         [fit $record xdut.mqp xdut.mqn $intermediate $t0] [expr {$sideband eq "upper" ? 90.0 : -90.0}]]
-    set t0 [dict get $windows trimmed_wanted]
     set trimmedOutputs [trimsearch::iq_error [fit $record xdut.ifip xdut.ifin $intermediate $t0] \
         [fit $record xdut.ifqp xdut.ifqn $intermediate $t0]]
 
@@ -273,7 +302,6 @@ foreach part {reset step} {
         lappend figures reading_${output}_${part}_mv [expr {1e3 * $amplitude}] reading_${output}_${part}_deg $phase
     }
 }
-set constants [trim::constants $sideband]
 lappend figures \
     observe_gain_error_db [dict get $result error_gain_db] \
     observe_phase_error_deg [dict get $result error_phase_deg] \
@@ -281,8 +309,6 @@ lappend figures \
     observe_single_phase_error_deg [lindex [dict get $observed single] 1] \
     observe_outputs_gain_error_db [lindex [dict get $observed outputs] 0] \
     observe_outputs_phase_error_deg [lindex [dict get $observed outputs] 1] \
-    output_gain_error_db [dict get $outputs gain_db] \
-    output_phase_error_deg [dict get $outputs phase_deg] \
     mixer_gain_error_db [dict get $mixer gain_db] \
     mixer_phase_error_deg [dict get $mixer phase_deg] \
     gain_scale [dict get $result gain_scale] \
@@ -291,14 +317,7 @@ lappend figures \
     phase_code $phaseCode \
     gain_clipped [dict get $result gain_clipped] \
     phase_clipped [dict get $result phase_clipped] \
-    required_gain_db [dict get $required gain_db] \
-    required_phase_deg [dict get $required phase_deg] \
-    combiner_offset_gain_db [expr {[dict get $required gain_db] - [dict get $result correction_gain_db]
-        + [dict get $constants o_g]}] \
-    combiner_offset_phase_deg [irr::wrap_deg [expr {[dict get $required phase_deg]
-        - [dict get $result correction_phase_deg] + [dict get $constants o_p]}]] \
-    untrimmed_irr_db $untrimmedIrr \
-    untrimmed_gain_db $untrimmedGain \
+    {*}$untrimmedFigures \
     trimmed_irr_db $trimmedIrr \
     trimmed_gain_db $trimmedGain \
     trimmed_output_gain_error_db [dict get $trimmedOutputs gain_db] \

@@ -17,7 +17,7 @@ namespace eval trim {
     }
     variable offsets {
         upper {o_g -0.19079 o_p 0.0076155}
-        lower {o_g -0.19079 o_p 0.0076155}
+        lower {o_g -0.19218 o_p -0.0063814}
     }
 }
 

@@ -9,6 +9,7 @@ TRIM_TEMPERATURE_OUT := build/trim_temperature
 
 # trim search in each sideband on mismatch samples at tt, core extracted
 # the summaries still run when a sample misses its row, and the target fails after them
+trim-montecarlo: export TRIM_UNTRIMMED = 1
 trim-montecarlo: netlists seq layout
 	@status=0; \
 	for bench in trim trim_lower; do \
