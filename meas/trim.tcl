@@ -16,7 +16,7 @@ namespace eval trim {
         nominal -90.0
     }
     variable offsets {
-        upper {o_g -0.19079 o_p 0.0076155}
+        upper {o_g -0.19589 o_p 0.016398}
         lower {o_g -0.19218 o_p -0.0063814}
     }
 }

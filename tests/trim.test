@@ -96,7 +96,7 @@ test trim-1.1 {the product's constants hold every constant the algorithm takes, 
         lappend result [lmap name {a b c d o_g o_p nominal} {dict get $constants $name}]
     }
     set result
-} -result {{0.037796 -0.021709 -0.019576 -0.31234 -0.19079 0.0076155 -90.0} {0.037796 -0.021709 -0.019576 -0.31234 -0.19218 -0.0063814 -90.0}}
+} -result {{0.037796 -0.021709 -0.019576 -0.31234 -0.19589 0.016398 -90.0} {0.037796 -0.021709 -0.019576 -0.31234 -0.19218 -0.0063814 -90.0}}
 
 test trim-1.3 {a sideband other than upper or lower is refused} -body {
     trim::constants middle
