@@ -1,7 +1,9 @@
 sulharmix power-down, supply current with EN low and wake-up from two starts, LO off
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/sulharmix.spice
-.option num_threads=1
+* a little trapezoidal damping, because the supply current otherwise rings by microamperes from
+* step to step once the IP is off
+.option num_threads=1 xmu=0.495
 
 vdd VDD 0 {vdd}
 vrefsupply REFSUPPLY 0 {vdd}

@@ -8,8 +8,7 @@ namespace eval powerdown {
     # the last 2 us of each start must be flat, or its end values are not the IP's
     variable flatWindow 2e-6
     variable flatDrift 1e-3
-    # the current is averaged over the 2 us before EN rises again, because the trapezoidal
-    # integration leaves a sample-to-sample ripple of about 0.5 uA on the supply current
+    # the current is averaged over the 2 us before EN rises again
     variable currentWindow 2e-6
     variable currentDrift 0.05e-6
     variable signals {vbias vcm cm_i cm_q mip min mqp mqn}
