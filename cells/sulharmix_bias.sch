@@ -119,12 +119,12 @@ C {lab_pin.sym} 880 600 0 0 {name=l113 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 630 0 1 {name=l114 sig_type=std_logic lab=IAMPQ}
 C {lab_pin.sym} 920 600 0 1 {name=l115 sig_type=std_logic lab=VDD}
 T {the same for the Q amplifier} 860 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MDIVIDER L=0.15 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MDIVIDER L=0.35 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 600 0 0 {name=l117 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1220 630 0 1 {name=l118 sig_type=std_logic lab=DIVIDER}
 C {lab_pin.sym} 1220 600 0 1 {name=l119 sig_type=std_logic lab=VDD}
-T {opens the top of the VCM divider in power-down. Wide, so its 39 ohm at tt against the 18 kohm divider lowers VCM by 0.2%} 1160 645 0 0 0.15 0.15 {}
+T {opens the top of the VCM divider in power-down. Wide, so its 39 ohm at tt against the 18 kohm divider lowers VCM by 0.2%. L 0.35, because at L 0.15 it leaked 3.5 uA at ff, 85 C} 1160 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MCMOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l120 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1480 600 0 0 {name=l121 sig_type=std_logic lab=PD}
