@@ -1,6 +1,6 @@
 # sulharmix datasheet
 
-sulharmix is a sub-harmonic Hartley image-reject downconverter for the 16 MHz low-IF receiver of a 2.4 GHz radio, in SKY130 (sky130A). The LO runs at 1.22 GHz, half the RF, so the switches of its two double-balanced resistive mixers commutate at 2.44 GHz while LO leakage at the RF port is not converted to DC. The wanted channel is the upper sideband at 2.456 GHz and the image is the lower sideband at 2.424 GHz.
+sulharmix is a sub-harmonic Hartley image-reject downconverter for the 16 MHz low-IF receiver of a 2.4 GHz radio, in SKY130 (sky130A). The LO runs at 1.22 GHz, half the RF, so the switches of its two double-balanced resistive mixers commutate at 2.44 GHz while LO leakage at the RF port is not converted to DC. The wanted channel is the upper sideband at 2.456 GHz and the image is the lower sideband at 2.424 GHz, or, with the register's SIDEBAND bit set, the other way round. The pin EN powers the IP down.
 
 An octature network turns the differential LO into eight phases 45 degrees apart. Each phase drives one switch gate through a coupling capacitor, and each gate is biased from its own return node. The I mixer takes the phases 0, 90, 180 and 270 degrees and the Q mixer takes the odd ones, so the two mixers are in quadrature at 2.44 GHz. Fully differential IF amplifiers with resistive feedback and common-mode feedback follow the mixers through DC-blocked input resistors, and a two-stage RC polyphase combiner passes the upper sideband to IFP and IFN and rejects the image. A serially loaded sequencer steps the gates through the eight octature states in test mode, and a transmission-gate mux brings an amplifier output or the switch bias to the TEST pin.
 
@@ -19,13 +19,14 @@ IREF -> bias: VBIAS (replica), VCM, amplifier bias            test mux (IFIP, IF
 | RFP, RFN | input | RF from the balun's differential output, AC-coupled outside the core |
 | IFP, IFN | output | IF, 16 MHz, into 10 kohm and 1 pF differential |
 | IREF | input | 20 uA reference current, sunk by the IP |
+| EN | input | high runs the IP, low powers it down |
 | TEST | analog output | test mux output, loaded by 10 pF and 1 Mohm |
 | CLK | input | sequencer clock, at most 50 MHz, free to stop in normal operation |
 | RST_N | input | asynchronous reset, low active, which selects normal operation |
 | SEN, SDI | input | serial enable and data |
 | SDO | output | serial readback |
 
-The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4 and PHASE_TRIM0..4 take the sequencer's outputs (rtl/sulharmix_seq.sv), which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. The other benches tie them low. The real-number model rtl/sulharmix_model.sv has the pins of the table.
+The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4, PHASE_TRIM0..4 and SIDEBAND take the sequencer's outputs (rtl/sulharmix_seq.sv), which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. The other benches tie them low, but for the lower-sideband benches, which set SIDEBAND, and they tie EN high, but for the power-down bench. The real-number model rtl/sulharmix_model.sv has the pins of the table.
 
 ## Operating conditions
 
@@ -42,24 +43,25 @@ The transistor netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0.
 
 ## Register and test mode
 
-The register is 19 bits. Bits are shifted in on the rising CLK edge while SEN is high, TEST_EN first and the least significant bit of PHASE_TRIM last, and SDO is the bit shifted out. All fields update together on the first rising CLK edge with SEN low after SEN was high. That edge clears the dwell counter and starts state 0, so a tester knows the state from the number of clock edges after the load. RST_N clears the register and every field, which is normal operation with both trims at zero.
+The register is 20 bits. Bits are shifted in on the rising CLK edge while SEN is high, TEST_EN first and SIDEBAND last, and SDO is the bit shifted out. All fields update together on the first rising CLK edge with SEN low after SEN was high. That edge clears the dwell counter and starts state 0, so a tester knows the state from the number of clock edges after the load. RST_N clears the register and every field, which is normal operation in the upper sideband with both trims at zero.
 
 | field | bits | meaning |
 |---|---|---|
-| TEST_EN | 18 | 0 normal operation, 1 test mode |
-| MUX | 17:15 | 0 open, 1 IFIP, 2 IFIN, 3 IFQP, 4 IFQN, 5 VBIAS, 6 the path of the active gate, 7 open |
-| DWELL | 14:11 | CLK cycles in each state, as a power of two |
-| OBSERVE | 10 | with TEST_EN, the gates on the LO at their normal bias and the mux held on its code |
-| GAIN_TRIM | 9:5 | Q path gain, signed steps from -16 to +15 about mid-scale |
-| PHASE_TRIM | 4:0 | Q path phase at 16 MHz, signed steps from -16 to +15 about mid-scale |
+| TEST_EN | 19 | 0 normal operation, 1 test mode |
+| MUX | 18:16 | 0 open, 1 IFIP, 2 IFIN, 3 IFQP, 4 IFQN, 5 VBIAS, 6 the path of the active gate, 7 open |
+| DWELL | 15:12 | CLK cycles in each state, as a power of two |
+| OBSERVE | 11 | with TEST_EN, the gates on the LO at their normal bias and the mux held on its code |
+| GAIN_TRIM | 10:6 | Q path gain, signed steps from -16 to +15 about mid-scale |
+| PHASE_TRIM | 5:1 | Q path phase at 16 MHz, signed steps from -16 to +15 about mid-scale |
+| SIDEBAND | 0 | 0 upper sideband (2.456 GHz wanted), 1 lower sideband (2.424 GHz wanted) |
 
 The trims are two's complement, so zero, the reset value, is no trim. They reach the analog side as loaded (outputs gain_trim and phase_trim, pins GAIN_TRIM0..4 and PHASE_TRIM0..4) and act in normal operation and in test mode alike.
 
-Because SDO is the last bit of the shift register, a 19-bit shift reads out the word that the register held, and the load edge at its end takes whatever was shifted in. A tester that reads back feeds SDO to SDI, which leaves the register and every field as they were. The load still restarts state 0, as every load does.
+Because SDO is the last bit of the shift register, a 20-bit shift reads out the word that the register held, and the load edge at its end takes whatever was shifted in. A tester that reads back feeds SDO to SDI, which leaves the register and every field as they were. The load still restarts state 0, as every load does.
 
 In test mode the LO is off. State k holds return k at VDD, so gate k is fully on, and the other seven returns at VSS. Gates 0 and 4 connect RF straight to the I amplifier and gates 2 and 6 crossed, and gates 1, 5 and 3, 7 do the same for the Q amplifier. With MUX = 6 the mux follows the active gate (states 0 and 4 IFIP, 1 and 5 IFQP, 2 and 6 IFIN, 3 and 7 IFQN), so every state reads the same polarity at TEST. A 1 MHz tone at RFP and RFN then gives the gain of each switch and its IF path, and the ratio of the mean Q reading to the mean I reading is the I/Q amplitude mismatch. The 1 MHz tone lies below the amplifiers' input high-pass corner near 4 MHz, so it reaches the amplifier outputs about 12 dB below the in-band gain, which leaves the I/Q ratio as it is. The mux conducts only while TEST_EN is set, so clearing TEST_EN alone returns the IF nodes to their normal load. The reset state is normal operation, with every return at VBIAS and the mux open.
 
-With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the gates as in normal operation, and the mux stays on the path that MUX names. The tester applies its wanted RF tone and reads TEST coherently with it at IFIP and then at IFQP. The state counter is held at state 0 in this mode, so MUX = 6 selects IFIP. OBSERVE without TEST_EN has no effect.
+With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the gates as in normal operation, and the mux stays on the path that MUX names. The tester applies its RF tone and reads TEST coherently with it at each amplifier output in turn. The state counter is held at state 0 in this mode, so MUX = 6 selects IFIP. OBSERVE without TEST_EN has no effect.
 
 | output | pins | bit k high |
 |---|---|---|
@@ -67,6 +69,25 @@ With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the 
 | ret_off[7:0] | RET_OFF0..7 | return k at VSS |
 | mux_sel[4:0] | MUX_SEL0..4 | bit 0 IFIP, 1 IFIN, 2 IFQP, 3 IFQN, 4 VBIAS to TEST |
 | gain_trim[4:0], phase_trim[4:0] | GAIN_TRIM0..4, PHASE_TRIM0..4 | the fields as loaded |
+| sideband | SIDEBAND | lower sideband |
+
+## Power-down
+
+With EN low every static current of the analog cells stops. A series switch opens the IREF input and the mirror gates are held at VSS, so the chip's reference draws nothing through the IP. The amplifiers' bias lines are lifted to VDD, which turns off their tails, CMFB tails and output stages. The VCM divider is opened at its top and VCM held at VSS, and VBIAS is held at VSS, so every mixer switch stays off under the LO swing and the RF port is isolated. Each amplifier's outputs are pulled to VSS, and through Rf, the common-mode sense resistors and the 20 kohm bias resistors the amplifier inputs, input capacitors and mixer nodes follow, so the IF network sits at a level set by design and every wake-up starts from it. The register keeps its contents, and the sequencer draws only leakage once its clock stops. doc/notes/powerdown.md gives each switch with its size.
+
+POWERDOWN_TABLE
+
+The wake-up time runs from EN rising until VBIAS, VCM, both amplifiers' output common modes and the four mixer nodes lie within 5 mV of their final values, with the LO off. It counts only if the final values show the IP running, VCM within 2% of a third of VDD and each output common mode within 20 mV of VCM. The slowest path is each mixer node returning through 20 kohm against its 30 pF input capacitor. With the LO on at tt the conversion gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM 0.31 us after EN rises (doc/records/powerdown.txt, schematic cells with the core extracted).
+
+The sequencer's leakage is not in any transient of the IP. The stock flow's power report gives 2.41 uW at its slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V), which is 1.5 uA, and 0.17 uW at its fast corner (ff, -40 C, 1.95 V), on the 20-bit register (`signoff sim signoff/sulharmix.toml flow`, doc/notes/seq-leakage.md). A powered-down IP with its sequencer therefore draws up to about 1.6 uA from VDD in the hot slow case. At the crossing ff, 85 C, 1.7 V the analog cells alone draw 0.62 uA, most of it leakage of the test mux drivers and the return selectors, which are not switched (doc/records/powerdown.txt).
+
+## Sideband select
+
+SIDEBAND changes the sign of the Q path in its feedback cell, behind the input capacitors at the amplifier's virtual ground, where two pairs of nfet switches cross the two input branches. The Hartley combiner then passes the lower sideband, 2.424 GHz, and rejects 2.456 GHz. The I path's feedback cell carries the same switches held straight, so both paths see the same resistance and capacitance. Each switch is 21 ohm at ss_hot, 1.8% of Rin. The LO path is not touched, so an I/Q phase error of the LO path reads with opposite signs in the two sidebands, and the trim keeps its codes for each (below).
+
+SIDEBAND_TABLE
+
+After SIDEBAND rises, the IF output's amplitude at the wanted tone is within 0.1 dB of its final value 117.5 ns after the edge, measured in windows of one IF cycle (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, extracted core, doc/notes/sideband-select.md). In test mode and in the observe state with SIDEBAND set, every Q reading at TEST changes sign.
 
 ## I/Q trim
 
@@ -91,15 +112,15 @@ A capacitor across Rf also lowers the closed-loop gain, because the loop gain at
 
 ### Trim sequence
 
-The tester trims at room temperature and nominal supply with the LO running, TEST loaded by its 10 pF and 1 Mohm, and its tone at the image frequency, 2.424 GHz (-30 dBm available). The image's Q-to-I ratio is the one that the trim must null, so its reading needs no assumption about where the error arises (doc/notes/trim-phase-sign.md).
+The tester trims at room temperature and nominal supply with the LO running and TEST loaded by its 10 pF and 1 Mohm, once in each sideband, with its tone at that sideband's image frequency (-30 dBm available): 2.424 GHz in the upper sideband and 2.456 GHz in the lower. The image's Q-to-I ratio is the one that the trim must null, so its reading needs no assumption about where the error arises (doc/notes/trim-phase-sign.md).
 
-1. Load TEST_EN = 1, OBSERVE = 1, MUX = 1 (IFIP) and both trims at 0. After the IF path settles, read the 16 MHz component of TEST, amplitude and phase against the tone.
-2. Load MUX = 3 (IFQP) and read again.
-3. Load GAIN_TRIM = +8 and PHASE_TRIM = +8, read IFQP, then load MUX = 1 and read IFIP.
-4. Give the four readings to meas/trim.tcl, which returns both codes.
-5. Load TEST_EN = 0 with the two codes. The mux opens and the trims stay.
+1. Load TEST_EN = 1, OBSERVE = 1, SIDEBAND for the sideband to trim, MUX = 1 (IFIP) and both trims at 0. After the IF path settles, read the 16 MHz component of TEST, amplitude and phase against the tone.
+2. Load MUX = 2 (IFIN), 3 (IFQP) and 4 (IFQN) in turn, and read each.
+3. Load GAIN_TRIM = +8 and PHASE_TRIM = +8, and read IFQN, IFQP, IFIN and IFIP in turn.
+4. Give the eight readings and the sideband to meas/trim.tcl, which returns both codes.
+5. Repeat in the other sideband. The controller keeps both codes for each sideband and loads them with SIDEBAND, and TEST_EN = 0 opens the mux.
 
-meas/trim.tcl takes the Q-to-I ratio of each pair of readings as a gain error e_g in dB and a phase error e_p in degrees against 0 dB and -90 degrees. The step read back between the two pairs fixes the scale of each trim against its constants, so the steps' spread over process is measured on the part. The correction is G = o_g - e_g in gain and P = o_p - e_p in phase, and the codes solve the two linear equations of both trims with their cross terms, rounded and held to -16..+15. A step read back at less than half or more than twice its constant, or a missing reading, stops the trim. For readings of the wanted tone (nominal +90 degrees) the phase term takes the reading's sign, which is right for an LO-path error only.
+meas/trim.tcl subtracts the readings of each output pair coherently, so I and Q are differential, and in the lower sideband it turns Q back by 180 degrees. It takes the Q-to-I ratio at each pair of codes as a gain error e_g in dB and a phase error e_p in degrees against 0 dB and the image's nominal phase. The step read back between the two code pairs fixes the scale of each trim against its constants, so the steps' spread over process is measured on the part. The correction is G = o_g - e_g in gain and P = o_p - e_p in phase, and the codes solve the two linear equations of both trims with their cross terms, rounded and held to -16..+15. A step read back at less than half or more than twice its constant, or a missing reading, stops the trim. The algorithm can also hold a given gain code and solve the phase code alone. Single-ended readings of IFIP and IFQP are still accepted, but a common-mode part at an output then reads as I/Q error.
 
 | constant | value | run |
 |---|---|---|
@@ -107,9 +128,10 @@ meas/trim.tcl takes the Q-to-I ratio of each pair of readings as a gain error e_
 | b, gain per phase code | -0.021709 dB | trim_steps bench at tt |
 | c, phase per gain code | -0.019576 degrees | trim_steps bench at tt, as Q against I |
 | d, phase per phase code | -0.31234 degrees | trim_steps bench at tt, as Q against I |
-| o_g, o_p, combiner residue | -0.19079 dB, +0.0076 degrees | trim search at tt with both offsets at zero, on the bench of commit 4f371ea |
+| o_g, o_p, combiner residue, upper sideband | -0.19589 dB, +0.0164 degrees | trim search at tt with its untrimmed windows, commit a52c29b |
+| o_g, o_p, combiner residue, lower sideband | -0.19218 dB, -0.0064 degrees | trim_lower search at tt with its untrimmed windows, commit a52c29b |
 
-The combiner's residue is the correction that nulls the image at tt beyond what the readings ask for. The trim search finds it in place from the untrimmed chain, where the wanted and the image window give the combiner's two input responses with its real loads.
+The combiner's residue is the correction that nulls the image at tt beyond what the readings ask for. The trim search finds it in place from the untrimmed chain, where the wanted and the image window give the combiner's two input responses with its real loads. The trim_steps bench on the present cells reads a, b, c and d within 0.0011 dB and 0.0014 degrees a code of the constants at tt (`signoff sim signoff/sulharmix.toml trim_steps --corner tt --samples 0`).
 
 ### Trimmed image rejection
 
