@@ -20,19 +20,11 @@ namespace eval montecarlo {
                 observe_single_phase_error_deg magnitude observe_outputs_phase_error_deg magnitude}
             limits {untrimmed_irr_db 22 trimmed_irr_db 40 trimmed_gain_db 0}
         }
-        trim_lower {
-            row trimmed_irr_lower log command.log check trimmed_irr_db folders 1
-            figures {untrimmed_irr_db trimmed_irr_db trimmed_gain_db gain_code phase_code
-                output_gain_error_db output_phase_error_deg mixer_phase_error_deg observe_phase_error_deg
-                observe_single_phase_error_deg observe_outputs_phase_error_deg}
-            worst {untrimmed_irr_db lowest trimmed_irr_db lowest trimmed_gain_db lowest gain_code magnitude
-                phase_code magnitude output_gain_error_db magnitude output_phase_error_deg magnitude
-                mixer_phase_error_deg magnitude observe_phase_error_deg magnitude
-                observe_single_phase_error_deg magnitude observe_outputs_phase_error_deg magnitude}
-            limits {untrimmed_irr_db 22 trimmed_irr_db 40 trimmed_gain_db 0}
-        }
     }
     variable bench chain
+
+    # the lower sideband's search prints the same figures under its own row
+    dict set benches trim_lower [dict replace [dict get $benches trim] row trimmed_irr_lower]
 }
 
 proc montecarlo::use {name} {

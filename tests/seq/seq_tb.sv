@@ -726,10 +726,25 @@ module seq_tb;
                                   dut.core_output_cm_v));
     endtask
 
-    task automatic sequencer_cases();
-        logic [19:0] readback, loaded, reloaded;
+    // a reload must leave the returns and the mux where the first load put them
+    task automatic check_reload(input logic [19:0] loaded, input logic [19:0] reloaded, input string what);
         logic [7:0] on_before, off_before;
         logic [4:0] sel_before;
+        driver.load_word(loaded);
+        repeat (5) @(negedge seq_clk);
+        on_before = ret_on;
+        off_before = ret_off;
+        sel_before = mux_sel;
+        driver.load_word(reloaded);
+        repeat (5) begin
+            @(negedge seq_clk);
+            if (ret_on !== on_before || ret_off !== off_before || mux_sel !== sel_before)
+                driver.fail($sformatf("%s reload moved the returns or the mux (word %h)", what, reloaded));
+        end
+    endtask
+
+    task automatic sequencer_cases();
+        logic [19:0] readback, loaded, reloaded;
         logic bit_readback;
         integer d, m, k;
 
@@ -812,17 +827,7 @@ module seq_tb;
         for (k = 0; k < 2; k = k + 1) begin
             loaded = (k == 0) ? word(1'b1, 3'd3, 4'd2, 1'b1, 5'd0, 5'd0) : word(1'b0, 3'd3, 4'd2, 1'b0, 5'd0, 5'd0);
             reloaded = {loaded[19:11], 5'b01000, 5'b11000, loaded[0]};
-            driver.load_word(loaded);
-            repeat (5) @(negedge seq_clk);
-            on_before = ret_on;
-            off_before = ret_off;
-            sel_before = mux_sel;
-            driver.load_word(reloaded);
-            repeat (5) begin
-                @(negedge seq_clk);
-                if (ret_on !== on_before || ret_off !== off_before || mux_sel !== sel_before)
-                    driver.fail($sformatf("trim reload moved the returns or the mux (word %h)", reloaded));
-            end
+            check_reload(loaded, reloaded, "trim");
             if (fields() !== reloaded)
                 driver.fail($sformatf("fields %h after the trim reload, expected %h", fields(), reloaded));
         end
@@ -833,17 +838,7 @@ module seq_tb;
                    : (k == 1) ? word(1'b0, 3'd3, 4'd2, 1'b0, 5'b10001, 5'b01110)
                    : lower(word(1'b0, 3'd5, 4'd7, 1'b1, 5'b11111, 5'b00001));
             reloaded = {loaded[19:1], ~loaded[0]};
-            driver.load_word(loaded);
-            repeat (5) @(negedge seq_clk);
-            on_before = ret_on;
-            off_before = ret_off;
-            sel_before = mux_sel;
-            driver.load_word(reloaded);
-            repeat (5) begin
-                @(negedge seq_clk);
-                if (ret_on !== on_before || ret_off !== off_before || mux_sel !== sel_before)
-                    driver.fail($sformatf("sideband reload moved the returns or the mux (word %h)", reloaded));
-            end
+            check_reload(loaded, reloaded, "sideband");
             if (fields() !== reloaded || sideband !== reloaded[0])
                 driver.fail($sformatf("fields %h and sideband %b after the sideband reload, expected %h",
                                       fields(), sideband, reloaded));
