@@ -48,8 +48,16 @@ chain: netlists seq
 		signoff sim signoff/sulharmix.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
 	done
 
+# The configurations run side by side, so the core's DRC, LVS and benches fill the cores that the long
+# model and trim runs leave idle. Each log is printed whole once both have ended.
 check: netlists seq layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check; pids=; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "pending:"
 	@cat signoff/pending
 	tclsh tests/all.tcl
