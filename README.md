@@ -18,80 +18,94 @@ The whole analog chain runs on transistors in ngspice at every corner. The core 
 | RFP, RFN | input | RF from the balun's differential output, AC-coupled outside the core |
 | IFP, IFN | output | IF, 16 MHz, into 10 kohm and 1 pF differential |
 | IREF | input | 20 uA reference current, sunk by the IP |
+| EN | input | high runs the IP, low powers it down |
 | TEST | analog output | test mux output, loaded by 10 pF and 1 Mohm |
 | CLK, RST_N, SEN, SDI | input | sequencer clock (at most 50 MHz), asynchronous reset, serial enable and data |
 | SDO | output | serial readback |
 
-The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4 and PHASE_TRIM0..4 take the outputs ret_on, ret_off, mux_sel, gain_trim and phase_trim of rtl/sulharmix_seq.sv, which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. The model has the pins of the table. The register and test mode are described in doc/datasheet.md.
+The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, RET_OFF0..7, MUX_SEL0..4, GAIN_TRIM0..4, PHASE_TRIM0..4 and SIDEBAND take the outputs ret_on, ret_off, mux_sel, gain_trim, phase_trim and sideband of rtl/sulharmix_seq.sv, which the testmode bench runs in ngspice's d_cosim, and are low in normal operation after reset. EN follows them and runs the IP when high. Every bench ties EN high but for the power-down bench, and SIDEBAND low but for the lower-sideband benches. The model has the pins of the table. The register and test mode are described in doc/datasheet.md.
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 12a18a6 with an empty HOME (the CI run), unless the text names another run. Both configurations ended in SIGNOFF PASS, and signoff/pending holds the two stretch rows and the parts of the trim's runs that stay outside CI. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
+Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. The commits after it queue the longest benches first, run the two configurations side by side, and tidy a test and the Monte Carlo summary. They change no circuit, bench or limit. @@VERDICT@@ "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row is run with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
 |---|---|---|---|---|---|---|---|---|
-| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.72 | 33.68 | 33.92 | 36.86 | 29.82 | extracted core | met |
-| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.35 | 34.01 | 34.06 | 38.77 | | extracted core | met |
-| LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | 0.360 | 0.355 | 0.354 | 0.357 | | extracted core | met |
-| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 6.45 | 7.24 | 5.61 | 7.12 | | extracted core | met |
-| IF output offset (idle offset_mv) | at most 40 mV | | | | | 0.84 | extracted core | met |
-| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 101.0 | 100.1 | 102.4 | | extracted core | met |
-| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 3.68 | 4.96 | 3.14 | 2.94 | | extracted core | met |
-| supply power (idle power_mw) | at most 5 mW | 4.16 | | | | | extracted core | met |
-| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.027 | extracted core | met |
-| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 81.8 | 87.5 | 84.3 | 79.8 | | schematic | met |
-| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 61.3 | 68.3 | 63.5 | 58.9 | | schematic | met |
-| IRR on the model (model irr_db) | at least 25 dB | 34.10 | 33.96 | 33.97 | 36.71 | | model | met |
-| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.39 | 0.29 | 0.05 | 0.14 | | model, extracted core | met |
-| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | 0.28 | 0.29 | 0.51 | 0.24 | | model, extracted core | met |
-| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | 0.14 | 0.14 | 0.21 | 0.07 | | model, extracted core | met |
-| trim gain range, code +15 against -16 (trim_steps gain_range_db, the project's own row) | at least 1.0 dB | 1.17 | 1.20 | 1.13 | 1.17 | | schematic | met |
-| trim phase range, code +15 against -16 (trim_steps phase_range_deg, the project's own row) | at least 6 degrees | 9.68 | 12.7 | 12.4 | 7.07 | | schematic | met |
-| trim steps over their mean, smallest and largest, gain and phase (trim_steps, four rows of the project's own) | above 0, at most 2 | 0.89 to 1.13, 0.92 to 1.07 | 0.89 to 1.14, 0.90 to 1.10 | 0.87 to 1.16, 0.87 to 1.12 | 0.89 to 1.12, 0.96 to 1.04 | | schematic | met |
-| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | 51.75 | | | | 38.33 (24 samples outside CI) | extracted core | met at tt; 2 of 24 samples unmet, pending |
+| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.74 | 33.73 | 33.84 | 36.39 | 32.52 | extracted core | met |
+| IRR of the drawn core alone (core irr_db) | at least 25 dB | @@CORE_IRR@@ | | extracted core | @@CORE_STATUS@@ |
+| LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | @@CORE_SWING@@ | | extracted core | @@CORE_STATUS@@ |
+| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
+| IF output offset (idle offset_mv) | at most 40 mV | | | | | 1.18 | extracted core | met |
+| LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 101.0 | 100.1 | 102.3 | | extracted core | met |
+| amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 4.66 | 5.64 | 3.76 | 4.46 | | extracted core | met |
+| supply power (idle power_mw) | at most 5 mW | 4.15 | | | | | extracted core | met |
+| test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.087 | extracted core | met |
+| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 76.5 | 80.9 | 78.9 | 74.4 | | schematic | met |
+| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 62.8 | 70.1 | 65.1 | 60.3 | | schematic | met |
+| IRR on the model (model irr_db) | at least 25 dB | @@MODEL_IRR@@ | | model | @@MODEL_STATUS@@ |
+| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | @@MODEL_ERR@@ | | model, extracted core | @@MODEL_STATUS@@ |
+| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | @@MODEL_CHIRR@@ | | model, extracted core | @@MODEL_STATUS@@ |
+| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | @@MODEL_CHGAIN@@ | | model, extracted core | @@MODEL_STATUS@@ |
+| trim gain range, code +15 against -16 (trim_steps gain_range_db, the project's own row) | at least 1.0 dB | 1.16 | 1.18 | 1.11 | 1.16 | | schematic | met |
+| trim phase range, code +15 against -16 (trim_steps phase_range_deg, the project's own row) | at least 6 degrees | 9.67 | 12.7 | 12.4 | 7.06 | | schematic | met |
+| trim steps over their mean, smallest and largest, gain and phase (trim_steps, four rows of the project's own) | above 0, at most 2 | 0.89 to 1.14, 0.92 to 1.08 | 0.88 to 1.15, 0.89 to 1.10 | 0.87 to 1.16, 0.87 to 1.13 | 0.89 to 1.12, 0.96 to 1.04 | | schematic | met |
+| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | @@TRIM_U@@ | | | | not run in CI | extracted core | @@TRIM_U_STATUS@@ |
+| IRR after the two-point trim in the lower sideband, mux open (trim_lower trimmed_irr_db, the project's own row) | at least 40 dB | @@TRIM_L@@ | | | | not run in CI | extracted core | @@TRIM_L_STATUS@@ |
+| IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | @@LSB_IRR@@ | | extracted core | @@LSB_STATUS@@ |
+| conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | @@LSB_GAIN@@ | | extracted core | @@LSB_STATUS@@ |
+| supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | @@PD_I@@ | | schematic | @@PD_STATUS@@ |
+| wake-up from power-down (powerdown wakeup_us, the project's own row) | at most 5 us | @@PD_W@@ | | schematic | @@PD_STATUS@@ |
+| wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | @@PD_WH@@ | | schematic | @@PD_STATUS@@ |
+| VCM against a third of VDD (idle vcm_error_pct, two rows of the project's own) | within 2% | -0.77 | -1.37 | -0.94 | -0.71 | -1.22 | extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
 | sequencer routing and DRC violations (flow violations) | 0 | 0 | | | | | stock flow | met |
-| sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.66, 0.112 | | | | | stock flow | met |
-| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.24 | -3.27 | -3.34 | -2.66 | | model | unmet, stretch |
-| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 22.1 | 21.7 | 22.4 | 22.0 | | extracted core | unmet, stretch |
+| sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.66, 0.107 | | | | | stock flow | met |
+| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | @@IIP3@@ | | model | unmet, stretch, out of reach |
+| DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 22.2 | 21.8 | 22.5 | 22.1 | | extracted core | unmet, stretch, out of reach |
 
-signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The core rows are judged in their own configuration on the drawn core alone, where signoff passes DRC in KLayout and Magic, LVS and the extraction. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's.
+signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The powerdown bench runs the schematic core, since its LO is off. The core rows are judged in their own configuration on the drawn core alone, where signoff runs DRC in KLayout and Magic, LVS and the extraction. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's. The lock marks both stretch rows out of reach after their three recorded attempts.
 
 The figures printed beside the rows show where the gain and the image rejection come from.
 
 | figure (chain, tt, extracted core) | value | meaning |
 |---|---|---|
-| mixer_db | -7.83 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin and its series capacitor into the virtual ground |
-| ifamp_db | 17.18 dB | IFIP-IFIN over MIP-MIN |
-| combiner_loss_db | -2.90 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
-| irr_iq_db | 36.30 dB | IRR expression of the amplifier outputs |
-| mismatch_db, phase_error_deg | 0.026 dB, -1.75 degrees | I/Q amplitude and phase error at the amplifier outputs |
+| mixer_db | -7.80 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin and its series capacitor into the virtual ground |
+| ifamp_db | 17.20 dB | IFIP-IFIN over MIP-MIN |
+| combiner_loss_db | -2.92 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
+| irr_iq_db | 36.32 dB | IRR expression of the amplifier outputs |
+| mismatch_db, phase_error_deg | 0.024 dB, -1.74 degrees | I/Q amplitude and phase error at the amplifier outputs |
 
 | figure (loop, tt, schematic) | value |
 |---|---|
-| differential and common-mode unity-gain frequency | 37.2 and 39.4 MHz |
+| differential and common-mode unity-gain frequency | 36.1 and 38.9 MHz |
 | differential loop gain at 10 kHz | 46.0 dB |
-| closed-loop IF gain at 16 MHz | 15.06 dB |
-| tail source margin (ss_cold, the lowest) | 382 mV |
+| closed-loop IF gain at 16 MHz | 15.11 dB |
+| tail source margin (ss_cold, the lowest) | 383 mV |
 | output common mode from VCM | -9.4 mV |
 | amplifier supply current from the operating point | 1.02 mA |
 
-The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB lower than with the former DC-coupled input. The amplifier's DC noise gain is one, which is why the offset fell from 8.8 mV to 1.1 mV.
+The differential loop margin is 5 degrees lower than before the sideband switches, whose capacitance sits at the amplifier inputs. The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB below the in-band gain. The amplifier's DC noise gain is one, which keeps the offset near 1 mV.
 
-The model follows the transistors across the channel. At 14 and 18 MHz above twice the LO the transistor chain's IRR reads 35.04 and 34.59 dB at tt and is lowest at 29.38 dB (ff_cold, 14 MHz), where the model reads 29.36 dB.
+@@MODEL_TEXT@@
 
-Five planted faults are caught in the CI run, and a sixth by the tests:
+Five planted faults are run in CI, and a sixth by the tests:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm, -1.1 to 18.3 degrees (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
-| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.5 to 20.0 dB |
-| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model, 21.0 to 25.0 dB, through the combiner's response in the model bench |
-| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1211871 failed checks |
-| tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench, 1019 failed checks |
+| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm@@F_MILLER@@ (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
+| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr@@F_PH2@@ |
+| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model@@F_COMB@@, through the combiner's response in the model bench |
+| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench@@F_SKIP@@ |
+| tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench@@F_SWAP@@ |
 | tests/faults/trim_phase_sign.patch | the tester's phase correction with the wrong sign | tests/trim.test, which applies it to a copy of meas/trim.tcl and finds every key case's codes wrong |
 
-The combiner alone passes the wanted sequence at -2.89 dB and the unwanted sequence 38.8 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic). `signoff run` skips the core, combiner and loop_check benches in signoff/sulharmix.toml because no row of that configuration uses them.
+The combiner alone passes the wanted sequence at -2.90 dB and the unwanted sequence 38.9 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic, on the widened resistors of doc/notes/combiner-residue.md). `signoff run` skips the core, combiner, loop_check and sideband_settling benches in signoff/sulharmix.toml because no row of that configuration uses them.
+
+## Modes
+
+EN powers the IP down and the register's SIDEBAND bit selects the lower sideband. With EN low a series switch opens IREF, every amplifier bias line is lifted to VDD, the VCM divider is opened, VCM and VBIAS are held at VSS and each amplifier's outputs are pulled to VSS, so the IF network sits at a level set by design (doc/notes/powerdown.md). Every bench feeds IREF from a pfet mirror on VDD with its own compliance limit, so the supply current counts the reference. The sequencer's leakage comes from the stock flow's power report, 2.41 uW at its slow corner and 0.17 uW at its fast corner (flow bench of the CI run), and is added in the datasheet. SIDEBAND crosses the Q path's input branches behind the input capacitors, at the amplifier's virtual ground, with the same switches held straight in the I path (doc/notes/sideband-select.md). The IF output settles within 0.1 dB 117.5 ns after SIDEBAND rises (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, extracted core).
+
+Runs outside CI (doc/records/powerdown.txt, schematic): at the crossing ff, 85 C, 1.7 V the power-down current reads 0.616 uA, most of it leakage of the test mux drivers and return selectors, which are not switched. With high passives at that crossing the powerdown bench gives no wake-up figure, because the output common modes end 22.5 mV below VCM with the LO off (signoff/pending). With the LO on at tt the gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM in 0.31 us. The model's lower-sideband IRR at tt reads 33.97 dB in the sequencer bench (its tt defaults), against 34.26 dB from the transistor chain_lsb bench at tt (doc/notes/sideband-select.md), a difference of 0.29 dB.
 
 ## Noise and linearity
 
@@ -105,19 +119,21 @@ The noise bench prints each device group's share of the output noise, and `make 
 | attempt 3, a DC-decoupled 1 kohm Rin (doc/notes/noise-linearity-attempt-3.md) | 24.96 dB | -5.86 dBm | 12.67 dB | 33.84 dB | 4.30 mW |
 | adopted, attempts 1 and 3 with Rf at 8 kohm | 22.07 dB | -2.36 dBm | 6.77 dB | 33.72 dB | 4.16 mW |
 
-With the trim at its reset code, the design's noise at tt (22.1 dB, the CI run) is shared among Rin with its gain trim branches (32.8%), the amplifiers' input pairs with their loads (48.1%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.8%), the combiner (2.2%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads -3.24 dBm at tt in the CI run. The two-tone run was not repeated with the trim cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
+With the trim at its reset code, the design's noise at tt (22.2 dB, the CI run) is shared among Rin with its gain trim branches (32.1%), the amplifiers' input pairs with their loads (48.7%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.6%), the combiner (2.1%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads @@IIP3_TT@@ dBm at tt in the CI run. The two-tone run was not repeated with the trim or mode cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
 
 ## I/Q trim
 
-The Q path carries a gain trim (binary poly branches beside Rin) and a phase trim (binary MIM groups across Rf), 32 signed codes each, with the I path held at the half-scale setting so both paths load alike. The register's OBSERVE bit keeps the LO on the normal gates in test mode while the mux shows one amplifier output at TEST. The tester reads IFIP and IFQP on the image tone at the reset codes and with both trims stepped by +8, and meas/trim.tcl turns the four readings into the codes. doc/datasheet.md gives the steps at each corner and the sequence.
+The Q path carries a gain trim (binary poly branches beside Rin) and a phase trim (binary MIM groups across Rf), 32 signed codes each, with the I path held at the half-scale setting so both paths load alike. The register's OBSERVE bit keeps the LO on the normal gates in test mode while the mux shows one amplifier output at TEST. In each sideband the tester reads IFIP, IFIN, IFQP and IFQN on that sideband's image tone at the reset codes and with both trims stepped by +8, and meas/trim.tcl subtracts each output pair coherently and turns the eight readings into the codes, turning the inverted Q back in the lower sideband. Each sideband keeps its own codes and combiner offset. doc/datasheet.md gives the steps at each corner and the sequence.
 
-| run (tt, core extracted) | IRR untrimmed | IRR trimmed |
-|---|---|---|
-| trim search without mismatch, the CI run | 33.78 dB | 51.75 dB |
-| 24 mismatch samples outside CI (`make trim-montecarlo`, commit 4f371ea), worst | 29.86 dB | 38.33 dB |
-| the same, mean | 34.17 dB | 48.11 dB |
+| run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase |
+|---|---|---|---|
+| upper sideband, without mismatch, the CI run | 33.74 dB (chain bench) | @@TRIM_U@@ dB | @@TRIM_U_CODES@@ |
+| lower sideband, without mismatch, the CI run | @@LSB_IRR_TT@@ dB (chain_lsb bench) | @@TRIM_L@@ dB | @@TRIM_L_CODES@@ |
+| upper and lower sideband with the untrimmed windows (`signoff sim signoff/sulharmix.toml trim` and `trim_lower --corner tt --samples 0`, commit a52c29b) | 33.75 and 34.11 dB | 65.72 and 44.48 dB | -3, +6 and -11, -5 |
+| 24 mismatch samples outside CI, single-ended readings in the upper sideband (`make trim-montecarlo`, commit 4f371ea), worst | 29.86 dB | 38.33 dB | |
+| the same, mean | 34.17 dB | 48.11 dB | |
 
-The trim's CI row runs without mismatch, because the trim cells made every transistor run about 20% slower and a CI run with two trim samples took 172.7 CPU-minutes (doc/notes/trim-cpu-budget.md). Two of the 24 samples stay below 40 dB, limited by the single-ended readings at TEST, after two recorded attempts (doc/notes/trim-phase-sign.md). The first attempt read the wanted tone and trimmed 9 of 20 samples to below 40 dB, because the spread of the I/Q phase lies in the amplifiers, not in the LO path. The per-sample record is doc/records/trim_montecarlo.txt.
+The trim rows run without mismatch in CI, because one search takes about 48 CPU-minutes on the machine of this release's runs (doc/notes/trim-cpu-budget.md, doc/notes/trim-phase-sign.md). In CI the searches skip the untrimmed windows, which only the combiner offsets and the Monte Carlo record need (TRIM_UNTRIMMED). The differential readings are the trim's third attempt at the mismatch samples that the single-ended readings left below 40 dB (2 of 24). Their Monte Carlo run in both sidebands has not been made, so the row stays in signoff/pending with the second attempt's figures. The phase error of the image reading changes sign between the sidebands, as an LO-path error must, and the gain codes differ too, because the phase trim moves the gain by 0.023 dB a code, so a controller keeps both codes for each sideband.
 
 ## Drawn core
 
@@ -146,8 +162,9 @@ The project needs the EDA tools of the machine on PATH: xschem, ngspice with XSP
 | `make check` | the test command: builds everything, runs `signoff run` on each configuration in signoff/, prints signoff/pending, then runs the measurement tests |
 | `make crossings` | each block's shortest bench at the three crossings, on the schematic (about 9 CPU-minutes) |
 | `make montecarlo` | the chain at tt on 200 mismatch samples, on the schematic (about 5 CPU-hours) |
-| `make trim-montecarlo` | the trim search at tt on mismatch samples with the core extracted, summarised by `tclsh meas/montecarlo.tcl -bench trim` (about 6.5 CPU-minutes a sample; TRIM_SAMPLES sets the count) |
+| `make trim-montecarlo` | the trim search in each sideband at tt on mismatch samples with the core extracted and the untrimmed windows, summarised by `tclsh meas/montecarlo.tcl -bench trim` and `-bench trim_lower` (about 48 CPU-minutes a sample and sideband on the machine of the last CI run; TRIM_SAMPLES sets the count) |
 | `make trim-temperature` | the trim search on two samples at 27 C, then its codes on the same samples at -40 and 85 C |
+| `make combiner-residue` | the combiner alone without mismatch and on 12 samples at tt, each sample's residue below its wanted response (doc/records/combiner_residue.txt) |
 | `make plot` | renders doc/sulharmix_core.png from the GDS with KLayout's Python module |
 | `make model` | runs the model bench at tt (about 6.5 CPU-minutes) |
 | `make twotone` | the transistor two-tone run of the chain at tt, -20 dBm a tone, against which the model's IM3 is recorded (about 4 CPU-minutes) |
@@ -166,11 +183,14 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 | testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp, testmode_circuit.spice and meas/testmode.tcl | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states with each device's share, an estimate (doc/notes/noise-estimate.md, doc/notes/noise-linearity-budget.md) |
 | core | benches/core.sp, meas/core_post.tcl | the core with its LO source and the balun, loaded by both IF amplifiers, the combiner and the bias block, read over 200 to 450 ns (signoff/sulharmix_core.toml) |
-| combiner | benches/combiner.sp | the combiner's response to both sequences |
+| combiner | benches/combiner.sp, meas/combiner_residue.tcl | one combiner driven by the wanted and then the unwanted sequence at 16 MHz, both responses printed as complex values, and each mismatch sample's residue against the nominal run (`make combiner-residue`) |
 | trim_steps | benches/trim_steps.sp | both amplifiers with their feedback cells, the combiner, its load and the open test mux, driven through 300 ohm and the mixer shunts, one .ac at 16 MHz for each gain code and each phase code with the other at 0, Q read against I (doc/notes/trim-circuit.md) |
 | sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, the restart, reload and TEST_EN cases, the reset value, readback with SDO fed back to SDI, trim-only reloads, and the observe state, in which TEST must show the model's own IFIP or IFQP with the LO running and each trim code must move the model's Q path by its steps. The reset test counts unknown outputs of the sequencer and the model. |
-| trim | benches/trim.tcl, benches/trim_search.sp, meas/trim.tcl, meas/trim_search.tcl | the tester's trim in one ngspice process driven through a pipe: the observe readings at TEST on the image tone at the reset codes and stepped, the codes from meas/trim.tcl, and the chain untrimmed and trimmed with the mux open, in one transient that stops for each change (doc/notes/trim-cpu-budget.md) |
-| model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
+| trim, trim_lower | benches/trim.tcl, benches/trim_search.sp, meas/trim.tcl, meas/trim_search.tcl | the tester's trim in the upper or the lower sideband, in one ngspice process driven through a pipe: the eight observe readings at TEST (IFIP, IFIN, IFQP, IFQN) on the sideband's image tone at the reset codes and stepped, the codes from meas/trim.tcl, and the trimmed chain with the mux open, in one transient that stops for each change; with TRIM_UNTRIMMED set the chain also runs untrimmed, for the combiner's residue (doc/notes/trim-cpu-budget.md, doc/notes/trim-phase-sign.md) |
+| chain_lsb | benches/chain_lsb.sp, meas/chain_post.tcl -sideband lower | the chain bench with SIDEBAND high, the wanted tone at 2.424 GHz and the image at 2.456 GHz |
+| powerdown | benches/powerdown.sp, meas/powerdown_post.tcl | EN low with the amplifier outputs held high by initial conditions, EN rising at 0 (wakeup_high_us), EN falling at 10 us, the supply current over 13 to 15 us (pd_current_ua), and EN rising at 15 us (wakeup_us), LO off (doc/notes/powerdown.md) |
+| sideband_settling | benches/sideband_settling.sp, meas/settling.tcl | SIDEBAND rising mid-transient with the 2.424 GHz tone, the IF amplitude in one-cycle windows; no row, run outside CI (doc/notes/sideband-select.md) |
+| model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the trim steps from a four-code .ac of the trim_steps circuit (benches/model_trim.sp), the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
 | flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |
 | twotone | benches/twotone.sp, meas/twotone_post.tcl, mk/twotone.toml | the transistor chain with two tones of -20 dBm, IM3 at the RF nodes, mixer nodes, amplifier outputs and IF output, outside CI (`make twotone`) |
 

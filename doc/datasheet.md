@@ -147,67 +147,80 @@ The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer n
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 12a18a6 with an empty HOME (the CI run), unless the text names another run. The plots of the corners, the loop, the test mode and the model's two tones were drawn after the CI run by `make datasheet` on commit 6a3581f, from the CI run's report and from fresh loop, testmode and model runs at tt. Both sign-off configurations ended in SIGNOFF PASS. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. @@VERDICT@@ The plots of the corners, the loop, the test mode and the model's two tones are those of the previous release, drawn by `make datasheet` on commit 6a3581f, and were not drawn again for this one. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row runs with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.72 dB | tt | extracted core | chain |
-| IRR at IFP/IFN (irr) | at least 25 dB | 33.68 dB | ss_cold | extracted core | chain |
-| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 29.82 dB | tt, sample 12 | extracted core | chain |
-| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.01 dB | ss_cold | extracted core | core, in the core's own configuration |
-| LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | 0.354 V | ss_hot | extracted core | core, in the core's own configuration |
-| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 5.61 dB | ss_hot | extracted core | chain |
-| IF output offset (offset) | at most 40 mV | 0.84 mV | tt, sample 1 | extracted core | idle |
+| IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.74 dB | tt | extracted core | chain |
+| IRR at IFP/IFN (irr) | at least 25 dB | 33.73 dB | ss_cold | extracted core | chain |
+| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 32.52 dB | tt, sample 6 | extracted core | chain |
+| IRR of the drawn core alone (core_irr) | at least 25 dB | @@DS_CORE_IRR@@ | extracted core | core, in the core's own configuration |
+| LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | @@DS_CORE_SWING@@ | extracted core | core, in the core's own configuration |
+| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain |
+| IF output offset (offset) | at most 40 mV | 1.18 mV | tt, sample 10 | extracted core | idle |
 | LO leakage at the RF port, below +10 dBm (lo_leakage) | at least 25 dB | 100.1 dB | ss_hot | extracted core | idle |
-| amplifier output common mode from VCM after the supply ramp (startup) | at most 50 mV | 4.96 mV | ss_cold | extracted core | idle |
-| supply power (power) | at most 5 mW | 4.16 mW | tt | extracted core | idle |
-| test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.027 dB | tt, sample 8 | extracted core | testmode |
-| differential loop phase margin (stability_dm) | at least 45 degrees | 79.8 degrees | ff_cold | schematic | loop |
-| common-mode loop phase margin (stability_cm) | at least 45 degrees | 58.9 degrees | ff_cold | schematic | loop |
-| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.39 dB | tt | model against extracted core | model |
-| IRR on the model (irr_model) | at least 25 dB | 33.96 dB | ss_cold | model | model |
-| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.51 dB | ss_hot | model against extracted core | model |
-| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | 0.21 dB | ss_hot | model against extracted core | model |
+| amplifier output common mode from VCM after the supply ramp (startup) | at most 50 mV | 5.64 mV | ss_cold | extracted core | idle |
+| supply power (power) | at most 5 mW | 4.15 mW | tt | extracted core | idle |
+| test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.087 dB | tt, sample 5 | extracted core | testmode |
+| differential loop phase margin (stability_dm) | at least 45 degrees | 74.4 degrees | ff_cold | schematic | loop |
+| common-mode loop phase margin (stability_cm) | at least 45 degrees | 60.3 degrees | ff_cold | schematic | loop |
+| model IRR against the transistor chain (model_agreement) | at most 2 dB | @@DS_MODEL_ERR@@ | model against extracted core | model |
+| IRR on the model (irr_model) | at least 25 dB | @@DS_MODEL_IRR@@ | model | model |
+| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | @@DS_MODEL_CHIRR@@ | model against extracted core | model |
+| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | @@DS_MODEL_CHGAIN@@ | model against extracted core | model |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | routing and DRC violations of the sequencer (flow_violations) | 0 | 0 | | stock flow layout | flow |
 | setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 11.66 ns | slow | stock flow layout | flow |
-| hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.112 ns | fast | stock flow layout | flow |
-| trim gain range, code +15 against -16 (trim_gain_range) | at least 1.0 dB | 1.13 dB | ss_hot | schematic | trim_steps |
-| trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 7.07 degrees | ff_cold | schematic | trim_steps |
+| hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.107 ns | fast | stock flow layout | flow |
+| trim gain range, code +15 against -16 (trim_gain_range) | at least 1.0 dB | 1.11 dB | ss_hot | schematic | trim_steps |
+| trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 7.06 degrees | ff_cold | schematic | trim_steps |
 | smallest and largest gain step over the mean (trim_gain_monotonic, trim_gain_no_missing_code) | above 0, at most 2 | 0.87, 1.16 | ss_hot | schematic | trim_steps |
-| smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.87, 1.12 | ss_hot | schematic | trim_steps |
-| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | 51.75 dB | tt, no mismatch | extracted core | trim |
+| smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.87, 1.13 | ss_hot | schematic | trim_steps |
+| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | @@TRIM_U@@ dB | tt, no mismatch | extracted core | trim |
+| IRR after the two-point trim in the lower sideband (trimmed_irr_lower) | at least 40 dB | @@TRIM_L@@ dB | tt, no mismatch | extracted core | trim_lower |
+| IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | @@DS_LSB_IRR@@ | extracted core | chain_lsb |
+| conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | @@DS_LSB_GAIN@@ | extracted core | chain_lsb |
+| supply current with EN low (powerdown_current) | at most 1 uA | @@DS_PD_I@@ | schematic | powerdown |
+| wake-up from power-down (wakeup) | at most 5 us | @@DS_PD_W@@ | schematic | powerdown |
+| wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | @@DS_PD_WH@@ | schematic | powerdown |
+| VCM against a third of VDD (vcm, vcm_mismatch) | within 2% | -1.37% | ss_cold | extracted core | idle |
 
-The rows gate_swing, model_channel_irr, model_channel_gain and the trim rows are the project's own, beyond the specification.
+The rows gate_swing, model_channel_irr, model_channel_gain, the trim rows, the lower-sideband rows, the power-down rows and the VCM rows are the project's own, beyond the specification.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN (dB) | 33.72 | 33.68 | 33.92 | 36.86 | extracted core |
-| IRR of the core alone (dB) | 36.35 | 34.01 | 34.06 | 38.77 | extracted core |
-| IRR on the model (dB) | 34.10 | 33.96 | 33.97 | 36.71 | model |
-| model against the chain (dB) | 0.39 | 0.29 | 0.05 | 0.14 | model |
-| conversion gain (dB) | 6.45 | 7.24 | 5.61 | 7.12 | extracted core |
-| LO leakage (dB) | 101.6 | 101.0 | 100.1 | 102.4 | extracted core |
-| startup (mV) | 3.68 | 4.96 | 3.14 | 2.94 | extracted core |
-| differential loop margin (degrees) | 81.8 | 87.5 | 84.3 | 79.8 | schematic |
-| common-mode loop margin (degrees) | 61.3 | 68.3 | 63.5 | 58.9 | schematic |
-| in-band IIP3 on the model (dBm) | -3.24 | -3.27 | -3.34 | -2.66 | model |
-| DSB noise figure, estimate (dB) | 22.1 | 21.7 | 22.4 | 22.0 | extracted core |
+| IRR at IFP/IFN (dB) | 33.74 | 33.73 | 33.84 | 36.39 | extracted core |
+| IRR in the lower sideband (dB) | @@LSB_IRR_ROW@@ | extracted core |
+| IRR of the core alone (dB) | @@CORE_IRR_ROW@@ | extracted core |
+| IRR on the model (dB) | @@MODEL_IRR_ROW@@ | model |
+| model against the chain (dB) | @@MODEL_ERR_ROW@@ | model |
+| conversion gain (dB) | 6.48 | 7.26 | 5.66 | 7.15 | extracted core |
+| conversion gain in the lower sideband (dB) | @@LSB_GAIN_ROW@@ | extracted core |
+| LO leakage (dB) | 101.6 | 101.0 | 100.1 | 102.3 | extracted core |
+| startup (mV) | 4.66 | 5.64 | 3.76 | 4.46 | extracted core |
+| VCM against a third of VDD (%) | -0.77 | -1.37 | -0.94 | -0.71 | extracted core |
+| supply power (mW) | 4.15 | 3.77 | 3.86 | 4.46 | extracted core |
+| differential loop margin (degrees) | 76.5 | 80.9 | 78.9 | 74.4 | schematic |
+| common-mode loop margin (degrees) | 62.8 | 70.1 | 65.1 | 60.3 | schematic |
+| supply current with EN low (uA) | @@PD_I_ROW@@ | schematic |
+| wake-up from power-down, from outputs high (us) | @@PD_W_ROW@@ | schematic |
+| in-band IIP3 on the model (dBm) | @@IIP3_ROW@@ | model |
+| DSB noise figure, estimate (dB) | 22.2 | 21.8 | 22.5 | 22.1 | extracted core |
 
 ![IRR and gain at the corners and crossings](corners.png)
 
-The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.83 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.18 dB, and the combiner passes the wanted sequence at -2.90 dB. The I/Q error at the amplifier outputs is 0.025 dB and -1.75 degrees (IRR expression 36.30 dB), and the combiner rejects the unwanted sequence by 38.8 dB at 16 MHz.
+The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.80 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.20 dB, and the combiner passes the wanted sequence at -2.92 dB. The I/Q error at the amplifier outputs is 0.024 dB and -1.74 degrees (IRR expression 36.32 dB), and the combiner rejects the unwanted sequence by 38.9 dB at 16 MHz.
 
 The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.04 and 34.58 dB at tt, 32.51 and 32.81 dB at ss_cold, 32.95 and 31.18 dB at ss_hot, and 29.38 and 37.98 dB at ff_cold (the model bench's channel run, extracted core).
 
-Each amplifier's differential loop crosses unity at 37.2 MHz at tt with 81.8 degrees of margin, with the half-scale trim capacitor across each Rf. Its tail source keeps at least 382 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
+Each amplifier's differential loop crosses unity at 36.1 MHz at tt with 76.5 degrees of margin, with the half-scale trim capacitor across each Rf and the sideband switches at its inputs. Its tail source keeps at least 383 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
 
 ![loop gain of the I amplifier](loop.png)
 
 ### Mismatch
 
-A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin. On the present design the 12 samples of the CI run read 29.82 to 37.70 dB, and the trim's Monte Carlo record (doc/records/trim_montecarlo.txt) gives each sample's untrimmed IRR beside its trimmed one. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
+A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin. On the present design the 12 samples of the CI run read 32.52 to 37.81 dB, and the trim's Monte Carlo record (doc/records/trim_montecarlo.txt) gives each sample's untrimmed IRR beside its trimmed one. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
 
 ![IRR over 200 mismatch samples](montecarlo.png)
 
@@ -225,18 +238,18 @@ The plot shows TEST through the eight states of one mismatch sample at tt (`sign
 
 | row | limit | figure | where | view |
 |---|---|---|---|---|
-| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | -3.34 to -2.72 dBm | ss_hot to ff_cold | model |
-| DSB noise figure, an estimate from .noise at static LO states (noise_figure) | at most 15 dB | 21.7 to 22.3 dB | ss_cold to ss_hot | extracted core |
+| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | @@IIP3_RANGE@@ | model |
+| DSB noise figure, an estimate from .noise at static LO states (noise_figure) | at most 15 dB | 21.8 to 22.5 dB | ss_cold to ss_hot | extracted core |
 
-Both stretch rows are unmet and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 33.1% of the output noise in Rin, 47.9% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.8% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
+Both stretch rows are unmet, marked out of reach by the lock after their three recorded attempts, and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 32.1% of the output noise in Rin, 48.7% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.6% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-Five planted faults are caught in the CI run. A tenfold cut of the Miller capacitors fails the common-mode margin (-1.1 to 18.3 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.5 to 20.0 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.0 to 25.0 dB through the combiner's own bench. A state counter that skips state 3 gives 1211871 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1019. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
+@@DS_FAULTS@@
 
 ## Real-number model
 
 rtl/sulharmix_model.sv is a real-number SystemVerilog model of the whole IP for the chip's simulations. It runs in Icarus Verilog with the sequencer's RTL, its pins are those of the table above, and RF, IF, LO and TEST are real voltages. It is valid over the IF channel from 1 to 40 MHz, with the LO at 1.22 GHz and the supply in range, and it steps at 10 ps (parameter step_s), which resolves the sum product near 4.9 GHz. At that step Icarus runs about 0.4 simulated microseconds per CPU second.
 
-The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over a real pole and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST.
+The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over a real pole and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST. With EN low IFP, IFN and TEST sit at VSS, and when EN rises they return with one pole of 0.6 us, the time constant of the mixer nodes behind their input capacitors. SIDEBAND, from the model's own register, negates the Q path ahead of its amplifier, so the model passes the lower sideband and every Q reading at TEST changes sign.
 
 The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code and trim_phase_gain_db per phase code in gain, and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
@@ -252,7 +265,7 @@ Each parameter is named after the block bench that gives it. The model bench (be
 | ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.732 V, 0.733 V |
 | combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.00 kohm and 3.99 pF in the first stage, 4.00 kohm and 3.06 pF in the second |
 | testmode_switch_gain | benches/channel.sp, mixer node over the RF pins at 1 MHz with one gate fully on, the mean over the eight test states | 0.990 |
-| trim_gain_step_db, trim_phase_gain_db, trim_phase_step_deg, trim_gain_phase_deg | the trim_steps bench at tt, Q against I at 16 MHz per gain code and per phase code (the model bench does not set them, so a chip simulation at another corner keeps the tt steps) | 0.0378 dB, -0.0217 dB, -0.312 degrees, -0.0196 degrees |
+| trim_gain_step_db, trim_phase_gain_db, trim_phase_step_deg, trim_gain_phase_deg | the trim_steps circuit at the bench's corner, four .ac runs at 16 MHz with each trim at +15 and -16 (benches/model_trim.sp), Q against I per gain code and per phase code | 0.0378 dB, -0.0217 dB, -0.312 degrees, -0.0196 degrees |
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|

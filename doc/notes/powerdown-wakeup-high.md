@@ -6,4 +6,4 @@ In the CI run of commit 9b035f9 it read 3.85 us at tt, 5.17 us at ss_cold, 5.44 
 
 The same bench read 2.37, 3.38, 1.19 and 2.51 us on the power-down branch alone, before the sideband switches, the phase-trim hold switches and the divider switch at L 0.35 were merged. The slowest path from the high state is each input capacitor's charge leaving through the 20 kohm bias resistor and Rf, about 0.6 us a time constant, and from about 1.2 V above its running level the node needs about 5.5 time constants to come within 5 mV. Which of the merged changes added the time was not found in this change: the sideband switches add their junctions at the amplifier inputs, the hold switches join each phase-trim node to CMS, and the longer divider switch charges VCM's node through a larger gate and junction.
 
-The row stays in signoff/pending with these figures. A pull-down of the mixer nodes or of CMS while EN is low, or a shorter time constant at the input capacitors during wake-up, are the levers to try next.
+The row stays in signoff/pending with these figures. A shorter time constant at the input capacitors during wake-up is the lever to try next, and the merged changes must be taken out one at a time to find the one that added the time.
