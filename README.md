@@ -27,13 +27,13 @@ The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, R
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. The commits after it queue the longest benches first, run the two configurations side by side, and tidy a test and the Monte Carlo summary. They change no circuit, bench or limit. @@VERDICT@@ "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row is run with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
+Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. The commits after it queue the longest benches first, run the two configurations side by side, tidy a test and the Monte Carlo summary, list the missed wake-up row in signoff/pending and write the documents. They change no circuit, bench or limit. In that run the configuration sulharmix met 34 of its 35 rows and failed on wakeup_outputs_high alone, which missed 5 us at ss_cold and ss_hot and stands in signoff/pending from commit 202cc07 on, so the same run on the final tree ends in SIGNOFF OPEN. .ci/run stops at a failed configuration, so the core's configuration was run on its own on a clean clone of commit 495faf5 (the circuits of 9b035f9), where it ended in SIGNOFF PASS. No clean-clone .ci/run of the final commit had ended when this was written. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row is run with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
 |---|---|---|---|---|---|---|---|---|
 | IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.74 | 33.73 | 33.84 | 36.39 | 32.52 | extracted core | met |
-| IRR of the drawn core alone (core irr_db) | at least 25 dB | @@CORE_IRR@@ | | extracted core | @@CORE_STATUS@@ |
-| LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | @@CORE_SWING@@ | | extracted core | @@CORE_STATUS@@ |
+| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.34 | 34.00 | 34.05 | 38.76 | | extracted core | met |
+| LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | 0.360 | 0.355 | 0.354 | 0.357 | | extracted core | met |
 | conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
 | IF output offset (idle offset_mv) | at most 40 mV | | | | | 1.18 | extracted core | met |
 | LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 101.0 | 100.1 | 102.3 | | extracted core | met |
@@ -42,25 +42,25 @@ Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9
 | test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.087 | extracted core | met |
 | differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 76.5 | 80.9 | 78.9 | 74.4 | | schematic | met |
 | common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 62.8 | 70.1 | 65.1 | 60.3 | | schematic | met |
-| IRR on the model (model irr_db) | at least 25 dB | @@MODEL_IRR@@ | | model | @@MODEL_STATUS@@ |
-| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | @@MODEL_ERR@@ | | model, extracted core | @@MODEL_STATUS@@ |
-| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | @@MODEL_CHIRR@@ | | model, extracted core | @@MODEL_STATUS@@ |
-| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | @@MODEL_CHGAIN@@ | | model, extracted core | @@MODEL_STATUS@@ |
+| IRR on the model (model irr_db) | at least 25 dB | 34.12 | 33.98 | 33.77 | 36.22 | | model | met |
+| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.38 | 0.25 | 0.07 | 0.16 | | model, extracted core | met |
+| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | 0.26 | 0.32 | 0.54 | 0.31 | | model, extracted core | met |
+| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | 0.14 | 0.14 | 0.21 | 0.07 | | model, extracted core | met |
 | trim gain range, code +15 against -16 (trim_steps gain_range_db, the project's own row) | at least 1.0 dB | 1.16 | 1.18 | 1.11 | 1.16 | | schematic | met |
 | trim phase range, code +15 against -16 (trim_steps phase_range_deg, the project's own row) | at least 6 degrees | 9.67 | 12.7 | 12.4 | 7.06 | | schematic | met |
 | trim steps over their mean, smallest and largest, gain and phase (trim_steps, four rows of the project's own) | above 0, at most 2 | 0.89 to 1.14, 0.92 to 1.08 | 0.88 to 1.15, 0.89 to 1.10 | 0.87 to 1.16, 0.87 to 1.13 | 0.89 to 1.12, 0.96 to 1.04 | | schematic | met |
-| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | @@TRIM_U@@ | | | | not run in CI | extracted core | @@TRIM_U_STATUS@@ |
-| IRR after the two-point trim in the lower sideband, mux open (trim_lower trimmed_irr_db, the project's own row) | at least 40 dB | @@TRIM_L@@ | | | | not run in CI | extracted core | @@TRIM_L_STATUS@@ |
-| IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | @@LSB_IRR@@ | | extracted core | @@LSB_STATUS@@ |
-| conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | @@LSB_GAIN@@ | | extracted core | @@LSB_STATUS@@ |
-| supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | @@PD_I@@ | | schematic | @@PD_STATUS@@ |
-| wake-up from power-down (powerdown wakeup_us, the project's own row) | at most 5 us | @@PD_W@@ | | schematic | @@PD_STATUS@@ |
-| wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | @@PD_WH@@ | | schematic | @@PD_STATUS@@ |
+| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | 51.42 | | | | not run in CI | extracted core | met |
+| IRR after the two-point trim in the lower sideband, mux open (trim_lower trimmed_irr_db, the project's own row) | at least 40 dB | 44.48 | | | | not run in CI | extracted core | met |
+| IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | 34.27 | 34.26 | 34.24 | 36.11 | | extracted core | met |
+| conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
+| supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | 0.011 | 0.005 | 0.023 | 0.006 | | schematic | met |
+| wake-up from power-down (powerdown wakeup_us, the project's own row) | at most 5 us | 1.85 | 2.04 | 2.08 | 1.63 | | schematic | met |
+| wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | 3.85 | 5.17 | 5.44 | 2.52 | | schematic | unmet at ss_cold and ss_hot, pending |
 | VCM against a third of VDD (idle vcm_error_pct, two rows of the project's own) | within 2% | -0.77 | -1.37 | -0.94 | -0.71 | -1.22 | extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
 | sequencer routing and DRC violations (flow violations) | 0 | 0 | | | | | stock flow | met |
 | sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.66, 0.107 | | | | | stock flow | met |
-| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | @@IIP3@@ | | model | unmet, stretch, out of reach |
+| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.25 | -3.29 | -3.37 | -2.69 | | model | unmet, stretch, out of reach |
 | DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 22.2 | 21.8 | 22.5 | 22.1 | | extracted core | unmet, stretch, out of reach |
 
 signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The powerdown bench runs the schematic core, since its LO is off. The core rows are judged in their own configuration on the drawn core alone, where signoff runs DRC in KLayout and Magic, LVS and the extraction. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's. The lock marks both stretch rows out of reach after their three recorded attempts.
@@ -86,17 +86,17 @@ The figures printed beside the rows show where the gain and the image rejection 
 
 The differential loop margin is 5 degrees lower than before the sideband switches, whose capacitance sits at the amplifier inputs. The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB below the in-band gain. The amplifier's DC noise gain is one, which keeps the offset near 1 mV.
 
-@@MODEL_TEXT@@
+The model follows the transistors across the channel. At 14 and 18 MHz above twice the LO the transistor chain's IRR reads 35.02 and 34.63 dB at tt and is lowest at 28.96 dB (ff_cold, 14 MHz), where the model reads 28.92 dB.
 
 Five planted faults are run in CI, and a sixth by the tests:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm@@F_MILLER@@ (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
-| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr@@F_PH2@@ |
+| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm, 8.1 to 25.2 degrees (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
+| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.6 to 20.1 dB |
 | tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model@@F_COMB@@, through the combiner's response in the model bench |
-| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench@@F_SKIP@@ |
-| tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench@@F_SWAP@@ |
+| tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1213934 failed checks |
+| tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench, 1378 failed checks |
 | tests/faults/trim_phase_sign.patch | the tester's phase correction with the wrong sign | tests/trim.test, which applies it to a copy of meas/trim.tcl and finds every key case's codes wrong |
 
 The combiner alone passes the wanted sequence at -2.90 dB and the unwanted sequence 38.9 dB below it at 16 MHz (`signoff sim signoff/sulharmix.toml combiner --corner tt --samples 0`, schematic, on the widened resistors of doc/notes/combiner-residue.md). `signoff run` skips the core, combiner, loop_check and sideband_settling benches in signoff/sulharmix.toml because no row of that configuration uses them.
@@ -119,7 +119,7 @@ The noise bench prints each device group's share of the output noise, and `make 
 | attempt 3, a DC-decoupled 1 kohm Rin (doc/notes/noise-linearity-attempt-3.md) | 24.96 dB | -5.86 dBm | 12.67 dB | 33.84 dB | 4.30 mW |
 | adopted, attempts 1 and 3 with Rf at 8 kohm | 22.07 dB | -2.36 dBm | 6.77 dB | 33.72 dB | 4.16 mW |
 
-With the trim at its reset code, the design's noise at tt (22.2 dB, the CI run) is shared among Rin with its gain trim branches (32.1%), the amplifiers' input pairs with their loads (48.7%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.6%), the combiner (2.1%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads @@IIP3_TT@@ dBm at tt in the CI run. The two-tone run was not repeated with the trim or mode cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
+With the trim at its reset code, the design's noise at tt (22.2 dB, the CI run) is shared among Rin with its gain trim branches (32.1%), the amplifiers' input pairs with their loads (48.7%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.6%), the combiner (2.1%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads -3.25 dBm at tt in the CI run. The two-tone run was not repeated with the trim or mode cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
 
 ## I/Q trim
 
@@ -127,8 +127,8 @@ The Q path carries a gain trim (binary poly branches beside Rin) and a phase tri
 
 | run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase |
 |---|---|---|---|
-| upper sideband, without mismatch, the CI run | 33.74 dB (chain bench) | @@TRIM_U@@ dB | @@TRIM_U_CODES@@ |
-| lower sideband, without mismatch, the CI run | @@LSB_IRR_TT@@ dB (chain_lsb bench) | @@TRIM_L@@ dB | @@TRIM_L_CODES@@ |
+| upper sideband, without mismatch, the CI run | 33.74 dB (chain bench) | 51.42 dB | -4, +6 |
+| lower sideband, without mismatch, the CI run | 34.27 dB (chain_lsb bench) | 44.48 dB | -11, -5 |
 | upper and lower sideband with the untrimmed windows (`signoff sim signoff/sulharmix.toml trim` and `trim_lower --corner tt --samples 0`, commit a52c29b) | 33.75 and 34.11 dB | 65.72 and 44.48 dB | -3, +6 and -11, -5 |
 | 24 mismatch samples outside CI, single-ended readings in the upper sideband (`make trim-montecarlo`, commit 4f371ea), worst | 29.86 dB | 38.33 dB | |
 | the same, mean | 34.17 dB | 48.11 dB | |
@@ -212,22 +212,28 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 12a18a6, with an empty HOME, on an eight-core machine with nothing else running) took 160.6 CPU-minutes of user and system time (159.6 and 1.0), counting the builds, both `signoff run` configurations with their five planted faults, DRC, LVS, the extraction and the stock flow. The plan allows 170. It took 36.6 minutes of wall time, and a two-core machine would need about 80 minutes. Before the trim, the CI run of commit 6be0258 took 128.2 CPU-minutes, and a second run of the same tree 143.1, so the CPU time of one run varies by about 10%. The trim cells make every transistor run about 20% slower, and a clean-clone run of commit 95cad3f with the trim search on two mismatch samples took 172.7 CPU-minutes while other simulations shared the machine, which is why CI runs the search without mismatch (doc/notes/trim-cpu-budget.md). The time of each run below is the time from its first file to its last in the CI run of commit 12a18a6, with eight runs sharing eight cores, so it is wall time.
+Each ngspice run uses one thread. The CI run of this release (.ci/run on a clean clone of commit 9b035f9, with an empty HOME, on an eight-core machine with nothing else running) ran on a machine on which every run took about four times as long as in the CI run of commit 12a18a6 (a chain point 643 s against 158 s, a noise point 57 s against 16 s), and the noise bench alone at tt took 26 s of CPU time at the start of this release's work and 48 s an hour later on the same tree, with the machine otherwise idle. Its CPU-minutes therefore cannot be held against the plan's 170 as they stand. The sum of the run times below is about 620 CPU-minutes on that machine, which at the fourfold rate of the earlier machine is about 155 CPU-minutes, against 160.6 for the CI run of commit 12a18a6, whose trim search took 346 s with its untrimmed windows. The total of this release's run was not taken, because the run stopped at the end of its first configuration (README section Results), and it took about 85 minutes of wall time to that point. From commit 250ad23 on, the longest benches are queued first and the two configurations run side by side, so the core's checks fill cores that the model and trim runs leave idle.
 
-| bench | runs | time a run |
-|---|---|---|
-| model | 4 corners, and 4 more for the planted combiner fault | 476 s |
-| trim | 1 (tt, no mismatch) | 346 s |
-| chain | 4 corners and 12 samples | 158 s |
-| idle | 4 corners and 12 samples | 113 s |
-| flow | 1 | 102 s |
-| core | 4 corners, and 4 more for the planted fault | 55 s |
-| testmode | 12 samples | 26 s |
-| noise | 4 corners | 16 s |
-| sequencer | 1, and 2 more for the planted faults | 14 s |
-| trim_steps | 4 corners | 9 s |
-| loop | 4 corners, and 4 more for the planted fault | 1 s |
+The time of each run below is the time from its first file to its last in this release's CI run, with eight runs sharing eight cores, so it is wall time on the slower machine.
 
-A lone model run at tt took 389 s of user and system time (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, on the model's own commits before the adopted design), within the plan's 7 CPU-minutes a corner. About 175 s of it is the channel transient, about 141 s the transistor chain, about 70 s the two core runs, and a few seconds the amplifier and combiner deck, the fits and the Icarus runs. The model runs in Icarus at about 0.4 simulated microseconds per CPU second at its 10 ps step. A lone chain run at tt with the extracted core took 141 s with the trim cells against 118 s without, the two decks run side by side (doc/notes/trim-cpu-budget.md), above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays inside its budget. A lone trim search at tt took 377 s of user and system time on commit 4021b5e, whose transient was 0.1 us shorter than the present one.
+| bench | runs | time a run | in the CI run of commit 12a18a6 |
+|---|---|---|---|
+| model | 4 corners, and 4 more for the planted combiner fault | 1305 s | 476 s |
+| trim, trim_lower | 1 each (tt, no mismatch, no untrimmed windows) | 1234 s, 1236 s | 346 s (trim alone, with its untrimmed windows) |
+| chain | 4 corners and 12 samples | 643 s | 158 s |
+| chain_lsb | 4 corners | 437 s | |
+| idle | 4 corners and 12 samples | 282 s | 113 s |
+| flow | 1 | 218 s | 102 s |
+| powerdown | 4 corners | 102 s | |
+| testmode | 12 samples | 63 s | 26 s |
+| noise | 4 corners | 57 s | 16 s |
+| trim_steps | 4 corners | 40 s | 9 s |
+| sequencer | 1, and 2 more for the planted faults | 26 s | 14 s |
+| loop | 4 corners, and 4 more for the planted fault | 3 s | 1 s |
+| core configuration | DRC, LVS, extraction, 4 corners and 4 more for the planted fault | 16.5 CPU-minutes of user time, 4.2 minutes of wall time, run on its own on a clean clone of commit 495faf5 beside the end of the CI run | |
+
+The modes add the lower-sideband chain (4 runs), the second trim search, the power-down bench (4 runs) and 32 MOS devices in every transistor run (the sideband and hold switches and their inverters, and the power-down switches). Against the plain chain point, the sideband and hold switches made a chain run at tt 26% slower (798 s against 633 s, side by side, doc/notes/sideband-select.md). The trim searches dropped their untrimmed windows in CI, which only the combiner offsets and the Monte Carlo record need. A 20 ps step limit for the chain-type transients was measured and not taken, because it moved the gain by 0.043 dB against the 0.02 dB allowed (doc/notes/chain-step-limit.md). The split of the model bench, which would take the planted combiner fault off the full model bench, needs a change to the locked limits (signoff/pending, model_bench_split). The next lever is half the trim's switches, with differential shunts at the midpoint of a split Rin (doc/notes/trim-cpu-budget.md), which would take back most of the 20% that the trim cells cost every transistor run.
+
+Before this release, a lone model run at tt took 389 s of user and system time (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, on the model's own commits before the adopted design), within the plan's 7 CPU-minutes a corner. About 175 s of it is the channel transient, about 141 s the transistor chain, about 70 s the two core runs, and a few seconds the amplifier and combiner deck, the fits and the Icarus runs. The model runs in Icarus at about 0.4 simulated microseconds per CPU second at its 10 ps step. A lone chain run at tt with the extracted core took 141 s with the trim cells against 118 s without, the two decks run side by side (doc/notes/trim-cpu-budget.md), above the 2 CPU-minutes a point that the plan allows the chain, while the whole run stays inside its budget. A lone trim search at tt took 377 s of user and system time on commit 4021b5e, whose transient was 0.1 us shorter than the present one.
 
 The chain settles for 0.2 us before the wanted window and 0.1 us before the image window. A run at tt outside CI with 0.5 us before each window (the chain deck with its tone switch and windows moved, in a scratch configuration, extracted core, on the tree of commit 39d8248, before the adopted design) gave 33.838 dB and 7.7974 dB against 33.829 dB and 7.7973 dB in the CI run of that time. The chain transient runs with a 10 ps step limit. On the adopted design with the core extracted, a run at tt with a 5 ps limit (the chain deck with only its step limit changed, in a scratch copy of commit abf892b, whose circuits and chain bench are those of 6be0258) read 33.722 dB and 6.7654 dB, against 33.722 dB and 6.7681 dB with 10 ps. The idle transient runs with a 20 ps limit, which at tt on the schematic gave the same power and common mode as 10 ps and LO leakage within 0.1 dB. That idle check was not repeated on the adopted design.

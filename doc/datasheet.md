@@ -75,7 +75,14 @@ With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the 
 
 With EN low every static current of the analog cells stops. A series switch opens the IREF input and the mirror gates are held at VSS, so the chip's reference draws nothing through the IP. The amplifiers' bias lines are lifted to VDD, which turns off their tails, CMFB tails and output stages. The VCM divider is opened at its top and VCM held at VSS, and VBIAS is held at VSS, so every mixer switch stays off under the LO swing and the RF port is isolated. Each amplifier's outputs are pulled to VSS, and through Rf, the common-mode sense resistors and the 20 kohm bias resistors the amplifier inputs, input capacitors and mixer nodes follow, so the IF network sits at a level set by design and every wake-up starts from it. The register keeps its contents, and the sequencer draws only leakage once its clock stops. doc/notes/powerdown.md gives each switch with its size.
 
-POWERDOWN_TABLE
+| figure (powerdown bench, CI run, schematic) | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| supply current with EN low, every current from VDD (uA) | 0.011 | 0.005 | 0.023 | 0.006 | at most 1 |
+| wake-up from power-down (us) | 1.85 | 2.04 | 2.08 | 1.63 | at most 5 |
+| wake-up from the amplifier outputs held high (us) | 3.85 | 5.17 | 5.44 | 2.52 | at most 5 |
+| VBIAS, VCM and output common mode settled, from power-down (us) | 0.59, 0.51, 0.47 | 0.71, 0.62, 0.57 | 0.68, 0.58, 0.53 | 0.51, 0.44, 0.41 | |
+
+The wake-up from the outputs held high misses its 5 us at both slow corners and stands in signoff/pending (doc/notes/powerdown-wakeup-high.md). A system that powers the IP down between packets wakes it from the powered-down state, whose wake-up is met at every corner.
 
 The wake-up time runs from EN rising until VBIAS, VCM, both amplifiers' output common modes and the four mixer nodes lie within 5 mV of their final values, with the LO off. It counts only if the final values show the IP running, VCM within 2% of a third of VDD and each output common mode within 20 mV of VCM. The slowest path is each mixer node returning through 20 kohm against its 30 pF input capacitor. With the LO on at tt the conversion gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM 0.31 us after EN rises (doc/records/powerdown.txt, schematic cells with the core extracted).
 
@@ -85,7 +92,11 @@ The sequencer's leakage is not in any transient of the IP. The stock flow's powe
 
 SIDEBAND changes the sign of the Q path in its feedback cell, behind the input capacitors at the amplifier's virtual ground, where two pairs of nfet switches cross the two input branches. The Hartley combiner then passes the lower sideband, 2.424 GHz, and rejects 2.456 GHz. The I path's feedback cell carries the same switches held straight, so both paths see the same resistance and capacitance. Each switch is 21 ohm at ss_hot, 1.8% of Rin. The LO path is not touched, so an I/Q phase error of the LO path reads with opposite signs in the two sidebands, and the trim keeps its codes for each (below).
 
-SIDEBAND_TABLE
+| figure (chain_lsb bench, CI run, extracted core) | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| IRR at IFP/IFN, 2.424 GHz wanted against 2.456 GHz (dB) | 34.27 | 34.26 | 34.24 | 36.11 | at least 25 |
+| conversion gain (dB) | 6.48 | 7.26 | 5.66 | 7.15 | at least 0 |
+| I/Q phase error at the amplifier outputs (degrees) | +1.74 | +2.34 | +2.33 | +1.38 | |
 
 After SIDEBAND rises, the IF output's amplitude at the wanted tone is within 0.1 dB of its final value 117.5 ns after the edge, measured in windows of one IF cycle (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, extracted core, doc/notes/sideband-select.md). In test mode and in the observe state with SIDEBAND set, every Q reading at TEST changes sign.
 
@@ -137,25 +148,30 @@ The combiner's residue is the correction that nulls the image at tt beyond what 
 
 | run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase | gain trimmed |
 |---|---|---|---|---|
-| trim search without mismatch (the CI run of commit 12a18a6) | 33.78 dB | 51.75 dB | -4, +6 | 6.31 dB |
-| 24 mismatch samples, worst (`make trim-montecarlo`, commit 4f371ea) | 29.86 dB (sample 12) | 38.33 dB (sample 11) | -8 to +2, +3 to +10 | 6.19 dB |
+| upper sideband without mismatch (the CI run) | 33.74 dB (chain) | 51.42 dB | -4, +6 | 6.35 dB |
+| lower sideband without mismatch (the CI run) | 34.27 dB (chain_lsb) | 44.48 dB | -11, -5 | 6.33 dB |
+| upper sideband with the untrimmed windows (commit a52c29b) | 33.75 dB | 65.72 dB | -3, +6 | 6.37 dB |
+| lower sideband with the untrimmed windows (commit a52c29b) | 34.11 dB | 44.48 dB | -11, -5 | 6.33 dB |
+| 24 mismatch samples with single-ended readings, upper sideband, worst (`make trim-montecarlo`, commit 4f371ea) | 29.86 dB (sample 12) | 38.33 dB (sample 11) | -8 to +2, +3 to +10 | 6.19 dB |
 | the same 24 samples, mean and standard deviation | 34.17 dB, 1.98 dB | 48.11 dB, 5.44 dB | | 6.32 dB |
 
-Two of the 24 samples stay below the 40 dB of the trim row (38.33 and 39.73 dB). TEST shows one output of each amplifier, and over the samples the single-ended I/Q error of the readings differs from the differential one by 0.22 degrees and 0.050 dB in standard deviation, which limits the trim on those two (doc/notes/trim-phase-sign.md). Codes found at 27 C and applied at -40 and 85 C on the same sample moved the trimmed IRR by at most 3.3 dB (`make trim-temperature`, two samples and the run without mismatch, doc/montecarlo.md).
+The two upper-sideband searches differ by one gain code, because the constants of the combiner offset were taken from the first of them after it ran, and the trimmed IRR moves by 14 dB with that one code, which shows how steep the null is near 50 dB. In the lower sideband the codes are the same in both runs.
 
-The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer nodes with a spread of 0.15 degrees over the samples, and -1.75 degrees with a spread of 0.45 degrees at the amplifier outputs. The mean error lies in the LO path and most of its spread in the amplifiers.
+With single-ended readings, two of the 24 samples stayed below the 40 dB of the trim row (38.33 and 39.73 dB), because the single-ended I/Q error differs from the differential one by 0.22 degrees and 0.050 dB in standard deviation. The differential readings remove that difference (at tt the P outputs alone read +1.789 degrees where the differential readings read +1.770 and the differential outputs +1.748), but they have not yet been run on mismatch samples (doc/notes/trim-phase-sign.md). Codes found at 27 C and applied at -40 and 85 C on the same sample moved the trimmed IRR by at most 3.3 dB with the single-ended readings (`make trim-temperature`, doc/montecarlo.md).
+
+The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer nodes with a spread of 0.15 degrees over the samples, and -1.75 degrees with a spread of 0.45 degrees at the amplifier outputs. The mean error lies in the LO path and most of its spread in the amplifiers. Because the mean lies in the LO path, it reads +1.77 degrees in the upper sideband's image reading and -1.75 degrees in the lower's, and each sideband needs its own phase code. The gain codes differ too, by 7 codes, because the phase trim moves the gain by 0.023 dB a code.
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. @@VERDICT@@ The plots of the corners, the loop, the test mode and the model's two tones are those of the previous release, drawn by `make datasheet` on commit 6a3581f, and were not drawn again for this one. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row runs with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. In that run the configuration sulharmix met 34 of its 35 rows and failed on wakeup_outputs_high, which stands in signoff/pending, and the core's configuration, run on its own on a clean clone of commit 495faf5 with the same circuits, ended in SIGNOFF PASS. The plots of the corners, the loop, the test mode and the model's two tones are those of the previous release, drawn by `make datasheet` on commit 6a3581f, and were not drawn again for this one. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row runs with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
 | IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.74 dB | tt | extracted core | chain |
 | IRR at IFP/IFN (irr) | at least 25 dB | 33.73 dB | ss_cold | extracted core | chain |
 | IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 32.52 dB | tt, sample 6 | extracted core | chain |
-| IRR of the drawn core alone (core_irr) | at least 25 dB | @@DS_CORE_IRR@@ | extracted core | core, in the core's own configuration |
-| LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | @@DS_CORE_SWING@@ | extracted core | core, in the core's own configuration |
+| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.00 dB | ss_cold | extracted core | core, in the core's own configuration |
+| LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | 0.354 V | ss_hot | extracted core | core, in the core's own configuration |
 | conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain |
 | IF output offset (offset) | at most 40 mV | 1.18 mV | tt, sample 10 | extracted core | idle |
 | LO leakage at the RF port, below +10 dBm (lo_leakage) | at least 25 dB | 100.1 dB | ss_hot | extracted core | idle |
@@ -164,10 +180,10 @@ Every figure in this section comes from one run of .ci/run on a clean clone of c
 | test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.087 dB | tt, sample 5 | extracted core | testmode |
 | differential loop phase margin (stability_dm) | at least 45 degrees | 74.4 degrees | ff_cold | schematic | loop |
 | common-mode loop phase margin (stability_cm) | at least 45 degrees | 60.3 degrees | ff_cold | schematic | loop |
-| model IRR against the transistor chain (model_agreement) | at most 2 dB | @@DS_MODEL_ERR@@ | model against extracted core | model |
-| IRR on the model (irr_model) | at least 25 dB | @@DS_MODEL_IRR@@ | model | model |
-| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | @@DS_MODEL_CHIRR@@ | model against extracted core | model |
-| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | @@DS_MODEL_CHGAIN@@ | model against extracted core | model |
+| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.38 dB | tt | model against extracted core | model |
+| IRR on the model (irr_model) | at least 25 dB | 33.77 dB | ss_hot | model | model |
+| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.54 dB | ss_hot | model against extracted core | model |
+| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | 0.21 dB | ss_hot | model against extracted core | model |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | routing and DRC violations of the sequencer (flow_violations) | 0 | 0 | | stock flow layout | flow |
@@ -177,13 +193,13 @@ Every figure in this section comes from one run of .ci/run on a clean clone of c
 | trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 7.06 degrees | ff_cold | schematic | trim_steps |
 | smallest and largest gain step over the mean (trim_gain_monotonic, trim_gain_no_missing_code) | above 0, at most 2 | 0.87, 1.16 | ss_hot | schematic | trim_steps |
 | smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.87, 1.13 | ss_hot | schematic | trim_steps |
-| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | @@TRIM_U@@ dB | tt, no mismatch | extracted core | trim |
-| IRR after the two-point trim in the lower sideband (trimmed_irr_lower) | at least 40 dB | @@TRIM_L@@ dB | tt, no mismatch | extracted core | trim_lower |
-| IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | @@DS_LSB_IRR@@ | extracted core | chain_lsb |
-| conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | @@DS_LSB_GAIN@@ | extracted core | chain_lsb |
-| supply current with EN low (powerdown_current) | at most 1 uA | @@DS_PD_I@@ | schematic | powerdown |
-| wake-up from power-down (wakeup) | at most 5 us | @@DS_PD_W@@ | schematic | powerdown |
-| wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | @@DS_PD_WH@@ | schematic | powerdown |
+| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | 51.42 dB | tt, no mismatch | extracted core | trim |
+| IRR after the two-point trim in the lower sideband (trimmed_irr_lower) | at least 40 dB | 44.48 dB | tt, no mismatch | extracted core | trim_lower |
+| IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | 34.24 dB | ss_hot | extracted core | chain_lsb |
+| conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain_lsb |
+| supply current with EN low (powerdown_current) | at most 1 uA | 0.023 uA | ss_hot | schematic | powerdown |
+| wake-up from power-down (wakeup) | at most 5 us | 2.08 us | ss_hot | schematic | powerdown |
+| wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | 5.44 us, unmet and listed in signoff/pending | ss_hot | schematic | powerdown |
 | VCM against a third of VDD (vcm, vcm_mismatch) | within 2% | -1.37% | ss_cold | extracted core | idle |
 
 The rows gate_swing, model_channel_irr, model_channel_gain, the trim rows, the lower-sideband rows, the power-down rows and the VCM rows are the project's own, beyond the specification.
@@ -191,28 +207,28 @@ The rows gate_swing, model_channel_irr, model_channel_gain, the trim rows, the l
 | figure | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|
 | IRR at IFP/IFN (dB) | 33.74 | 33.73 | 33.84 | 36.39 | extracted core |
-| IRR in the lower sideband (dB) | @@LSB_IRR_ROW@@ | extracted core |
-| IRR of the core alone (dB) | @@CORE_IRR_ROW@@ | extracted core |
-| IRR on the model (dB) | @@MODEL_IRR_ROW@@ | model |
-| model against the chain (dB) | @@MODEL_ERR_ROW@@ | model |
+| IRR in the lower sideband (dB) | 34.27 | 34.26 | 34.24 | 36.11 | extracted core |
+| IRR of the core alone (dB) | 36.34 | 34.00 | 34.05 | 38.76 | extracted core |
+| IRR on the model (dB) | 34.12 | 33.98 | 33.77 | 36.22 | model |
+| model against the chain (dB) | 0.38 | 0.25 | 0.07 | 0.16 | model |
 | conversion gain (dB) | 6.48 | 7.26 | 5.66 | 7.15 | extracted core |
-| conversion gain in the lower sideband (dB) | @@LSB_GAIN_ROW@@ | extracted core |
+| conversion gain in the lower sideband (dB) | 6.48 | 7.26 | 5.66 | 7.15 | extracted core |
 | LO leakage (dB) | 101.6 | 101.0 | 100.1 | 102.3 | extracted core |
 | startup (mV) | 4.66 | 5.64 | 3.76 | 4.46 | extracted core |
 | VCM against a third of VDD (%) | -0.77 | -1.37 | -0.94 | -0.71 | extracted core |
 | supply power (mW) | 4.15 | 3.77 | 3.86 | 4.46 | extracted core |
 | differential loop margin (degrees) | 76.5 | 80.9 | 78.9 | 74.4 | schematic |
 | common-mode loop margin (degrees) | 62.8 | 70.1 | 65.1 | 60.3 | schematic |
-| supply current with EN low (uA) | @@PD_I_ROW@@ | schematic |
-| wake-up from power-down, from outputs high (us) | @@PD_W_ROW@@ | schematic |
-| in-band IIP3 on the model (dBm) | @@IIP3_ROW@@ | model |
+| supply current with EN low (uA) | 0.011 | 0.005 | 0.023 | 0.006 | schematic |
+| wake-up from power-down, from outputs high (us) | 1.85, 3.85 | 2.04, 5.17 | 2.08, 5.44 | 1.63, 2.52 | schematic |
+| in-band IIP3 on the model (dBm) | -3.25 | -3.29 | -3.37 | -2.69 | model |
 | DSB noise figure, estimate (dB) | 22.2 | 21.8 | 22.5 | 22.1 | extracted core |
 
 ![IRR and gain at the corners and crossings](corners.png)
 
 The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.80 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.20 dB, and the combiner passes the wanted sequence at -2.92 dB. The I/Q error at the amplifier outputs is 0.024 dB and -1.74 degrees (IRR expression 36.32 dB), and the combiner rejects the unwanted sequence by 38.9 dB at 16 MHz.
 
-The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.04 and 34.58 dB at tt, 32.51 and 32.81 dB at ss_cold, 32.95 and 31.18 dB at ss_hot, and 29.38 and 37.98 dB at ff_cold (the model bench's channel run, extracted core).
+The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.02 and 34.63 dB at tt, 32.57 and 32.58 dB at ss_cold, 33.12 and 30.67 dB at ss_hot, and 28.96 and 38.19 dB at ff_cold (the model bench's channel run, extracted core).
 
 Each amplifier's differential loop crosses unity at 36.1 MHz at tt with 76.5 degrees of margin, with the half-scale trim capacitor across each Rf and the sideband switches at its inputs. Its tail source keeps at least 383 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
 
@@ -238,12 +254,12 @@ The plot shows TEST through the eight states of one mismatch sample at tt (`sign
 
 | row | limit | figure | where | view |
 |---|---|---|---|---|
-| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | @@IIP3_RANGE@@ | model |
+| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | -3.37 to -2.69 dBm | ss_hot to ff_cold | model |
 | DSB noise figure, an estimate from .noise at static LO states (noise_figure) | at most 15 dB | 21.8 to 22.5 dB | ss_cold to ss_hot | extracted core |
 
 Both stretch rows are unmet, marked out of reach by the lock after their three recorded attempts, and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 32.1% of the output noise in Rin, 48.7% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.6% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-@@DS_FAULTS@@
+Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails the common-mode margin (8.1 to 25.2 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.6 to 20.1 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR@@F_COMB@@ through the combiner's own bench. A state counter that skips state 3 gives 1213934 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1378. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
 
 ## Real-number model
 
@@ -253,7 +269,7 @@ The model tracks the LO phase from the rising zero crossings of LOP - LON. With 
 
 The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code and trim_phase_gain_db per phase code in gain, and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
-Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
+Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt of the previous release; this release's run at tt reads core gains of 0.4071 and 0.4083 and a Q phase of 88.26 degrees. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
 
 | parameter | block bench | tt |
 |---|---|---|
@@ -269,18 +285,19 @@ Each parameter is named after the block bench that gives it. The model bench (be
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| IRR on the model at 14, 16 and 18 MHz (dB) | 35.21, 34.10, 34.86 | 32.71, 33.96, 32.52 | 33.21, 33.97, 30.67 | 29.35, 36.71, 37.74 |
-| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.04, 33.72, 34.58 | 32.51, 33.68, 32.81 | 32.95, 33.92, 31.18 | 29.38, 36.86, 37.98 |
-| gain on the model at 14, 16 and 18 MHz (dB) | 6.54, 6.43, 6.15 | 7.37, 7.21, 6.90 | 5.85, 5.58, 5.17 | 7.03, 7.10, 7.00 |
-| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.45, 6.45, 6.29 | 7.29, 7.24, 7.04 | 5.68, 5.61, 5.38 | 7.01, 7.12, 7.07 |
-| model IM3 at -20 dBm a tone (dBc) | -33.5 | -33.5 | -33.3 | -34.7 |
-| model IIP3 (dBm) | -3.24 | -3.27 | -3.34 | -2.66 |
-| mixer output at 1 dB compression, I (V) | 0.0684 | 0.0724 | 0.0688 | 0.0702 |
-| amplifier output at 1 dB compression, I (V) | 0.726 | 0.729 | 0.766 | 0.682 |
+| IRR on the model at 14, 16 and 18 MHz (dB) | 35.19, 34.12, 34.89 | 32.77, 33.98, 32.26 | 33.36, 33.77, 30.13 | 28.92, 36.22, 37.88 |
+| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.02, 33.74, 34.63 | 32.57, 33.73, 32.58 | 33.12, 33.84, 30.67 | 28.96, 36.39, 38.19 |
+| gain on the model at 14, 16 and 18 MHz (dB) | 6.56, 6.47, 6.21 | 7.36, 7.23, 6.95 | 5.87, 5.64, 5.25 | 7.05, 7.14, 7.05 |
+| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.45, 6.48, 6.36 | 7.28, 7.26, 7.09 | 5.70, 5.66, 5.46 | 7.03, 7.15, 7.12 |
+| model IM3 at -20 dBm a tone (dBc) | -33.5 | -33.4 | -33.3 | -34.6 |
+| model IIP3 (dBm) | -3.25 | -3.29 | -3.37 | -2.69 |
+| mixer output at 1 dB compression, I (V) | 0.0686 | 0.0726 | 0.0690 | 0.0703 |
+| amplifier output at 1 dB compression, I (V) | 0.721 | 0.721 | 0.757 | 0.679 |
+| trim steps, gain per gain code (dB) and phase per phase code (degrees) | 0.0373, -0.312 | 0.0382, -0.411 | 0.0357, -0.400 | 0.0374, -0.228 |
 
-These figures are from the model bench in the CI run. A lone run at tt took 389 s of user and system time before the trim cells (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, the model's own commits), within the plan's 7 CPU-minutes a corner, and the trim cells add about 20% to every transistor run (doc/notes/trim-cpu-budget.md).
+These figures are from the model bench in the CI run. A lone run at tt took 389 s of user and system time before the trim cells (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, the model's own commits), within the plan's 7 CPU-minutes a corner. A run at tt on this release's cells took 1723 s while other simulations shared a slower machine (doc/notes/model-trim-steps.md), so the model bench's budget is not shown on this release.
 
-Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone` on the cells of commit 18900e8, extracted core), so the model's IIP3 of -3.22 dBm was 0.9 dB below the transistors' -2.36 dBm. The CI run reads -33.5 dBc and -3.24 dBm on the model with the trim cells, and the two-tone run of the transistors was not repeated. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
+Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone` on the cells of commit 18900e8, extracted core), so the model's IIP3 of -3.22 dBm was 0.9 dB below the transistors' -2.36 dBm. The CI run reads -33.5 dBc and -3.25 dBm on the model with the trim and mode cells, and the two-tone run of the transistors was not repeated. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
 
 ![two-tone output of the model](twotone.png)
 
