@@ -94,7 +94,7 @@ Five planted faults are run in CI, and a sixth by the tests:
 |---|---|---|
 | tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm, 8.1 to 25.2 degrees (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
 | tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.6 to 20.1 dB |
-| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model@@F_COMB@@, through the combiner's response in the model bench |
+| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model, 21.1 to 25.4 dB (below 25 dB at three of the four corners), through the combiner's response in the model bench |
 | tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1213934 failed checks |
 | tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench, 1378 failed checks |
 | tests/faults/trim_phase_sign.patch | the tester's phase correction with the wrong sign | tests/trim.test, which applies it to a copy of meas/trim.tcl and finds every key case's codes wrong |
@@ -212,7 +212,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run of this release (.ci/run on a clean clone of commit 9b035f9, with an empty HOME, on an eight-core machine with nothing else running) ran on a machine on which every run took about four times as long as in the CI run of commit 12a18a6 (a chain point 643 s against 158 s, a noise point 57 s against 16 s), and the noise bench alone at tt took 26 s of CPU time at the start of this release's work and 48 s an hour later on the same tree, with the machine otherwise idle. Its CPU-minutes therefore cannot be held against the plan's 170 as they stand. The sum of the run times below is about 620 CPU-minutes on that machine, which at the fourfold rate of the earlier machine is about 155 CPU-minutes, against 160.6 for the CI run of commit 12a18a6, whose trim search took 346 s with its untrimmed windows. The total of this release's run was not taken, because the run stopped at the end of its first configuration (README section Results), and it took about 85 minutes of wall time to that point. From commit 250ad23 on, the longest benches are queued first and the two configurations run side by side, so the core's checks fill cores that the model and trim runs leave idle.
+Each ngspice run uses one thread. The CI run of this release (.ci/run on a clean clone of commit 9b035f9, with an empty HOME, on an eight-core machine with nothing else running) ran on a machine on which every run took about four times as long as in the CI run of commit 12a18a6 (a chain point 643 s against 158 s, a noise point 57 s against 16 s), and the noise bench alone at tt took 26 s of CPU time at the start of this release's work and 48 s an hour later on the same tree, with the machine otherwise idle. Its CPU-minutes therefore cannot be held against the plan's 170 as they stand. The run took 96.3 minutes of wall time and 515.3 CPU-minutes of user and system time (513.0 and 2.2) to the end of its first configuration, the planted faults included, where it stopped. The core's configuration, run on its own, took 16.5 CPU-minutes more. The runs below took 2.1 to 4.1 times as long as in the CI run of commit 12a18a6, so at the earlier machine's rate the whole would lie between about 130 and 250 CPU-minutes, and whether it holds 170 is not shown. From commit 250ad23 on, the longest benches are queued first and the two configurations run side by side, so the core's checks fill cores that the model and trim runs leave idle.
 
 The time of each run below is the time from its first file to its last in this release's CI run, with eight runs sharing eight cores, so it is wall time on the slower machine.
 

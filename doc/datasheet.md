@@ -259,7 +259,7 @@ The plot shows TEST through the eight states of one mismatch sample at tt (`sign
 
 Both stretch rows are unmet, marked out of reach by the lock after their three recorded attempts, and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 32.1% of the output noise in Rin, 48.7% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.6% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails the common-mode margin (8.1 to 25.2 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.6 to 20.1 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR@@F_COMB@@ through the combiner's own bench. A state counter that skips state 3 gives 1213934 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1378. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
+Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails the common-mode margin (8.1 to 25.2 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.6 to 20.1 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.1 to 25.4 dB, below 25 dB at three of the four corners, through the combiner's own bench. A state counter that skips state 3 gives 1213934 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1378. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
 
 ## Real-number model
 
