@@ -177,10 +177,14 @@ foreach open 0 1
   end
 end
 
+setplot $loop_driven
+let t_dm_open_db = {$loop_open}.t_dm_db
+let t_dm_open_deg = {$loop_open}.t_dm_deg
+let t_cm_open_db = {$loop_open}.t_cm_db
+let t_cm_open_deg = {$loop_open}.t_cm_deg
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {$loop_driven}.t_dm_db {$loop_driven}.t_dm_deg {$loop_driven}.t_cm_db {$loop_driven}.t_cm_deg
-+ {$loop_open}.t_dm_db {$loop_open}.t_dm_deg {$loop_open}.t_cm_db {$loop_open}.t_cm_deg
+wrdata loop.txt t_dm_db t_dm_deg t_cm_db t_cm_deg t_dm_open_db t_dm_open_deg t_cm_open_db t_cm_open_deg
 
 * the lower margin of the two states is the loop's
 let dm_margin_deg = $dm_margin_driven

@@ -104,12 +104,12 @@ C {lab_pin.sym} 880 400 0 0 {name=l58 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 920 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {balances the sense pair drains} 860 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RZP W=2 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RZP W=2 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l61 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 0 630 0 0 {name=l62 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} -20 600 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {360 ohm nulling resistor} -40 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=RZN W=2 L=1 model=res_high_po spiceprefix=X mult=1}
+T {2.4 kohm puts the Miller zero near 80 MHz, which holds the phase margin when no mixer switch conducts} -40 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=RZN W=2 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 570 0 0 {name=l64 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 300 630 0 0 {name=l65 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 280 600 0 0 {name=l66 sig_type=std_logic lab=VSS}

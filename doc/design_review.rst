@@ -167,3 +167,7 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
      - minor
      - the tester takes the sign from the register, meas/trim.tcl turns it back, and the settling after a change of SIDEBAND is measured
      - tests/trim.test and the settling run recorded in doc/notes/sideband-select.md
+   * - Differential loop margin of 35 to 47 degrees with no mixer switch conducting
+     - serious
+     - Miller nulling resistor raised to 2.4 kohm, zero near 80 MHz
+     - loop bench with its source open and driven, the lower margin judged (doc/notes/ifamp-open-source-margin.md)

@@ -289,28 +289,37 @@ def view_of(folder, cell):
 
 def plot_loop(arguments):
     folder = Path(arguments.run) / "spec" / "loop" / "tt"
-    data = read_columns(folder / "loop.txt", ["frequency", "t_dm_db", "t_dm_deg", "t_cm_db", "t_cm_deg"])
+    data = read_columns(folder / "loop.txt", ["frequency", "t_dm_db", "t_dm_deg", "t_cm_db", "t_cm_deg",
+                                              "t_dm_open_db", "t_dm_open_deg"])
     printed = printed_figures(read_text(folder / "run.log"), folder / "run.log")
-    for name in ("dm_unity_mhz", "dm_margin_deg"):
+    names = ("dm_unity_mhz", "dm_margin_driven_deg", "dm_unity_open_mhz", "dm_margin_open_deg")
+    for name in names:
         if name not in printed:
             raise PlotError(f"{folder}/run.log: no {name}")
-    unity = printed["dm_unity_mhz"] * 1e6
-    margin = printed["dm_margin_deg"]
     frequency = data[:, 0]
+    states = (
+        ("mixer source driven", data[:, 1], data[:, 2], printed["dm_unity_mhz"], printed["dm_margin_driven_deg"],
+         "tab:blue", (12, 18)),
+        ("no mixer switch conducting", data[:, 5], data[:, 6], printed["dm_unity_open_mhz"],
+         printed["dm_margin_open_deg"], "tab:orange", (12, -30)),
+    )
 
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, 5.0))
-    magnitude.semilogx(frequency, data[:, 1], color="tab:blue")
     magnitude.axhline(0, color="grey", linewidth=0.6)
-    magnitude.set_ylabel("|T| (dB)")
-    magnitude.annotate(f"unity gain at {unity / 1e6:.1f} MHz", (unity, 0), xytext=(12, 18),
+    phase.axhline(-180, color="grey", linewidth=0.6)
+    for label, gain, angle, unity_mhz, margin, color, offset in states:
+        unity = unity_mhz * 1e6
+        magnitude.semilogx(frequency, gain, color=color, label=label)
+        magnitude.annotate(f"unity gain at {unity_mhz:.1f} MHz", (unity, 0), xytext=offset,
+                           textcoords="offset points", fontsize=8,
+                           arrowprops={"arrowstyle": "->", "linewidth": 0.6})
+        phase.semilogx(frequency, angle, color=color)
+        phase.axvline(unity, color=color, linestyle=":", linewidth=0.8)
+        phase.annotate(f"phase margin {margin:.1f} degrees", (unity, margin - 180), xytext=offset,
                        textcoords="offset points", fontsize=8,
                        arrowprops={"arrowstyle": "->", "linewidth": 0.6})
-    phase.semilogx(frequency, data[:, 2], color="tab:blue")
-    phase.axhline(-180, color="grey", linewidth=0.6)
-    phase.axvline(unity, color="grey", linestyle=":", linewidth=0.8)
-    phase.annotate(f"phase margin {margin:.1f} degrees", (unity, margin - 180), xytext=(12, 12),
-                   textcoords="offset points", fontsize=8,
-                   arrowprops={"arrowstyle": "->", "linewidth": 0.6})
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.legend(fontsize=8, loc="lower left")
     phase.set_ylabel("phase of T (degrees)")
     phase.set_xlabel("frequency (Hz)")
     phase.set_yticks(range(-270, 1, 45))
