@@ -54,7 +54,7 @@ Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9
 | IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | 34.27 | 34.26 | 34.24 | 36.11 | | extracted core | met |
 | conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
 | supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | 0.011 | 0.005 | 0.023 | 0.006 | | schematic | met |
-| wake-up from power-down (powerdown wakeup_us, the project's own row) | at most 5 us | 1.85 | 2.04 | 2.08 | 1.63 | | schematic | met |
+| wake-up from a 5 us power-down (powerdown wakeup_us, the project's own row) | at most 5 us | 1.85 | 2.04 | 2.08 | 1.63 | | schematic | met |
 | wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | 3.85 | 5.17 | 5.44 | 2.52 | | schematic | unmet at ss_cold and ss_hot, pending |
 | VCM against a third of VDD (idle vcm_error_pct, two rows of the project's own) | within 2% | -0.77 | -1.37 | -0.94 | -0.71 | -1.22 | extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
@@ -188,7 +188,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 | sequencer | mk/seq.mk, tests/seq | the model and the sequencer in Icarus: the register loaded through SDI, the eight states with a 1 MHz tone, each state's gates, mux path and TEST amplitude checked, the restart, reload and TEST_EN cases, the reset value, readback with SDO fed back to SDI, trim-only reloads, and the observe state, in which TEST must show the model's own IFIP or IFQP with the LO running and each trim code must move the model's Q path by its steps. The reset test counts unknown outputs of the sequencer and the model. |
 | trim, trim_lower | benches/trim.tcl, benches/trim_search.sp, meas/trim.tcl, meas/trim_search.tcl | the tester's trim in the upper or the lower sideband, in one ngspice process driven through a pipe: the eight observe readings at TEST (IFIP, IFIN, IFQP, IFQN) on the sideband's image tone at the reset codes and stepped, the codes from meas/trim.tcl, and the trimmed chain with the mux open, in one transient that stops for each change; with TRIM_UNTRIMMED set the chain also runs untrimmed, for the combiner's residue (doc/notes/trim-cpu-budget.md, doc/notes/trim-phase-sign.md) |
 | chain_lsb | benches/chain_lsb.sp, meas/chain_post.tcl -sideband lower | the chain bench with SIDEBAND high, the wanted tone at 2.424 GHz and the image at 2.456 GHz |
-| powerdown | benches/powerdown.sp, meas/powerdown_post.tcl | EN low with the amplifier outputs held high by initial conditions, EN rising at 0 (wakeup_high_us), EN falling at 10 us, the supply current over 13 to 15 us (pd_current_ua), and EN rising at 15 us (wakeup_us), LO off (doc/notes/powerdown.md) |
+| powerdown | benches/powerdown.sp, meas/powerdown_post.tcl | EN low with the amplifier outputs held high by initial conditions, EN rising at 0 (wakeup_high_us), EN falling at 10 us, the supply current over 13 to 15 us (pd_current_ua), and EN rising at 15 us (wakeup_us), LO off (doc/notes/powerdown.md). The wake-up figures are measured with EN rising 5 us after it fell, while the RF port's coupling capacitors (20 pF a side in the benches) still hold their running level. After a longer power-down the mixer nodes must recharge them through the switches, and the wake-up takes longer. |
 | sideband_settling | benches/sideband_settling.sp, meas/settling.tcl | SIDEBAND rising mid-transient with the 2.424 GHz tone, the IF amplitude in one-cycle windows; no row, run outside CI (doc/notes/sideband-select.md) |
 | model | benches/model.tcl with model_blocks.sp, channel.sp, model_tb.sv and meas/model.tcl | the core bench at -30 and -15 dBm, the amplifiers' .ac response over 1 to 40 MHz and level sweep, the combiner's four single-input responses, the chain with tones at 14 and 18 MHz from twice the LO and then their images with the test-mode switch gain, the trim steps from a four-code .ac of the trim_steps circuit (benches/model_trim.sp), the model in Icarus (IRR, two tones of -20 dBm at 15 and 17 MHz above twice the LO, and the channel tones), and the transistor chain at the same corner (doc/notes/model-channel.md) |
 | flow | flow/flow.tcl, config.mk, constraint.sdc | rtl/sulharmix_seq.sv through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, repaired at the slow and fast corners, then the flow's KLayout DRC |

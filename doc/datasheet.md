@@ -73,18 +73,18 @@ With TEST_EN and OBSERVE set, every return stays at VBIAS, so the LO drives the 
 
 ## Power-down
 
-With EN low every static current of the analog cells stops. A series switch opens the IREF input and the mirror gates are held at VSS, so the chip's reference draws nothing through the IP. The amplifiers' bias lines are lifted to VDD, which turns off their tails, CMFB tails and output stages. The VCM divider is opened at its top and VCM held at VSS, and VBIAS is held at VSS, so every mixer switch stays off under the LO swing and the RF port is isolated. Each amplifier's outputs are pulled to VSS, and through Rf, the common-mode sense resistors and the 20 kohm bias resistors the amplifier inputs, input capacitors and mixer nodes follow, so the IF network sits at a level set by design and every wake-up starts from it. The register keeps its contents, and the sequencer draws only leakage once its clock stops. doc/notes/powerdown.md gives each switch with its size.
+With EN low every static current of the analog cells stops. A series switch opens the IREF input and the mirror gates are held at VSS, so the chip's reference draws nothing through the IP. The amplifiers' bias lines are lifted to VDD, which turns off their tails, CMFB tails and output stages. The VCM divider is opened at its top and VCM held at VSS, and VBIAS is held at VSS, so every mixer switch stays off under the LO swing and the RF port is isolated. Each amplifier's outputs are pulled to VSS, and through Rf, the common-mode sense resistors and the 20 kohm bias resistors the amplifier inputs, input capacitors and mixer nodes follow, so the IF network sits at a level set by design. The RF port's coupling capacitors are not held by it. They keep their running level for microseconds and discharge over a long power-down. The register keeps its contents, and the sequencer draws only leakage once its clock stops. doc/notes/powerdown.md gives each switch with its size.
 
 | figure (powerdown bench, CI run, schematic) | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | supply current with EN low, every current from VDD (uA) | 0.011 | 0.005 | 0.023 | 0.006 | at most 1 |
-| wake-up from power-down (us) | 1.85 | 2.04 | 2.08 | 1.63 | at most 5 |
+| wake-up from a 5 us power-down (us) | 1.85 | 2.04 | 2.08 | 1.63 | at most 5 |
 | wake-up from the amplifier outputs held high (us) | 3.85 | 5.17 | 5.44 | 2.52 | at most 5 |
-| VBIAS, VCM and output common mode settled, from power-down (us) | 0.59, 0.51, 0.47 | 0.71, 0.62, 0.57 | 0.68, 0.58, 0.53 | 0.51, 0.44, 0.41 | |
+| VBIAS, VCM and output common mode settled, from a 5 us power-down (us) | 0.59, 0.51, 0.47 | 0.71, 0.62, 0.57 | 0.68, 0.58, 0.53 | 0.51, 0.44, 0.41 | |
 
-The wake-up from the outputs held high misses its 5 us at both slow corners and stands in signoff/pending (doc/notes/powerdown-wakeup-high.md). A system that powers the IP down between packets wakes it from the powered-down state, whose wake-up is met at every corner.
+The wake-up from the outputs held high misses its 5 us at both slow corners and stands in signoff/pending (doc/notes/powerdown-wakeup-high.md). The figures above do not cover a wake-up after a long power-down, such as between packets.
 
-The wake-up time runs from EN rising until VBIAS, VCM, both amplifiers' output common modes and the four mixer nodes lie within 5 mV of their final values, with the LO off. It counts only if the final values show the IP running, VCM within 2% of a third of VDD and each output common mode within 20 mV of VCM. The slowest path is each mixer node returning through 20 kohm against its 30 pF input capacitor. With the LO on at tt the conversion gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM 0.31 us after EN rises (doc/records/powerdown.txt, schematic cells with the core extracted).
+The wake-up time runs from EN rising until VBIAS, VCM, both amplifiers' output common modes and the four mixer nodes lie within 5 mV of their final values, with the LO off. It counts only if the final values show the IP running, VCM within 2% of a third of VDD and each output common mode within 20 mV of VCM. The wake-up figures are measured with EN rising 5 us after it fell, while the RF port's coupling capacitors (20 pF a side in the benches) still hold their running level. After a longer power-down the mixer nodes must recharge them through the switches, and the wake-up takes longer. The slowest path is each mixer node returning through 20 kohm against its 30 pF input capacitor and, after a long power-down, against those coupling capacitors. With the LO on at tt the conversion gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM 0.31 us after EN rises (doc/records/powerdown.txt, schematic cells with the core extracted).
 
 The sequencer's leakage is not in any transient of the IP. The stock flow's power report gives 2.41 uW at its slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V), which is 1.5 uA, and 0.17 uW at its fast corner (ff, -40 C, 1.95 V), on the 20-bit register (`signoff sim signoff/sulharmix.toml flow`, doc/notes/seq-leakage.md). A powered-down IP with its sequencer therefore draws up to about 1.6 uA from VDD in the hot slow case. At the crossing ff, 85 C, 1.7 V the analog cells alone draw 0.62 uA, most of it leakage of the test mux drivers and the return selectors, which are not switched (doc/records/powerdown.txt).
 
@@ -198,7 +198,7 @@ Every figure in this section comes from one run of .ci/run on a clean clone of c
 | IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | 34.24 dB | ss_hot | extracted core | chain_lsb |
 | conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain_lsb |
 | supply current with EN low (powerdown_current) | at most 1 uA | 0.023 uA | ss_hot | schematic | powerdown |
-| wake-up from power-down (wakeup) | at most 5 us | 2.08 us | ss_hot | schematic | powerdown |
+| wake-up from a 5 us power-down (wakeup) | at most 5 us | 2.08 us | ss_hot | schematic | powerdown |
 | wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | 5.44 us, unmet and listed in signoff/pending | ss_hot | schematic | powerdown |
 | VCM against a third of VDD (vcm, vcm_mismatch) | within 2% | -1.37% | ss_cold | extracted core | idle |
 
@@ -220,7 +220,7 @@ The rows gate_swing, model_channel_irr, model_channel_gain, the trim rows, the l
 | differential loop margin (degrees) | 76.5 | 80.9 | 78.9 | 74.4 | schematic |
 | common-mode loop margin (degrees) | 62.8 | 70.1 | 65.1 | 60.3 | schematic |
 | supply current with EN low (uA) | 0.011 | 0.005 | 0.023 | 0.006 | schematic |
-| wake-up from power-down, from outputs high (us) | 1.85, 3.85 | 2.04, 5.17 | 2.08, 5.44 | 1.63, 2.52 | schematic |
+| wake-up from a 5 us power-down, from outputs high (us) | 1.85, 3.85 | 2.04, 5.17 | 2.08, 5.44 | 1.63, 2.52 | schematic |
 | in-band IIP3 on the model (dBm) | -3.25 | -3.29 | -3.37 | -2.69 | model |
 | DSB noise figure, estimate (dB) | 22.2 | 21.8 | 22.5 | 22.1 | extracted core |
 

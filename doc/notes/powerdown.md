@@ -1,6 +1,6 @@
 # Power-down
 
-The pin EN runs the IP when high. The bias cell takes EN and makes PD, its inverse, with a small inverter (MINVP, MINVN), and PD drives the pull-downs in the bias cell and at the amplifier outputs. With EN low every static current stops: the reference input is opened, every mirror is off, the VCM divider is open and the amplifier outputs with everything behind them sit at VSS, so wake-up always starts from the same state. The sequencer is not switched; its clock stops and its leakage comes from the flow's power report.
+The pin EN runs the IP when high. The bias cell takes EN and makes PD, its inverse, with a small inverter (MINVP, MINVN), and PD drives the pull-downs in the bias cell and at the amplifier outputs. With EN low every static current stops: the reference input is opened, every mirror is off, the VCM divider is open and the amplifier outputs with everything behind them sit at VSS. The RF port's coupling capacitors are not held, so they keep their running level for microseconds and discharge over a long power-down. The sequencer is not switched; its clock stops and its leakage comes from the flow's power report.
 
 ## Switches
 
