@@ -5,7 +5,7 @@ DATASHEET_PLOT := $(DATASHEET_PYTHON) doc/plot.py
 DATASHEET_OUT := build/datasheet
 DATASHEET_SIGNOFF := build/signoff/sulharmix
 DATASHEET_ROOT := .
-CROSSINGS_COMMIT := 18900e8
+CROSSINGS_COMMIT := 78a9986
 MONTECARLO_RECORD := doc/records/montecarlo.txt
 
 LOOP_RUN := $(DATASHEET_OUT)/loop

@@ -148,7 +148,7 @@ The capacitances are printed by `tclsh meas/netcap.tcl` from the core's extracte
 
 ![core layout](doc/sulharmix_core.png)
 
-The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, from a run on the schematic of the adopted design at commit 18900e8, before the trim cells, where every block met every row. The lowest common-mode loop margin falls at ff_hot_low (49.1 degrees). The crossings were not run again with the trim cells. A 200-sample mismatch run of the chain at tt (doc/montecarlo.md) was made on the schematic at commit 5945f2c, before the quieter amplifiers and the DC-decoupled Rin, and its per-sample figures are in doc/records/montecarlo.txt. For the present design the trim's Monte Carlo record takes its place (doc/records/trim_montecarlo.txt), with the untrimmed IRR of each sample beside the trimmed.
+The crossings of the specification's ranges (ss at -40 C and 1.7 V with low passives, ff at 85 C and 1.7 V with either) are recorded in doc/crossings.md, from a run on the schematic at commit 78a9986, where every block met every row. The lowest differential loop margin falls at ff_hot_low (53.0 degrees with no mixer switch conducting) and the lowest gain at ff_hot_high (4.72 dB). A 200-sample mismatch run of the chain at tt (doc/montecarlo.md) was made on the schematic at commit 5945f2c, before the quieter amplifiers and the DC-decoupled Rin, and its per-sample figures are in doc/records/montecarlo.txt. For the present design the trim's Monte Carlo record takes its place (doc/records/trim_montecarlo.txt), with the untrimmed IRR of each sample beside the trimmed.
 
 ## Set-up and use
 

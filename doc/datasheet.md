@@ -242,7 +242,7 @@ A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, 
 
 ### Corners beyond the locked ones
 
-The supply and temperature ranges also allow ss at -40 C and 1.7 V with low resistors and capacitors, and ff at 85 C and 1.7 V with either. Each block's shortest bench was run there on the schematic (`make crossings`, commit 18900e8) and met every row. The lowest figures were a common-mode loop margin of 49.1 degrees and a gain of 5.48 dB, both at ff_hot_low, and a tail margin of 378 mV at ss_cold_low. doc/crossings.md holds the table.
+The supply and temperature ranges also allow ss at -40 C and 1.7 V with low resistors and capacitors, and ff at 85 C and 1.7 V with either. Each block's shortest bench was run there on the schematic (`make crossings`, commit 78a9986) and met every row. The lowest figures were a differential loop margin of 53.0 degrees with no mixer switch conducting at ff_hot_low, a gain of 4.72 dB at ff_hot_high, and a tail margin of 379 mV at ss_cold_low. doc/crossings.md holds the table.
 
 ### Test mode
 
