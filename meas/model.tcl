@@ -169,7 +169,7 @@ proc model::write_parameters {path parameters} {
     set names [list core_i_gain core_q_gain core_q_phase_deg core_i_op1db_v core_q_op1db_v \
         core_offset_v core_output_cm_v core_vbias_v]
     foreach amplifier {i q} {
-        foreach name {dc_gain zero1_hz zero2_hz pole_hz pair_hz pair_q op1db_v} {
+        foreach name {dc_gain zero1_hz zero2_hz pole1_hz pole2_hz pair_hz pair_q op1db_v} {
             lappend names ifamp_${amplifier}_$name
         }
     }
@@ -378,21 +378,104 @@ proc model::check_fit {block worstDb worstDeg} {
     }
 }
 
-# gain (1 + j f / zero1) (1 + j f / zero2) / ((1 + j f / pole) (1 - (f / pair)^2 + j f / (q pair)))
+# gain (1 + j f / zero1) (1 + j f / zero2) / ((1 + j f / pole1) (1 + j f / pole2) (1 - (f / pair)^2 + j f / (q pair)))
 proc model::amplifier_response {parameters frequency} {
     dict with parameters {}
     set f $frequency
     set numRe [expr {1.0 - $f * $f / ($zero1_hz * $zero2_hz)}]
     set numIm [expr {$f / $zero1_hz + $f / $zero2_hz}]
-    set denRe [expr {1.0 - ($f / $pair_hz) ** 2 - $f * $f / ($pole_hz * $pair_q * $pair_hz)}]
-    set denIm [expr {$f / ($pair_q * $pair_hz) + ($f / $pole_hz) * (1.0 - ($f / $pair_hz) ** 2)}]
+    set realRe [expr {1.0 - $f * $f / ($pole1_hz * $pole2_hz)}]
+    set realIm [expr {$f / $pole1_hz + $f / $pole2_hz}]
+    set pairRe [expr {1.0 - ($f / $pair_hz) ** 2}]
+    set pairIm [expr {$f / ($pair_q * $pair_hz)}]
+    set denRe [expr {$realRe * $pairRe - $realIm * $pairIm}]
+    set denIm [expr {$realRe * $pairIm + $realIm * $pairRe}]
     set size [expr {$denRe * $denRe + $denIm * $denIm}]
     return [list [expr {$dc_gain * ($numRe * $denRe + $numIm * $denIm) / $size}] \
         [expr {$dc_gain * ($numIm * $denRe - $numRe * $denIm) / $size}]]
 }
 
-# Two zeros over three poles, fitted by Sanathanan-Koerner iteration in s normalised to 16 MHz:
-# (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2 + a3 s^3), each pass weighted by the last denominator.
+# x^4 + a x^3 + b x^2 + c x + d as two real quadratics {u v} of x^2 + u x + v, by Ferrari's method:
+# in y = x + a/4 the quartic y^4 + p y^2 + q y + r is (y^2 + m)^2 - (alpha y - q / (2 alpha))^2, where m
+# is the root of the resolvent cubic above p/2 and alpha^2 = 2m - p
+proc model::quadratic_factors {a b c d} {
+    set p [expr {$b - 3.0 * $a * $a / 8.0}]
+    set q [expr {$c - $a * $b / 2.0 + $a ** 3 / 8.0}]
+    set r [expr {$d - $a * $c / 4.0 + $a * $a * $b / 16.0 - 3.0 * $a ** 4 / 256.0}]
+
+    # the resolvent 8m^3 - 4p m^2 - 8r m + 4pr - q^2 is -q^2 at m = p/2 and rises without bound
+    set low [expr {$p / 2.0}]
+    set span [expr {1.0 + abs($p) + sqrt(abs($r)) + abs($q)}]
+    set high [expr {$low + $span}]
+    while {8.0 * $high ** 3 - 4.0 * $p * $high ** 2 - 8.0 * $r * $high + 4.0 * $p * $r - $q * $q < 0.0} {
+        set high [expr {$high + $span}]
+        set span [expr {2.0 * $span}]
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set m [expr {($low + $high) / 2.0}]
+        if {8.0 * $m ** 3 - 4.0 * $p * $m ** 2 - 8.0 * $r * $m + 4.0 * $p * $r - $q * $q < 0.0} {
+            set low $m
+        } else {
+            set high $m
+        }
+    }
+    set m [expr {($low + $high) / 2.0}]
+    set alpha [expr {sqrt(max(0.0, 2.0 * $m - $p))}]
+    if {$alpha == 0.0} {
+        error "the quartic has no real quadratic factors by this method"
+    }
+    set beta [expr {$q / (2.0 * $alpha)}]
+
+    # back from y to x: y^2 + s y + t becomes x^2 + (s + a/2) x + (t + s a/4 + a^2/16)
+    set factors {}
+    foreach {s t} [list [expr {-$alpha}] [expr {$m + $beta}] $alpha [expr {$m - $beta}]] {
+        lappend factors [list [expr {$s + $a / 2.0}] [expr {$t + $s * $a / 4.0 + $a * $a / 16.0}]]
+    }
+    return $factors
+}
+
+# The denominator 1 + a1 s + a2 s^2 + a3 s^3 + a4 s^4 as two real poles and a pair {first second u v}, the
+# poles being the roots first and second and those of s^2 + u s + v. The quartic is split into two
+# quadratics, one of which must have real roots. Where both have, the two lowest roots form the pair.
+# A band cannot place a pole far above it, and the iteration, which sees only the denominator's magnitude,
+# may leave one in the right half plane. Such a pole is reflected into the left half plane, which keeps
+# the magnitude, and the caller fits the numerator again.
+proc model::stable_poles {a1 a2 a3 a4} {
+    if {$a4 == 0.0} {
+        error "the amplifier fit has no fourth pole"
+    }
+    set roots {}
+    set pairs {}
+    foreach factor [quadratic_factors [expr {$a3 / $a4}] [expr {$a2 / $a4}] [expr {$a1 / $a4}] [expr {1.0 / $a4}]] {
+        lassign $factor u v
+        set discriminant [expr {$u * $u - 4.0 * $v}]
+        if {$discriminant >= 0.0} {
+            set root [expr {sqrt($discriminant)}]
+            lappend roots [expr {-abs((-$u - $root) / 2.0)}] [expr {-abs((-$u + $root) / 2.0)}]
+        } else {
+            lappend pairs [list [expr {abs($u)}] $v]
+        }
+    }
+    if {[llength $roots] == 0} {
+        error "the amplifier fit has no real pole"
+    }
+    set roots [lsort -real -decreasing $roots]
+    if {[llength $pairs] == 0} {
+        lassign $roots first second
+        set pairs [list [list [expr {-($first + $second)}] [expr {$first * $second}]]]
+        set roots [lrange $roots 2 end]
+    }
+    lassign $roots first second
+    lassign [lindex $pairs 0] u v
+    if {!($u > 0 && $v > 0 && $first < 0 && $second < 0)} {
+        error "the amplifier fit has a pole on the imaginary axis"
+    }
+    return [list $first $second $u $v]
+}
+
+# Two zeros over four poles, fitted by Sanathanan-Koerner iteration in s normalised to 16 MHz:
+# (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2 + a3 s^3 + a4 s^4), each pass weighted by the last denominator.
+# The columns are scaled to unit size, because s^4 spans seven decades over the band.
 proc model::fit_amplifier {frequencies response} {
     variable intermediate
     set weights [lrepeat [llength $frequencies] 1.0]
@@ -402,51 +485,73 @@ proc model::fit_amplifier {frequencies response} {
         foreach f $frequencies h $response weight $weights {
             set w [expr {$f / $intermediate}]
             lassign $h hr hi
-            # s = jw, s^2 = -w^2, s^3 = -jw^3, and -H s^k for the denominator terms
+            # s = jw, s^2 = -w^2, s^3 = -jw^3, s^4 = w^4, and -H s^k for the denominator terms
             set w2 [expr {$w * $w}]
             set w3 [expr {$w2 * $w}]
+            set w4 [expr {$w2 * $w2}]
             lappend rows [list [expr {1.0 / $weight}] 0.0 [expr {-$w2 / $weight}] \
-                [expr {$hi * $w / $weight}] [expr {$hr * $w2 / $weight}] [expr {-$hi * $w3 / $weight}]]
+                [expr {$hi * $w / $weight}] [expr {$hr * $w2 / $weight}] [expr {-$hi * $w3 / $weight}] \
+                [expr {-$hr * $w4 / $weight}]]
             lappend targets [expr {$hr / $weight}]
             lappend rows [list 0.0 [expr {$w / $weight}] 0.0 \
-                [expr {-$hr * $w / $weight}] [expr {$hi * $w2 / $weight}] [expr {$hr * $w3 / $weight}]]
+                [expr {-$hr * $w / $weight}] [expr {$hi * $w2 / $weight}] [expr {$hr * $w3 / $weight}] \
+                [expr {-$hi * $w4 / $weight}]]
             lappend targets [expr {$hi / $weight}]
         }
-        lassign [least_squares $rows $targets] b0 b1 b2 a1 a2 a3
+        set scales {}
+        for {set k 0} {$k < 7} {incr k} {
+            set size 0.0
+            foreach row $rows {
+                set size [expr {$size + [lindex $row $k] ** 2}]
+            }
+            lappend scales [expr {$size > 0.0 ? 1.0 / sqrt($size) : 1.0}]
+        }
+        set scaled {}
+        foreach row $rows {
+            set line {}
+            foreach value $row scale $scales {
+                lappend line [expr {$value * $scale}]
+            }
+            lappend scaled $line
+        }
+        set solution {}
+        foreach value [least_squares $scaled $targets] scale $scales {
+            lappend solution [expr {$value * $scale}]
+        }
+        lassign $solution b0 b1 b2 a1 a2 a3 a4
         set weights {}
         foreach f $frequencies {
             set w [expr {$f / $intermediate}]
-            lappend weights [expr {hypot(1.0 - $a2 * $w * $w, $a1 * $w - $a3 * $w * $w * $w)}]
+            lappend weights [expr {hypot(1.0 - $a2 * $w * $w + $a4 * $w ** 4, $a1 * $w - $a3 * $w ** 3)}]
         }
     }
 
-    # the real pole, by bisection where the cubic changes sign on the negative axis
-    if {!($a3 > 0)} {
-        error "the amplifier fit has no stable third pole (a3 = $a3)"
-    }
-    set low [expr {-(1.0 + max(1.0, abs($a1), abs($a2)) / $a3)}]
-    set high 0.0
-    for {set step 0} {$step < 200} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {1.0 + $middle * ($a1 + $middle * ($a2 + $middle * $a3)) > 0.0} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    set root [expr {($low + $high) / 2.0}]
+    lassign [stable_poles $a1 $a2 $a3 $a4] first second u v
 
-    # the cubic over (s - root) leaves q0 + q1 s + q2 s^2, and -root q0 is 1
-    set q2 $a3
-    set q1 [expr {$a2 + $root * $q2}]
-    set q0 [expr {$a1 + $root * $q1}]
-    set c1 [expr {$q1 / $q0}]
-    set c2 [expr {$q2 / $q0}]
-    if {!($c1 > 0 && $c2 > 0)} {
-        error "the amplifier fit has a pole pair outside the left half plane"
+    # numerator by linear least squares over the band, against the denominator with unit DC value
+    set rows {}
+    set targets {}
+    foreach f $frequencies h $response {
+        set w [expr {$f / $intermediate}]
+        set realRe [expr {1.0 - $w * $w / ($first * $second)}]
+        set realIm [expr {-$w / $first - $w / $second}]
+        set pairRe [expr {1.0 - $w * $w / $v}]
+        set pairIm [expr {$u * $w / $v}]
+        set denRe [expr {$realRe * $pairRe - $realIm * $pairIm}]
+        set denIm [expr {$realRe * $pairIm + $realIm * $pairRe}]
+        set size [expr {$denRe * $denRe + $denIm * $denIm}]
+        # s^k / D for k = 0, 1, 2, with s = jw
+        set inverseRe [expr {$denRe / $size}]
+        set inverseIm [expr {-$denIm / $size}]
+        lassign $h hr hi
+        lappend rows [list $inverseRe [expr {-$w * $inverseIm}] [expr {-$w * $w * $inverseRe}]]
+        lappend targets $hr
+        lappend rows [list $inverseIm [expr {$w * $inverseRe}] [expr {-$w * $w * $inverseIm}]]
+        lappend targets $hi
     }
+    lassign [least_squares $rows $targets] b0 b1 b2
 
-    # zeros: b0 (1 + t s) (1 + u s), where t and u are the roots of x^2 - (b1 / b0) x + b2 / b0
+    # zeros: b0 (1 + t s) (1 + t2 s), where t and t2 are the roots of x^2 - (b1 / b0) x + b2 / b0
     set sum [expr {$b1 / $b0}]
     set product [expr {$b2 / $b0}]
     set discriminant [expr {$sum * $sum - 4.0 * $product}]
@@ -457,12 +562,12 @@ proc model::fit_amplifier {frequencies response} {
     if {$t == 0.0 || $product == 0.0} {
         error "the amplifier fit has a zero at infinity"
     }
-    set u [expr {$product / $t}]
+    set t2 [expr {$product / $t}]
 
     set parameters [dict create dc_gain $b0 \
-        zero1_hz [expr {$intermediate / $t}] zero2_hz [expr {$intermediate / $u}] \
-        pole_hz [expr {-$root * $intermediate}] \
-        pair_hz [expr {$intermediate / sqrt($c2)}] pair_q [expr {sqrt($c2) / $c1}]]
+        zero1_hz [expr {$intermediate / $t}] zero2_hz [expr {$intermediate / $t2}] \
+        pole1_hz [expr {-$first * $intermediate}] pole2_hz [expr {-$second * $intermediate}] \
+        pair_hz [expr {$intermediate * sqrt($v)}] pair_q [expr {sqrt($v) / $u}]]
     set fitted {}
     foreach f $frequencies {
         lappend fitted [amplifier_response $parameters $f]

@@ -15,19 +15,21 @@ module sulharmix_model #(
     parameter real core_output_cm_v = 0.586,
     parameter real core_vbias_v = 1.1277,
     // model_blocks bench: each amplifier from the mixer node, fitted over 1 to 40 MHz as a DC gain, two real
-    // zeros (negative in the right half plane), a real pole and a pole pair, and its output at 1 dB compression
-    parameter real ifamp_i_dc_gain = -0.00096917,
-    parameter real ifamp_i_zero1_hz = -647.26,
-    parameter real ifamp_i_zero2_hz = 3.3432e7,
-    parameter real ifamp_i_pole_hz = 3.7095e7,
-    parameter real ifamp_i_pair_hz = 1.1067e7,
-    parameter real ifamp_i_pair_q = 0.41965,
-    parameter real ifamp_q_dc_gain = -0.00094793,
-    parameter real ifamp_q_zero1_hz = -633.11,
-    parameter real ifamp_q_zero2_hz = 3.366e7,
-    parameter real ifamp_q_pole_hz = 3.7299e7,
-    parameter real ifamp_q_pair_hz = 1.1073e7,
-    parameter real ifamp_q_pair_q = 0.41956,
+    // zeros (negative in the right half plane), two real poles and a pole pair, and its output at 1 dB compression
+    parameter real ifamp_i_dc_gain = -0.0064562,
+    parameter real ifamp_i_zero1_hz = -4316.3,
+    parameter real ifamp_i_zero2_hz = 1.3495e8,
+    parameter real ifamp_i_pole1_hz = 6.0072e6,
+    parameter real ifamp_i_pole2_hz = 2.1048e7,
+    parameter real ifamp_i_pair_hz = 2.1857e8,
+    parameter real ifamp_i_pair_q = 0.75581,
+    parameter real ifamp_q_dc_gain = -0.0064152,
+    parameter real ifamp_q_zero1_hz = -4289.1,
+    parameter real ifamp_q_zero2_hz = 1.4036e8,
+    parameter real ifamp_q_pole1_hz = 6.0079e6,
+    parameter real ifamp_q_pole2_hz = 2.1057e7,
+    parameter real ifamp_q_pair_hz = 2.1925e8,
+    parameter real ifamp_q_pair_q = 0.78729,
     parameter real ifamp_i_op1db_v = 0.70473,
     parameter real ifamp_q_op1db_v = 0.70658,
     // model_blocks bench: the combiner's resistors and capacitors, as named in its schematic, fitted to its
@@ -144,8 +146,8 @@ module sulharmix_model #(
     logic normal, powered, lower;
     integer k;
 
-    // Each amplifier is a first-order section (zero1, pole) and a second-order section (zero2, pair), each
-    // stepped by the trapezoidal rule, which is the bilinear transform s = (2 / step_s) (1 - 1/z) / (1 + 1/z).
+    // Each amplifier is a first-order section (zero1, pole1), a second-order section (zero2, pair) and an
+    // all-pole first-order section (pole2), each stepped by the trapezoidal rule, which is the bilinear transform s = (2 / step_s) (1 - 1/z) / (1 + 1/z).
     // Icarus steps scalars about ten times faster than array elements, so every state and coefficient
     // read in the time step is a scalar of its own.
     real first_b0_i, first_b1_i, first_a1_i, first_in_i, first_out_i;
@@ -154,7 +156,9 @@ module sulharmix_model #(
     real second_b0_q, second_b1_q, second_b2_q, second_a1_q, second_a2_q;
     real second_in1_i, second_in2_i, second_out1_i, second_out2_i;
     real second_in1_q, second_in2_q, second_out1_q, second_out2_q;
-    real amp_in_i, amp_in_q, first_now_i, first_now_q, second_now_i, second_now_q;
+    real third_b0_i, third_a1_i, third_in_i, third_out_i;
+    real third_b0_q, third_a1_q, third_in_q, third_out_q;
+    real amp_in_i, amp_in_q, first_now_i, first_now_q, second_now_i, second_now_q, third_now_i, third_now_q;
     real if_i, if_q, if_i_last, if_q_last, if_out;
 
     // The Q trim is the switched capacitor across the Q amplifier's Rf, whose pole moves with the code,
@@ -199,15 +203,17 @@ module sulharmix_model #(
     endtask
 
     task automatic amplifier_sections(input real dc_gain, input real zero1_hz, input real zero2_hz,
-                                      input real pole_hz, input real pair_hz, input real pair_q,
+                                      input real pole1_hz, input real pole2_hz, input real pair_hz, input real pair_q,
                                       output real first_b0, output real first_b1, output real first_a1,
                                       output real second_b0, output real second_b1, output real second_b2,
-                                      output real second_a1, output real second_a2);
-        real k_s, z1, z2, p1, pc, norm;
+                                      output real second_a1, output real second_a2,
+                                      output real third_b0, output real third_a1);
+        real k_s, z1, z2, p1, p2, pc, norm;
         k_s = 2.0 / step_s;
         z1 = k_s / (2.0 * pi * zero1_hz);
         z2 = k_s / (2.0 * pi * zero2_hz);
-        p1 = k_s / (2.0 * pi * pole_hz);
+        p1 = k_s / (2.0 * pi * pole1_hz);
+        p2 = k_s / (2.0 * pi * pole2_hz);
         pc = k_s / (2.0 * pi * pair_hz);
 
         // dc_gain (1 + s / wz1) / (1 + s / wp)
@@ -223,6 +229,10 @@ module sulharmix_model #(
         second_b2 = (1.0 - z2) / norm;
         second_a1 = (2.0 - 2.0 * pc ** 2) / norm;
         second_a2 = (1.0 - pc / pair_q + pc ** 2) / norm;
+
+        // 1 / (1 + s / wp2), whose two input taps are equal
+        third_b0 = 1.0 / (1.0 + p2);
+        third_a1 = (1.0 - p2) / (1.0 + p2);
     endtask
 
 `define SULHARMIX_AMPLIFIER(p) \
@@ -234,22 +244,31 @@ module sulharmix_model #(
     second_in2_``p = second_in1_``p; \
     second_in1_``p = first_now_``p; \
     second_out2_``p = second_out1_``p; \
-    second_out1_``p = second_now_``p;
+    second_out1_``p = second_now_``p; \
+    third_now_``p = third_b0_``p * (second_now_``p + third_in_``p) - third_a1_``p * third_out_``p; \
+    third_in_``p = second_now_``p; \
+    third_out_``p = third_now_``p;
 
     // the amplifier's response at a frequency, from its poles and zeros
     task automatic ifamp_response(input integer path, input real hz, output real re, output real im);
-        real gain, zero1, zero2, pole, pair, q, w, num_re, num_im, den_re, den_im, part_re, part_im;
+        real gain, zero1, zero2, pole1, pole2, pair, q, w, num_re, num_im, real_re, real_im, pair_re, pair_im;
+        real den_re, den_im, part_re, part_im;
         gain = path ? ifamp_q_dc_gain : ifamp_i_dc_gain;
         zero1 = path ? ifamp_q_zero1_hz : ifamp_i_zero1_hz;
         zero2 = path ? ifamp_q_zero2_hz : ifamp_i_zero2_hz;
-        pole = path ? ifamp_q_pole_hz : ifamp_i_pole_hz;
+        pole1 = path ? ifamp_q_pole1_hz : ifamp_i_pole1_hz;
+        pole2 = path ? ifamp_q_pole2_hz : ifamp_i_pole2_hz;
         pair = path ? ifamp_q_pair_hz : ifamp_i_pair_hz;
         q = path ? ifamp_q_pair_q : ifamp_i_pair_q;
-        // (1 + j f / z1) (1 + j f / z2) over (1 + j f / p) (1 - (f / fc)^2 + j f / (q fc))
+        // (1 + j f / z1) (1 + j f / z2) over (1 + j f / p1) (1 + j f / p2) (1 - (f / fc)^2 + j f / (q fc))
         num_re = 1.0 - hz ** 2 / (zero1 * zero2);
         num_im = hz / zero1 + hz / zero2;
-        den_re = 1.0 - (hz / pair) ** 2 - hz ** 2 / (pole * q * pair);
-        den_im = hz / (q * pair) + (hz / pole) * (1.0 - (hz / pair) ** 2);
+        real_re = 1.0 - hz ** 2 / (pole1 * pole2);
+        real_im = hz / pole1 + hz / pole2;
+        pair_re = 1.0 - (hz / pair) ** 2;
+        pair_im = hz / (q * pair);
+        den_re = real_re * pair_re - real_im * pair_im;
+        den_im = real_re * pair_im + real_im * pair_re;
         w = den_re ** 2 + den_im ** 2;
         part_re = (num_re * den_re + num_im * den_im) / w;
         part_im = (num_im * den_re - num_re * den_im) / w;
@@ -407,17 +426,18 @@ module sulharmix_model #(
         crossings = 0;
         node_i1 = 0.0; node_i2 = 0.0; node_q1 = 0.0; node_q2 = 0.0;
 
-        if (!(ifamp_i_pole_hz > 0.0 && ifamp_i_pair_hz > 0.0 && ifamp_i_pair_q > 0.0
-              && ifamp_q_pole_hz > 0.0 && ifamp_q_pair_hz > 0.0 && ifamp_q_pair_q > 0.0))
+        if (!(ifamp_i_pole1_hz > 0.0 && ifamp_i_pole2_hz > 0.0 && ifamp_i_pair_hz > 0.0 && ifamp_i_pair_q > 0.0
+              && ifamp_q_pole1_hz > 0.0 && ifamp_q_pole2_hz > 0.0 && ifamp_q_pair_hz > 0.0 && ifamp_q_pair_q > 0.0))
             $fatal(1, "sulharmix_model: an amplifier pole is not in the left half plane");
-        amplifier_sections(ifamp_i_dc_gain, ifamp_i_zero1_hz, ifamp_i_zero2_hz, ifamp_i_pole_hz, ifamp_i_pair_hz,
-                           ifamp_i_pair_q, first_b0_i, first_b1_i, first_a1_i,
-                           second_b0_i, second_b1_i, second_b2_i, second_a1_i, second_a2_i);
-        amplifier_sections(ifamp_q_dc_gain, ifamp_q_zero1_hz, ifamp_q_zero2_hz, ifamp_q_pole_hz, ifamp_q_pair_hz,
-                           ifamp_q_pair_q, first_b0_q, first_b1_q, first_a1_q,
-                           second_b0_q, second_b1_q, second_b2_q, second_a1_q, second_a2_q);
+        amplifier_sections(ifamp_i_dc_gain, ifamp_i_zero1_hz, ifamp_i_zero2_hz, ifamp_i_pole1_hz, ifamp_i_pole2_hz,
+                           ifamp_i_pair_hz, ifamp_i_pair_q, first_b0_i, first_b1_i, first_a1_i,
+                           second_b0_i, second_b1_i, second_b2_i, second_a1_i, second_a2_i, third_b0_i, third_a1_i);
+        amplifier_sections(ifamp_q_dc_gain, ifamp_q_zero1_hz, ifamp_q_zero2_hz, ifamp_q_pole1_hz, ifamp_q_pole2_hz,
+                           ifamp_q_pair_hz, ifamp_q_pair_q, first_b0_q, first_b1_q, first_a1_q,
+                           second_b0_q, second_b1_q, second_b2_q, second_a1_q, second_a2_q, third_b0_q, third_a1_q);
         first_in_i = 0.0; first_out_i = 0.0; second_in1_i = 0.0; second_in2_i = 0.0; second_out1_i = 0.0; second_out2_i = 0.0;
         first_in_q = 0.0; first_out_q = 0.0; second_in1_q = 0.0; second_in2_q = 0.0; second_out1_q = 0.0; second_out2_q = 0.0;
+        third_in_i = 0.0; third_out_i = 0.0; third_in_q = 0.0; third_out_q = 0.0;
 
         if (trim_lag_span_deg >= trim_lag_mid_deg || trim_lag_mid_deg + trim_lag_span_deg >= 90.0)
             $fatal(1, "sulharmix_model: trim steps span %f degrees against a mid-scale lag of %f", trim_lag_span_deg,
@@ -513,13 +533,13 @@ module sulharmix_model #(
             phase_trim_last = phase_trim;
         end
         if (trim_active)
-            trimmed_q = trim_b0 * second_now_q + trim_b1 * trim_in_q - trim_a1 * trim_out_q;
+            trimmed_q = trim_b0 * third_now_q + trim_b1 * trim_in_q - trim_a1 * trim_out_q;
         else
-            trimmed_q = second_now_q;
-        trim_in_q = second_now_q;
+            trimmed_q = third_now_q;
+        trim_in_q = third_now_q;
         trim_out_q = trimmed_q;
 
-        if_i = vsat_i * $tanh(second_now_i / vsat_i);
+        if_i = vsat_i * $tanh(third_now_i / vsat_i);
         if_q = vsat_q * $tanh(trimmed_q / vsat_q);
 
         // combiner

@@ -28,8 +28,10 @@ test model-1.3 {a sweep whose second level is already 1 dB down is interpolated 
 
 set names {core_i_gain core_q_gain core_q_phase_deg core_i_op1db_v core_q_op1db_v
     core_offset_v core_output_cm_v core_vbias_v
-    ifamp_i_dc_gain ifamp_i_zero1_hz ifamp_i_zero2_hz ifamp_i_pole_hz ifamp_i_pair_hz ifamp_i_pair_q ifamp_i_op1db_v
-    ifamp_q_dc_gain ifamp_q_zero1_hz ifamp_q_zero2_hz ifamp_q_pole_hz ifamp_q_pair_hz ifamp_q_pair_q ifamp_q_op1db_v}
+    ifamp_i_dc_gain ifamp_i_zero1_hz ifamp_i_zero2_hz ifamp_i_pole1_hz ifamp_i_pole2_hz ifamp_i_pair_hz ifamp_i_pair_q
+    ifamp_i_op1db_v
+    ifamp_q_dc_gain ifamp_q_zero1_hz ifamp_q_zero2_hz ifamp_q_pole1_hz ifamp_q_pole2_hz ifamp_q_pair_hz ifamp_q_pair_q
+    ifamp_q_op1db_v}
 lappend names {*}$model::combinerNames testmode_switch_gain {*}$model::trimNames
 
 test model-2.1 {parameters are written as one define for the model's parameter list} -body {
@@ -42,8 +44,8 @@ test model-2.1 {parameters are written as one define for the model's parameter l
     model::write_parameters $path $parameters
     set text [viewFile $path]
     list [string match "`define MODEL_PARAMETERS .core_i_gain(1.5), .core_q_gain(2.5), *" $text] \
-        [string match "*, .testmode_switch_gain(41.5), .trim_gain_step_db(42.5), *" $text] \
-        [string match "*, .trim_gain_phase_deg(45.5)" $text]
+        [string match "*, .testmode_switch_gain(43.5), .trim_gain_step_db(44.5), *" $text] \
+        [string match "*, .trim_gain_phase_deg(47.5)" $text]
 } -result {1 1 1}
 
 test model-2.2 {a missing parameter is refused} -body {
@@ -101,7 +103,7 @@ proc divide {a b} {
 }
 
 # amplifier response built factor by factor, 33 frequencies from 1 to 40 MHz
-proc amplifierCase {gain zero1 zero2 pole pair q} {
+proc amplifierCase {gain zero1 zero2 pole1 pole2 pair q} {
     set frequencies {}
     set response {}
     for {set k 0} {$k <= 32} {incr k} {
@@ -109,7 +111,8 @@ proc amplifierCase {gain zero1 zero2 pole pair q} {
         set h [list $gain 0.0]
         set h [multiply $h [list 1.0 [expr {$f / $zero1}]]]
         set h [multiply $h [list 1.0 [expr {$f / $zero2}]]]
-        set h [divide $h [list 1.0 [expr {$f / $pole}]]]
+        set h [divide $h [list 1.0 [expr {$f / $pole1}]]]
+        set h [divide $h [list 1.0 [expr {$f / $pole2}]]]
         set h [divide $h [list [expr {1.0 - ($f / $pair) ** 2}] [expr {$f / ($q * $pair)}]]]
         lappend frequencies $f
         lappend response $h
@@ -149,34 +152,38 @@ test model-4.6 {a missing .ac record is refused} -body {
 } -returnCodes error -match glob -result "couldn't open*"
 
 test model-5.1 {amplifier response from its poles and zeros at one frequency} -body {
-    # (1 + j)(1 - j) over (1 + j)(j) at 10 MHz, times 3
-    set h [model::amplifier_response {dc_gain 3.0 zero1_hz 10e6 zero2_hz -10e6 pole_hz 10e6 pair_hz 10e6 pair_q 1.0} 10e6]
-    list [near [lindex $h 0] -3.0 1e-12] [near [lindex $h 1] -3.0 1e-12]
+    # (1 + j)(1 - j) over (1 + j)(1 + j)(j) at 10 MHz, times 3
+    set h [model::amplifier_response {dc_gain 3.0 zero1_hz 10e6 zero2_hz -10e6 pole1_hz 10e6 pole2_hz 10e6
+        pair_hz 10e6 pair_q 1.0} 10e6]
+    list [near [lindex $h 0] -3.0 1e-12] [near [lindex $h 1] 0.0 1e-12]
 } -result {1 1}
 
 test model-5.2 {an amplifier fit returns the poles and zeros of its response} -body {
-    lassign [amplifierCase 5.7 27e6 -640e6 35e6 46e6 0.59] frequencies response
+    lassign [amplifierCase 5.7 27e6 -640e6 120e6 35e6 46e6 0.59] frequencies response
     set fit [model::fit_amplifier $frequencies $response]
     set errors {}
-    foreach {name value} {dc_gain 5.7 zero1_hz 27e6 zero2_hz -640e6 pole_hz 35e6 pair_hz 46e6 pair_q 0.59} {
+    foreach {name value} {dc_gain 5.7 zero1_hz 27e6 zero2_hz -640e6 pole1_hz 35e6 pole2_hz 120e6
+            pair_hz 46e6 pair_q 0.59} {
         lappend errors [expr {[relative [dict get $fit $name] $value] < 1e-6}]
     }
     lappend errors [expr {[dict get $fit fit_error_db] < 1e-6}] [expr {[dict get $fit fit_error_deg] < 1e-5}]
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
-test model-5.3 {an amplifier fit keeps a real pole pair and a pole above the pair} -body {
-    lassign [amplifierCase -2.0 -300e6 60e6 80e6 20e6 0.4] frequencies response
+test model-5.3 {with four real poles the fit takes the two lowest as its pair} -body {
+    # the pair of 20 MHz and Q 0.4 has its poles at 10 and 40 MHz
+    lassign [amplifierCase -2.0 -300e6 60e6 150e6 80e6 20e6 0.4] frequencies response
     set fit [model::fit_amplifier $frequencies $response]
     set errors {}
-    foreach {name value} {dc_gain -2.0 zero1_hz 60e6 zero2_hz -300e6 pole_hz 80e6 pair_hz 20e6 pair_q 0.4} {
+    foreach {name value} {dc_gain -2.0 zero1_hz 60e6 zero2_hz -300e6 pole1_hz 80e6 pole2_hz 150e6
+            pair_hz 20e6 pair_q 0.4} {
         lappend errors [expr {[relative [dict get $fit $name] $value] < 1e-6}]
     }
     set errors
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test model-5.4 {an amplifier with complex zeros is refused} -body {
     # zeros 1 + s / (2 w) + s^2 / w^2 at 30 MHz in place of the two real ones
-    lassign [amplifierCase 5.0 1e15 1e15 35e6 46e6 0.6] frequencies plain
+    lassign [amplifierCase 5.0 1e15 1e15 35e6 120e6 46e6 0.6] frequencies plain
     set response {}
     foreach f $frequencies h $plain {
         lappend response [multiply $h [list [expr {1.0 - ($f / 30e6) ** 2}] [expr {$f / (2.0 * 30e6)}]]]
@@ -184,10 +191,54 @@ test model-5.4 {an amplifier with complex zeros is refused} -body {
     model::fit_amplifier $frequencies $response
 } -returnCodes error -result "the amplifier fit has complex zeros"
 
-test model-5.5 {an amplifier with a pole pair in the right half plane is refused} -body {
-    lassign [amplifierCase 5.0 27e6 -640e6 35e6 46e6 -0.6] frequencies response
+test model-5.5 {an amplifier with a pole pair in the right half plane is not fitted within the bench's limits} -body {
+    lassign [amplifierCase 5.0 27e6 -640e6 35e6 120e6 46e6 -0.6] frequencies response
+    if {[catch {model::fit_amplifier $frequencies $response} fit]} {
+        error $fit
+    } else {
+        model::check_fit ifamp [dict get $fit fit_error_db] [dict get $fit fit_error_deg]
+    }
+} -returnCodes error -match glob -result "the amplifier*"
+
+test model-5.6 {an amplifier with two pole pairs and no real pole is refused} -body {
+    # a second pair at 60 MHz of Q 0.7 in place of the two real poles
+    lassign [amplifierCase 5.0 27e6 -640e6 1e15 1e15 46e6 0.59] frequencies plain
+    set response {}
+    foreach f $frequencies h $plain {
+        lappend response [divide $h [list [expr {1.0 - ($f / 60e6) ** 2}] [expr {$f / (0.7 * 60e6)}]]]
+    }
     model::fit_amplifier $frequencies $response
-} -returnCodes error -match glob -result "the amplifier fit has*"
+} -returnCodes error -result "the amplifier fit has no real pole"
+
+test model-5.7 {a quartic splits into its two quadratic factors} -body {
+    # (x^2 + 3x + 2)(x^2 + 2x + 5) = x^4 + 5x^3 + 13x^2 + 19x + 10
+    set factors [lsort -real -index 1 [model::quadratic_factors 5.0 13.0 19.0 10.0]]
+    list [near [lindex $factors 0 0] 3.0 1e-9] [near [lindex $factors 0 1] 2.0 1e-9] \
+        [near [lindex $factors 1 0] 2.0 1e-9] [near [lindex $factors 1 1] 5.0 1e-9]
+} -result {1 1 1 1}
+
+test model-5.8 {a quartic whose complex pair lies lower than its real poles splits as well} -body {
+    # (x^2 + x + 4)(x^2 + 6x + 8) = x^4 + 7x^3 + 18x^2 + 32x + 32
+    set factors [lsort -real -index 1 [model::quadratic_factors 7.0 18.0 32.0 32.0]]
+    list [near [lindex $factors 0 0] 1.0 1e-9] [near [lindex $factors 0 1] 4.0 1e-9] \
+        [near [lindex $factors 1 0] 6.0 1e-9] [near [lindex $factors 1 1] 8.0 1e-9]
+} -result {1 1 1 1}
+
+test model-5.9 {a pole pair in the right half plane is reflected, and the real poles come lowest first} -body {
+    # (1 + s)(1 + s / 2)(1 - s / 2 + s^2 / 4) = 1 + s + 0.125 s^3 + 0.125 s^4, the pair at 2 with Q -0.5
+    lassign [model::stable_poles 1.0 0.0 0.125 0.125] first second u v
+    list [near $first -1.0 1e-9] [near $second -2.0 1e-9] [near $u 2.0 1e-9] [near $v 4.0 1e-9]
+} -result {1 1 1 1}
+
+test model-5.10 {a real pole in the right half plane is reflected} -body {
+    # (1 - s)(1 + s / 2)(1 + s / 2 + s^2 / 4) = 1 - 0.5 s^2 - 0.375 s^3 - 0.125 s^4
+    lassign [model::stable_poles 0.0 -0.5 -0.375 -0.125] first second u v
+    list [near $first -1.0 1e-9] [near $second -2.0 1e-9] [near $u 2.0 1e-9] [near $v 4.0 1e-9]
+} -result {1 1 1 1}
+
+test model-5.11 {a denominator with no fourth-order term is refused} -body {
+    model::stable_poles 1.0 1.0 1.0 0.0
+} -returnCodes error -result "the amplifier fit has no fourth pole"
 
 # arms 1000..1300 ohm and 2000..2300 ohm, 8 pF and 6 pF, so a swapped arm shows
 set arms {1000 1100 1200 1300 8e-12 8e-12 8e-12 8e-12 2000 2100 2200 2300 6e-12 6e-12 6e-12 6e-12 10e3 1e-12}

@@ -265,7 +265,7 @@ Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails 
 
 rtl/sulharmix_model.sv is a real-number SystemVerilog model of the whole IP for the chip's simulations. It runs in Icarus Verilog with the sequencer's RTL, its pins are those of the table above, and RF, IF, LO and TEST are real voltages. It is valid over the IF channel from 1 to 40 MHz, with the LO at 1.22 GHz and the supply in range, and it steps at 10 ps (parameter step_s), which resolves the sum product near 4.9 GHz. At that step Icarus runs about 0.4 simulated microseconds per CPU second.
 
-The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over a real pole and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST. With EN low IFP, IFN and TEST sit at VSS, and when EN rises they return with one pole of 0.6 us, the time constant of the mixer nodes behind their input capacitors. SIDEBAND, from the model's own register, negates the Q path ahead of its amplifier, so the model passes the lower sideband and every Q reading at TEST changes sign.
+The model tracks the LO phase from the rising zero crossings of LOP - LON. With every return at VBIAS it multiplies RFP - RFN by the second harmonic of that phase for the I path, and by the same harmonic shifted by the core's measured Q phase for the Q path, with the core's I and Q conversion gain. Two poles at 100 MHz stand for the IF shunt capacitors, and a tanh at each mixer output sets the switches' compression. Each amplifier is its response from the mixer node fitted over 1 to 40 MHz as two zeros over two real poles and a pole pair, followed by a tanh for its compression. The combiner is the nodal network of its schematic with each arm's R and C fitted on its own from its four single-input responses, loaded as in the chip. Every section is stepped by the trapezoidal rule. The core's IF offset and common mode are added at IFP and IFN. In test mode each gate is fully on or off from the sequencer's returns, the RF passes to the I or Q amplifier with the sign of the active gate, and the mux puts IFIP, IFIN, IFQP, IFQN, VBIAS or VSS on TEST. With EN low IFP, IFN and TEST sit at VSS, and when EN rises they return with one pole of 0.6 us, the time constant of the mixer nodes behind their input capacitors. SIDEBAND, from the model's own register, negates the Q path ahead of its amplifier, so the model passes the lower sideband and every Q reading at TEST changes sign.
 
 The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code and trim_phase_gain_db per phase code in gain, and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
@@ -277,7 +277,7 @@ Each parameter is named after the block bench that gives it. The model bench (be
 | core_q_phase_deg | the same run, phase of Q against I at 16 MHz | 88.26 degrees |
 | core_i_op1db_v, core_q_op1db_v | the core bench again at -15 dBm, mixer output where a tanh that loses the same gain there is 1 dB compressed | 0.0681 V, 0.0685 V |
 | core_offset_v, core_output_cm_v, core_vbias_v | the first core run, mean of IFP - IFN, (IFP + IFN) / 2 and VBIAS over the window | -6 uV, 0.587 V, 1.129 V |
-| ifamp_i_dc_gain, _zero1_hz, _zero2_hz, _pole_hz, _pair_hz, _pair_q, and the same for Q | benches/model_blocks.sp, both amplifiers with their feedback cells, the combiner and the IF load, driven through 300 ohm and the IF shunts, .ac from the mixer node over 1 to 40 MHz, fitted within 0.036 dB and 0.18 degrees at tt | zeros at 5.2 kHz and 2.2 GHz, a pole at 121 MHz and a pair at 14.5 MHz of Q 0.35 |
+| ifamp_i_dc_gain, _zero1_hz, _zero2_hz, _pole1_hz, _pole2_hz, _pair_hz, _pair_q, and the same for Q | benches/model_blocks.sp, both amplifiers with their feedback cells, the combiner and the IF load, driven through 300 ohm and the IF shunts, .ac from the mixer node over 1 to 40 MHz, fitted within 0.036 dB and 0.18 degrees at tt | zeros at 5.2 kHz and 2.2 GHz, a pole at 121 MHz and a pair at 14.5 MHz of Q 0.35 |
 | ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.732 V, 0.733 V |
 | combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.00 kohm and 3.99 pF in the first stage, 4.00 kohm and 3.06 pF in the second |
 | testmode_switch_gain | benches/channel.sp, mixer node over the RF pins at 1 MHz with one gate fully on, the mean over the eight test states | 0.990 |

@@ -30,6 +30,21 @@ A slower amplifier does not help. Against the driven state, the open-state feedb
 
 A driven-state margin above 90 degrees means that the loop gain leads -90 degrees at its crossing. The same lead at 16 MHz costs closed-loop gain, since the error term 1/T then adds in phase with the ideal gain, so each amplifier gives about 0.5 dB less. The chain at tt read 33.73 dB of IRR and 5.96 dB of gain against 33.74 and 6.48 dB in the CI run of commit 9b035f9 (`signoff sim signoff/sulharmix.toml chain --corner tt --samples 0`, extracted core). The trim ranges shrink with the loop gain. trim_steps read 1.044 dB of gain range at ss_hot and 6.85 degrees of phase range at ff_cold, against their rows' 1.0 dB and 6 degrees (1.11 dB and 7.06 degrees before).
 
-The trim search in the lower sideband at tt read 44.22 dB trimmed (44.48 dB before), and the powerdown bench at ss_hot read the wake-up from the outputs held high as 5.42 us (5.44 us before). The model bench at tt read 34.14 dB of model IRR, 0.42 dB from the transistor chain, and its amplifier fit now places a zero and a pole near 33 and 37 MHz where the old fit had them above 100 MHz. The model's defaults in rtl/sulharmix_model.sv were taken from that run.
+The trim search in the lower sideband at tt read 44.22 dB trimmed (44.48 dB before), and the powerdown bench at ss_hot read the wake-up from the outputs held high as 5.42 us (5.44 us before).
+
+## Model
+
+The lead changes the amplifier's response near its crossover, and the model's fit of two zeros over three poles no longer held it. In the clean-clone CI run of commit 840f12b the model bench stopped at ss_hot, where the fit left 0.167 dB and 0.465 degrees against the 0.1 dB and 1 degree that the bench allows, and at ff_cold, where the cubic denominator had no stable third pole. Every other row of that run was met but wakeup_outputs_high, which is pending.
+
+The model now carries two zeros over four poles, two of them real and two as a pair, and the fit reflects into the left half plane a pole that the iteration leaves in the right half plane far above the band (doc/notes/model-channel.md). On the .ac records of that CI run the fit leaves the following errors.
+
+| corner | I amplifier | Q amplifier |
+|---|---|---|
+| tt | 0.028 dB, 0.15 degrees | 0.027 dB, 0.15 degrees |
+| ss_cold | 0.020 dB, 0.090 degrees | 0.025 dB, 0.11 degrees |
+| ss_hot | 0.028 dB, 0.12 degrees | 0.038 dB, 0.15 degrees |
+| ff_cold | 0.022 dB, 0.12 degrees | 0.015 dB, 0.11 degrees, with a pair near 380 MHz reflected |
+
+The model bench then read, at ss_hot and ff_cold, an IRR of 33.70 and 36.16 dB on the model, 0.074 and 0.21 dB from the transistor chain, and channel errors of 0.65 and 0.48 dB in IRR and 0.19 and 0.088 dB in gain (`signoff sim signoff/sulharmix.toml model`, model against the extracted core). The model's defaults in rtl/sulharmix_model.sv are the bench's figures at tt on this design.
 
 The planted Miller fault still fails stability_cm, at 13.9 to 31.8 degrees over the four corners, with the differential margin at 51.9 degrees or more.

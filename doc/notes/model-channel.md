@@ -4,7 +4,7 @@ The model stood for each IF amplifier by one pole through its 16 MHz gain and fo
 
 ## Amplifiers
 
-Each amplifier, from the mixer node MIP/MIN to IFIP/IFIN with the combiner as its load, is fitted to its .ac response from 1 to 40 MHz (33 points) by Sanathanan-Koerner iteration. At tt two zeros over three poles leave 0.0098 dB and 0.051 degrees, one zero over three poles 0.018 dB and 0.43 degrees, and one zero over two poles 0.062 dB and 1.3 degrees. The model takes two zeros over three poles, because a phase error that differs between the two amplifiers goes straight into the I/Q error. The fit gives a real pole near 35 MHz, a pole pair at 46.8 MHz with a Q of 0.59, a zero at 25 MHz and a right-half-plane zero near 650 MHz, which is the Miller zero. The band starts at 1 MHz so that the test-mode readings at 1 MHz come from the fitted response as well. The model steps each section by the trapezoidal rule.
+Each amplifier, from the mixer node MIP/MIN to IFIP/IFIN with the combiner as its load, is fitted to its .ac response from 1 to 40 MHz (33 points) by Sanathanan-Koerner iteration. The model takes two zeros over four poles, two of them real and two as a pair, because a phase error that differs between the two amplifiers goes straight into the I/Q error. The fourth-order denominator is split into two quadratics by Ferrari's method. One of them must have real roots, which include the high-pass pole of Rin with its 30 pF. Where both have real roots, the two lowest form the pair. The band cannot place a pole far above it, and the iteration, which sees only the denominator's magnitude, can leave such a pole in the right half plane, as it did for the Q amplifier at ff_cold near 380 MHz. That pole is reflected into the left half plane, which keeps its magnitude, and the numerator is fitted again by linear least squares. At tt the fit leaves 0.028 dB and 0.15 degrees, with real poles at 6.0 and 21 MHz, a pair at 219 MHz with a Q of 0.76 and a zero at 135 MHz (doc/notes/ifamp-open-source-margin.md gives the fits at the other corners). The band starts at 1 MHz so that the test-mode readings at 1 MHz come from the fitted response as well. The model steps each section by the trapezoidal rule.
 
 ## Combiner
 
