@@ -138,7 +138,7 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
    * - R29. One set of trim codes cannot serve both sidebands
      - serious
      - the tester trims in each sideband on its own image tone and keeps a phase code and a combiner offset for each; meas/trim.tcl turns the inverted Q back in the lower sideband and can hold the upper sideband's gain code
-     - the trim search in each sideband at tt in CI (rows trimmed_irr and trimmed_irr_lower, 51.42 and 44.48 dB with codes -4, +6 and -11, -5), and tests/trim.test, where the upper sideband's phase code leaves twice the LO-path error in the lower; the samples of the trim record have not been run in both sidebands (signoff/pending)
+     - the trim search in each sideband at tt in CI (rows trimmed_irr and trimmed_irr_lower, 54.69 and 44.22 dB with codes -4, +6 and -11, -5 in the CI run of commit 447f09a), and tests/trim.test, where the upper sideband's phase code leaves twice the LO-path error in the lower; the samples of the trim record have not been run in both sidebands (signoff/pending)
    * - R30. Power-down would still draw the reference current
      - serious
      - a series switch opens IREF, the bench's reference is a pfet mirror with its compliance limit, and the power-down row counts every current from VDD; the sequencer's leakage comes from the flow's power report
@@ -146,7 +146,7 @@ Findings on the plan's work beyond the specification (noise, linearity, the mode
    * - R31. The IF network floats in power-down, and checks would pass an IP that stays off
      - serious
      - the amplifier outputs are pulled to VSS in power-down, the wake-up end values must show the IP running, the wake-up also starts from the outputs held high, and the idle bench holds VCM
-     - the powerdown bench's wakeup_us (met, 1.63 to 2.08 us) and wakeup_high_us (3.85 us at tt, 5.17 and 5.44 us at ss_cold and ss_hot, unmet and in signoff/pending) at every corner of the CI run, and idle vcm_error_pct at every corner and on 12 samples (within -1.37%)
+     - the powerdown bench's wakeup_us (met, 1.62 to 2.07 us) and wakeup_high_us (3.83 us at tt, 5.16 and 5.42 us at ss_cold and ss_hot, unmet and in signoff/pending) at every corner of the CI run, and idle vcm_error_pct at every corner and on 12 samples (within -1.38%)
    * - R32. The CPU plan dropped the circuit fault that moves a model figure
      - serious
      - the combiner fault stays on irr_model. The split of the model bench is not made, because the locked rows irr_model, iip3 and model_agreement all name figures of the one bench "model"

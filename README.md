@@ -27,40 +27,40 @@ The SPICE netlist spice/sulharmix.spice has no sequencer. Its pins RET_ON0..7, R
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. The commits after it queue the longest benches first, run the two configurations side by side, tidy a test and the Monte Carlo summary, list the missed wake-up row in signoff/pending and write the documents. They change no circuit, bench or limit. In that run the configuration sulharmix met 34 of its 35 rows and failed on wakeup_outputs_high alone, which missed 5 us at ss_cold and ss_hot and stands in signoff/pending from commit 202cc07 on, so the same run on the final tree ends in SIGNOFF OPEN. .ci/run stops at a failed configuration, so the core's configuration was run on its own on a clean clone of commit 495faf5 (the circuits of 9b035f9), where it ended in SIGNOFF PASS. No clean-clone .ci/run of the final commit had ended when this was written. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row is run with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
+Every figure below is from one run of .ci/run on a clean clone of commit 447f09a with an empty HOME (the CI run), unless the text names another run. The commits after it write the documents and the plots and change no circuit, bench or limit. In that run the configuration sulharmix met 34 of its 35 rows and ended in SIGNOFF OPEN, because wakeup_outputs_high, which misses 5 us at ss_cold and ss_hot, stands in signoff/pending. The core's configuration ended in SIGNOFF PASS. "Extracted core" means the core's extracted netlist (capacitance only) with the other cells as schematics, "schematic" means schematic netlists with estimated wire loads, and "model" means the real-number model with its parameters from block benches at the same corner. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row is run with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows. doc/datasheet.md gives the same table with each row's worst corner, and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | 12 samples at tt (worst) | view | status |
 |---|---|---|---|---|---|---|---|---|
-| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.74 | 33.73 | 33.84 | 36.39 | 32.52 | extracted core | met |
-| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.34 | 34.00 | 34.05 | 38.76 | | extracted core | met |
+| IRR at IFP/IFN (chain irr_db) | at least 25 dB | 33.73 | 33.69 | 33.77 | 36.38 | 32.51 | extracted core | met |
+| IRR of the drawn core alone (core irr_db) | at least 25 dB | 36.35 | 34.01 | 34.10 | 38.77 | | extracted core | met |
 | LO amplitude at the gates of the drawn core, smallest of eight (core gate_amplitude_v) | at least 0.30 V | 0.360 | 0.355 | 0.354 | 0.357 | | extracted core | met |
-| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
+| conversion gain, balun output to IF output (chain gain_db) | at least 0 dB | 5.96 | 6.64 | 4.92 | 6.83 | | extracted core | met |
 | IF output offset (idle offset_mv) | at most 40 mV | | | | | 1.18 | extracted core | met |
 | LO leakage at the RF port, below +10 dBm (idle lo_leakage_db) | at least 25 dB | 101.6 | 101.0 | 100.1 | 102.3 | | extracted core | met |
 | amplifier output common mode from VCM after the ramp (idle startup_mv) | at most 50 mV | 4.66 | 5.64 | 3.76 | 4.46 | | extracted core | met |
 | supply power (idle power_mw) | at most 5 mW | 4.15 | | | | | extracted core | met |
 | test-pin mismatch against the small-signal reference (testmode agreement_db) | at most 0.2 dB | | | | | 0.087 | extracted core | met |
-| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 76.5 | 80.9 | 78.9 | 74.4 | | schematic | met |
-| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 62.8 | 70.1 | 65.1 | 60.3 | | schematic | met |
-| IRR on the model (model irr_db) | at least 25 dB | 34.12 | 33.98 | 33.77 | 36.22 | | model | met |
-| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.38 | 0.25 | 0.07 | 0.16 | | model, extracted core | met |
-| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | 0.26 | 0.32 | 0.54 | 0.31 | | model, extracted core | met |
-| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | 0.14 | 0.14 | 0.21 | 0.07 | | model, extracted core | met |
-| trim gain range, code +15 against -16 (trim_steps gain_range_db, the project's own row) | at least 1.0 dB | 1.16 | 1.18 | 1.11 | 1.16 | | schematic | met |
-| trim phase range, code +15 against -16 (trim_steps phase_range_deg, the project's own row) | at least 6 degrees | 9.67 | 12.7 | 12.4 | 7.06 | | schematic | met |
-| trim steps over their mean, smallest and largest, gain and phase (trim_steps, four rows of the project's own) | above 0, at most 2 | 0.89 to 1.14, 0.92 to 1.08 | 0.88 to 1.15, 0.89 to 1.10 | 0.87 to 1.16, 0.87 to 1.13 | 0.89 to 1.12, 0.96 to 1.04 | | schematic | met |
-| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | 51.42 | | | | not run in CI | extracted core | met |
-| IRR after the two-point trim in the lower sideband, mux open (trim_lower trimmed_irr_db, the project's own row) | at least 40 dB | 44.48 | | | | not run in CI | extracted core | met |
-| IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | 34.27 | 34.26 | 34.24 | 36.11 | | extracted core | met |
-| conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | 6.48 | 7.26 | 5.66 | 7.15 | | extracted core | met |
-| supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | 0.011 | 0.005 | 0.023 | 0.006 | | schematic | met |
-| wake-up from a 5 us power-down (powerdown wakeup_us, the project's own row) | at most 5 us | 1.85 | 2.04 | 2.08 | 1.63 | | schematic | met |
-| wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | 3.85 | 5.17 | 5.44 | 2.52 | | schematic | unmet at ss_cold and ss_hot, pending |
-| VCM against a third of VDD (idle vcm_error_pct, two rows of the project's own) | within 2% | -0.77 | -1.37 | -0.94 | -0.71 | -1.22 | extracted core | met |
+| differential loop phase margin (loop dm_margin_deg) | at least 45 degrees | 63.5 | 79.1 | 68.6 | 59.6 | | schematic | met |
+| common-mode loop phase margin (loop cm_margin_deg) | at least 45 degrees | 86.4 | 99.3 | 89.6 | 83.0 | | schematic | met |
+| IRR on the model (model irr_db) | at least 25 dB | 34.14 | 33.99 | 33.70 | 36.16 | | model | met |
+| model IRR against the transistor chain (model irr_error_db) | at most 2 dB | 0.41 | 0.30 | 0.07 | 0.21 | | model, extracted core | met |
+| model IRR against the transistor chain at 14 and 18 MHz (model channel_irr_error_db, the project's own row) | at most 2 dB | 0.30 | 0.37 | 0.65 | 0.48 | | model, extracted core | met |
+| model gain against the transistor chain at 14 and 18 MHz (model channel_gain_error_db, the project's own row) | at most 0.5 dB | 0.15 | 0.14 | 0.19 | 0.09 | | model, extracted core | met |
+| trim gain range, code +15 against -16 (trim_steps gain_range_db, the project's own row) | at least 1.0 dB | 1.10 | 1.13 | 1.04 | 1.12 | | schematic | met |
+| trim phase range, code +15 against -16 (trim_steps phase_range_deg, the project's own row) | at least 6 degrees | 9.25 | 12.2 | 11.8 | 6.85 | | schematic | met |
+| trim steps over their mean, smallest and largest, gain and phase (trim_steps, four rows of the project's own) || above 0, at most 2 | 0.89 to 1.14, 0.93 to 1.07 | 0.88 to 1.15, 0.90 to 1.09 | 0.87 to 1.16, 0.89 to 1.12 | 0.89 to 1.13, 0.96 to 1.04 | | schematic | met |
+| IRR after the two-point trim, mux open (trim trimmed_irr_db, the project's own row) | at least 40 dB | 54.69 | | | | not run in CI | extracted core | met |
+| IRR after the two-point trim in the lower sideband, mux open (trim_lower trimmed_irr_db, the project's own row) | at least 40 dB | 44.22 | | | | not run in CI | extracted core | met |
+| IRR in the lower sideband (chain_lsb irr_db, the project's own row) | at least 25 dB | 34.31 | 34.30 | 34.30 | 36.10 | | extracted core | met |
+| conversion gain in the lower sideband (chain_lsb gain_db, the project's own row) | at least 0 dB | 5.96 | 6.64 | 4.92 | 6.83 | | extracted core | met |
+| supply current with EN low (powerdown pd_current_ua, the project's own row) | at most 1 uA | 0.011 | 0.005 | 0.023 | 0.005 | | schematic | met |
+| wake-up from a 5 us power-down (powerdown wakeup_us, the project's own row) | at most 5 us | 1.85 | 2.03 | 2.07 | 1.62 | | schematic | met |
+| wake-up from the amplifier outputs held high (powerdown wakeup_high_us, the project's own row) | at most 5 us | 3.83 | 5.16 | 5.42 | 2.52 | | schematic | unmet at ss_cold and ss_hot, pending |
+| VCM against a third of VDD (idle vcm_error_pct, two rows of the project's own) || within 2% | -0.77 | -1.38 | -0.94 | -0.71 | -1.22 | extracted core | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL and model, Icarus | met |
 | sequencer routing and DRC violations (flow violations) | 0 | 0 | | | | | stock flow | met |
 | sequencer setup and hold slack, slow and fast corners, 5% derate (flow) | at least 0 ns | 11.66, 0.107 | | | | | stock flow | met |
-| in-band IIP3 on the model (model iip3_dbm) | stretch, at least +5 dBm | -3.25 | -3.29 | -3.37 | -2.69 | | model | unmet, stretch, out of reach |
+| in-band IIP3 on the model (model iip3_dbm) || stretch, at least +5 dBm | -3.29 | -3.32 | -3.42 | -2.68 | | model | unmet, stretch, out of reach |
 | DSB noise figure, estimate (noise nf_dsb_db) | stretch, at most 15 dB | 22.2 | 21.8 | 22.5 | 22.1 | | extracted core | unmet, stretch, out of reach |
 
 signoff labels every analog row of signoff/sulharmix.toml "schematic", because the undrawn cells are still schematics in those runs. The powerdown bench runs the schematic core, since its LO is off. The core rows are judged in their own configuration on the drawn core alone, where signoff runs DRC in KLayout and Magic, LVS and the extraction. The flow rows are one run of the stock flow, whose setup slack is the slow corner's and hold slack the fast corner's. The lock marks both stretch rows out of reach after their three recorded attempts.
@@ -69,32 +69,34 @@ The figures printed beside the rows show where the gain and the image rejection 
 
 | figure (chain, tt, extracted core) | value | meaning |
 |---|---|---|
-| mixer_db | -7.80 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin and its series capacitor into the virtual ground |
-| ifamp_db | 17.20 dB | IFIP-IFIN over MIP-MIN |
+| mixer_db | -7.71 dB | MIP-MIN over RFP-RFN, with the mixer loaded by Rin and its series capacitor into the virtual ground |
+| ifamp_db | 16.58 dB | IFIP-IFIN over MIP-MIN |
 | combiner_loss_db | -2.92 dB | IFP-IFN over IFIP-IFIN, wanted sequence |
-| irr_iq_db | 36.32 dB | IRR expression of the amplifier outputs |
+| irr_iq_db | 36.33 dB | IRR expression of the amplifier outputs |
 | mismatch_db, phase_error_deg | 0.024 dB, -1.74 degrees | I/Q amplitude and phase error at the amplifier outputs |
 
 | figure (loop, tt, schematic) | value |
 |---|---|
-| differential and common-mode unity-gain frequency | 36.1 and 38.9 MHz |
+| differential margin and unity-gain frequency, mixer source driven | 96.8 degrees, 39.2 MHz |
+| differential margin and unity-gain frequency, no mixer switch conducting | 63.5 degrees, 45.6 MHz |
+| common-mode unity-gain frequency | 44.4 MHz |
 | differential loop gain at 10 kHz | 46.0 dB |
-| closed-loop IF gain at 16 MHz | 15.11 dB |
+| closed-loop IF gain at 16 MHz | 14.40 dB |
 | tail source margin (ss_cold, the lowest) | 383 mV |
 | output common mode from VCM | -9.4 mV |
 | amplifier supply current from the operating point | 1.02 mA |
 
-The differential loop margin is 5 degrees lower than before the sideband switches, whose capacitance sits at the amplifier inputs. The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB below the in-band gain. The amplifier's DC noise gain is one, which keeps the offset near 1 mV.
+The loop bench runs each loop twice, with the mixer source driven through 300 ohm and with no mixer switch conducting (LO off, or a Q state in test mode), and the rows take the lower margin, which is always the second state's (doc/notes/ifamp-open-source-margin.md). The Miller nulling resistor of 2.4 kohm puts a zero near 80 MHz that holds the margin in the second state. The input capacitors put a high-pass corner near 4 MHz in front of each amplifier, so the loop bench's closed-loop gain at 100 kHz reads 32 dB below its 16 MHz value, and the test-mode tone at 1 MHz reaches the amplifier outputs about 12 dB below the in-band gain. The amplifier's DC noise gain is one, which keeps the offset near 1 mV.
 
-The model follows the transistors across the channel. At 14 and 18 MHz above twice the LO the transistor chain's IRR reads 35.02 and 34.63 dB at tt and is lowest at 28.96 dB (ff_cold, 14 MHz), where the model reads 28.92 dB.
+The model follows the transistors across the channel. At 14 and 18 MHz above twice the LO the transistor chain's IRR reads 35.02 and 34.61 dB at tt and is lowest at 28.95 dB (ff_cold, 14 MHz), where the model reads 28.89 dB.
 
 Five planted faults are run in CI, and a sixth by the tests:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm, 8.1 to 25.2 degrees (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
-| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.6 to 20.1 dB |
-| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model, 21.1 to 25.4 dB (below 25 dB at three of the four corners), through the combiner's response in the model bench |
+| tests/faults/ifamp_miller.patch | Miller capacitors cut tenfold | stability_cm, 13.9 to 31.8 degrees (the half-scale trim capacitor across each Rf keeps the differential margin, doc/notes/ifamp-miller-fault-row.md) |
+| tests/faults/core_ph2_detour.patch | PH2 taken round the core as a met1 ring, about 141 fF more | core_irr, 19.6 to 20.3 dB |
+| tests/faults/combiner_stage_length.patch | combiner R10 drawn at the second stage's length | irr_model, 21.1 to 25.5 dB (below 25 dB at three of the four corners), through the combiner's response in the model bench |
 | tests/faults/seq_skip_state.patch | state counter steps from state 2 to state 4 | sequencer_bench, 1213934 failed checks |
 | tests/faults/seq_trim_swap.patch | GAIN_TRIM and PHASE_TRIM decoded in each other's place | sequencer_bench, 1378 failed checks |
 | tests/faults/trim_phase_sign.patch | the tester's phase correction with the wrong sign | tests/trim.test, which applies it to a copy of meas/trim.tcl and finds every key case's codes wrong |
@@ -105,7 +107,7 @@ The combiner alone passes the wanted sequence at -2.90 dB and the unwanted seque
 
 EN powers the IP down and the register's SIDEBAND bit selects the lower sideband. With EN low a series switch opens IREF, every amplifier bias line is lifted to VDD, the VCM divider is opened, VCM and VBIAS are held at VSS and each amplifier's outputs are pulled to VSS, so the IF network sits at a level set by design (doc/notes/powerdown.md). Every bench feeds IREF from a pfet mirror on VDD with its own compliance limit, so the supply current counts the reference. The sequencer's leakage comes from the stock flow's power report, 2.41 uW at its slow corner and 0.17 uW at its fast corner (flow bench of the CI run), and is added in the datasheet. SIDEBAND crosses the Q path's input branches behind the input capacitors, at the amplifier's virtual ground, with the same switches held straight in the I path (doc/notes/sideband-select.md). The IF output settles within 0.1 dB 117.5 ns after SIDEBAND rises (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, extracted core).
 
-Runs outside CI (doc/records/powerdown.txt, schematic): at the crossing ff, 85 C, 1.7 V the power-down current reads 0.616 uA, most of it leakage of the test mux drivers and return selectors, which are not switched. With high passives at that crossing the powerdown bench gives no wake-up figure, because the output common modes end 22.5 mV below VCM with the LO off (signoff/pending). With the LO on at tt the gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM in 0.31 us. The model's lower-sideband IRR at tt reads 33.97 dB in the sequencer bench (its tt defaults), against 34.26 dB from the transistor chain_lsb bench at tt (doc/notes/sideband-select.md), a difference of 0.29 dB.
+Runs outside CI (doc/records/powerdown.txt, schematic): at the crossing ff, 85 C, 1.7 V the power-down current reads 0.616 uA, most of it leakage of the test mux drivers and return selectors, which are not switched. With high passives at that crossing the powerdown bench gives no wake-up figure, because the output common modes end 22.5 mV below VCM with the LO off (signoff/pending). With the LO on at tt the gain stands about 0.3 dB below its final value at the 1.9 us wake-up time, and after EN is pulsed low for 200 ns at ss_cold both output common modes are back within 20 mV of VCM in 0.31 us. The model's lower-sideband IRR at tt reads 34.02 dB in the sequencer bench (its tt defaults, `make -f mk/seq.mk seq-test` on commit 447f09a), against 34.31 dB from the transistor chain_lsb bench at tt in the CI run, a difference of 0.29 dB.
 
 ## Noise and linearity
 
@@ -119,7 +121,7 @@ The noise bench prints each device group's share of the output noise, and `make 
 | attempt 3, a DC-decoupled 1 kohm Rin (doc/notes/noise-linearity-attempt-3.md) | 24.96 dB | -5.86 dBm | 12.67 dB | 33.84 dB | 4.30 mW |
 | adopted, attempts 1 and 3 with Rf at 8 kohm | 22.07 dB | -2.36 dBm | 6.77 dB | 33.72 dB | 4.16 mW |
 
-With the trim at its reset code, the design's noise at tt (22.2 dB, the CI run) is shared among Rin with its gain trim branches (32.1%), the amplifiers' input pairs with their loads (48.7%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.6%), the combiner (2.1%), the output stages (0.7%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads -3.25 dBm at tt in the CI run. The two-tone run was not repeated with the trim or mode cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
+With the trim at its reset code, the design's noise at tt (22.2 dB, the CI run) is shared among Rin with its gain trim branches (32.0%), the amplifiers' input pairs with their loads (48.5%), Rf with the phase trim switches (7.6%), the switches and the rest of the core (7.6%), the combiner (2.4%), the output stages (0.9%) and the source (0.6%). Its two-tone run (`make twotone` on the cells of commit 18900e8, tt, extracted core) read IM3 of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes, -35.3 dBc at the amplifier outputs and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm. The model reads -3.29 dBm at tt in the CI run. The two-tone run was not repeated with the trim or mode cells. Both stretch rows stay unmet after the three attempts. The noise is set by an interface whose impedance stays far above the balun's 100 ohm, because a virtual ground at the mixer is out of reach at this power, and the third-order products arise in the switches.
 
 ## I/Q trim
 
@@ -127,9 +129,9 @@ The Q path carries a gain trim (binary poly branches beside Rin) and a phase tri
 
 | run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase |
 |---|---|---|---|
-| upper sideband, without mismatch, the CI run | 33.74 dB (chain bench) | 51.42 dB | -4, +6 |
-| lower sideband, without mismatch, the CI run | 34.27 dB (chain_lsb bench) | 44.48 dB | -11, -5 |
-| upper and lower sideband with the untrimmed windows (`signoff sim signoff/sulharmix.toml trim` and `trim_lower --corner tt --samples 0`, commit a52c29b) | 33.75 and 34.11 dB | 65.72 and 44.48 dB | -3, +6 and -11, -5 |
+| upper sideband, without mismatch, the CI run | 33.73 dB (chain bench) | 54.69 dB | -4, +6 |
+| lower sideband, without mismatch, the CI run | 34.31 dB (chain_lsb bench) | 44.22 dB | -11, -5 |
+| upper and lower sideband with the untrimmed windows (`signoff sim signoff/sulharmix.toml trim` and `trim_lower --corner tt --samples 0`, commit a52c29b, before the 2.4 kohm nulling resistor) | 33.75 and 34.11 dB | 65.72 and 44.48 dB | -3, +6 and -11, -5 |
 | 24 mismatch samples outside CI, single-ended readings in the upper sideband (`make trim-montecarlo`, commit 4f371ea), worst | 29.86 dB | 38.33 dB | |
 | the same, mean | 34.17 dB | 48.11 dB | |
 
@@ -178,7 +180,7 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 |---|---|---|
 | chain | benches/chain.sp, meas/chain_post.tcl | LO on, wanted tone (2.456 GHz, -30 dBm) from the operating point with 0.2 us settling, then the image (2.424 GHz) with 0.1 us, each read over a 250 ns window |
 | idle | benches/idle.sp, meas/idle_post.tcl | supply ramp in 100 ns with the LO on and RF terminated, read over 0.9 to 1.15 us |
-| loop | benches/loop.sp | Tian probes at OUTP and OUTN of the I amplifier, with the Q amplifier, the combiner and its load (doc/notes/ifamp-loop-method.md) |
+| loop | benches/loop.sp | Tian probes at OUTP and OUTN of the I amplifier, with the Q amplifier, the combiner and its load, each loop with the mixer source driven through 300 ohm and then with a kit switch in series turned off, the lower margin judged (doc/notes/ifamp-loop-method.md, doc/notes/ifamp-open-source-margin.md) |
 | loop_check | benches/loop_check.sp | the loop bench's probes on a two-pole loop of controlled sources and kit passives, against its exact return ratio |
 | testmode | benches/testmode.tcl with testmode_tran.sp, testmode_ac.sp, testmode_circuit.spice and meas/testmode.tcl | the sequencer in d_cosim loads test mode, mux code 6 and 16 clocks a state at 8 MHz, TEST is read in each state, then eight .ac analyses give the reference (doc/notes/testmode-cosim-restart.md) |
 | noise | benches/noise.sp, meas/noise_post.tcl | .noise at 16 static LO states with each device's share, an estimate (doc/notes/noise-estimate.md, doc/notes/noise-linearity-budget.md) |
@@ -212,25 +214,27 @@ CI calls `make all` and `make check` through .ci/run. `make datasheet` plots wit
 
 ## CPU time
 
-Each ngspice run uses one thread. The CI run of this release (.ci/run on a clean clone of commit 9b035f9, with an empty HOME, on an eight-core machine with nothing else running) ran on a machine on which every run took about four times as long as in the CI run of commit 12a18a6 (a chain point 643 s against 158 s, a noise point 57 s against 16 s), and the noise bench alone at tt took 26 s of CPU time at the start of this release's work and 48 s an hour later on the same tree, with the machine otherwise idle. Its CPU-minutes therefore cannot be held against the plan's 170 as they stand. The run took 96.3 minutes of wall time and 515.3 CPU-minutes of user and system time (513.0 and 2.2) to the end of its first configuration, the planted faults included, where it stopped. The core's configuration, run on its own, took 16.5 CPU-minutes more. The runs below took 2.1 to 4.1 times as long as in the CI run of commit 12a18a6, so at the earlier machine's rate the whole would lie between about 130 and 250 CPU-minutes, and whether it holds 170 is not shown. From commit 250ad23 on, the longest benches are queued first and the two configurations run side by side, so the core's checks fill cores that the model and trim runs leave idle.
+Each ngspice run uses one thread. The CI run (.ci/run on a clean clone of commit 447f09a, with an empty HOME, on an eight-core machine with nothing else running) took 47.3 minutes of wall time and 238.0 CPU-minutes of user and system time (236.5 and 1.5), both configurations, the planted faults, the builds and the measurement tests included. That is over the plan's 30 minutes and 170 CPU-minutes. The planted faults run after the main benches and took 1342 s of the 47 minutes, most of it the planted combiner fault, which reruns the whole model bench at every corner (four runs of about 660 s, 44 CPU-minutes). The two configurations run side by side and the longest benches are queued first, so the core's checks fill cores that the model and trim runs leave idle.
 
-The time of each run below is the time from its first file to its last in this release's CI run, with eight runs sharing eight cores, so it is wall time on the slower machine.
+The time of each run below is the time from its first file to its last in the CI run, with up to eight runs sharing eight cores, so it is wall time under load. The last column is from the CI run of commit 9b035f9, on a machine on which every run took two to four times as long.
 
-| bench | runs | time a run | in the CI run of commit 12a18a6 |
+| bench | runs | time a run | in the CI run of commit 9b035f9 |
 |---|---|---|---|
-| model | 4 corners, and 4 more for the planted combiner fault | 1305 s | 476 s |
-| trim, trim_lower | 1 each (tt, no mismatch, no untrimmed windows) | 1234 s, 1236 s | 346 s (trim alone, with its untrimmed windows) |
-| chain | 4 corners and 12 samples | 643 s | 158 s |
-| chain_lsb | 4 corners | 437 s | |
-| idle | 4 corners and 12 samples | 282 s | 113 s |
-| flow | 1 | 218 s | 102 s |
-| powerdown | 4 corners | 102 s | |
-| testmode | 12 samples | 63 s | 26 s |
-| noise | 4 corners | 57 s | 16 s |
-| trim_steps | 4 corners | 40 s | 9 s |
-| sequencer | 1, and 2 more for the planted faults | 26 s | 14 s |
-| loop | 4 corners, and 4 more for the planted fault | 3 s | 1 s |
-| core configuration | DRC, LVS, extraction, 4 corners and 4 more for the planted fault | 16.5 CPU-minutes of user time, 4.2 minutes of wall time, run on its own on a clean clone of commit 495faf5 beside the end of the CI run | |
+| model | 4 corners, and 4 more for the planted combiner fault | 633 s, 664 s for the fault | 1305 s |
+| trim, trim_lower | 1 each (tt, no mismatch, no untrimmed windows) | 506 s, 510 s | 1234 s, 1236 s |
+| chain | 4 corners and 12 samples | 254 s | 643 s |
+| chain_lsb | 4 corners | 190 s | 437 s |
+| idle | 4 corners and 12 samples | 139 s | 282 s |
+| flow | 1 | 112 s | 218 s |
+| powerdown | 4 corners | 44 s | 102 s |
+| testmode | 12 samples | 34 s | 63 s |
+| noise | 4 corners | 26 s | 57 s |
+| trim_steps | 4 corners | 18 s | 40 s |
+| sequencer | 1, and 2 more for the planted faults | 17 s, 27 s and 16 s for the faults | 26 s |
+| loop | 4 corners, and 4 more for the planted fault | 4 s | 3 s |
+| core configuration | DRC, LVS, extraction, 4 corners and 4 more for the planted fault | 4.4 minutes of wall time beside the other configuration | 4.2 minutes, run on its own |
+
+The loop bench runs each loop in two source states, which doubles its .ac runs and leaves it at a few seconds a corner.
 
 The modes add the lower-sideband chain (4 runs), the second trim search, the power-down bench (4 runs) and 32 MOS devices in every transistor run (the sideband and hold switches and their inverters, and the power-down switches). Against the plain chain point, the sideband and hold switches made a chain run at tt 26% slower (798 s against 633 s, side by side, doc/notes/sideband-select.md). The trim searches dropped their untrimmed windows in CI, which only the combiner offsets and the Monte Carlo record need. A 20 ps step limit for the chain-type transients was measured and not taken, because it moved the gain by 0.043 dB against the 0.02 dB allowed (doc/notes/chain-step-limit.md). The split of the model bench, which would take the planted combiner fault off the full model bench, needs a change to the locked limits (signoff/pending, model_bench_split). The next lever is half the trim's switches, with differential shunts at the midpoint of a split Rin (doc/notes/trim-cpu-budget.md), which would take back most of the 20% that the trim cells cost every transistor run.
 

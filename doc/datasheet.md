@@ -77,9 +77,9 @@ With EN low every static current of the analog cells stops. A series switch open
 
 | figure (powerdown bench, CI run, schematic) | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| supply current with EN low, every current from VDD (uA) | 0.011 | 0.005 | 0.023 | 0.006 | at most 1 |
-| wake-up from a 5 us power-down (us) | 1.85 | 2.04 | 2.08 | 1.63 | at most 5 |
-| wake-up from the amplifier outputs held high (us) | 3.85 | 5.17 | 5.44 | 2.52 | at most 5 |
+| supply current with EN low, every current from VDD (uA) | 0.011 | 0.005 | 0.023 | 0.005 | at most 1 |
+| wake-up from a 5 us power-down (us) | 1.85 | 2.03 | 2.07 | 1.62 | at most 5 |
+| wake-up from the amplifier outputs held high (us) | 3.83 | 5.16 | 5.42 | 2.52 | at most 5 |
 | VBIAS, VCM and output common mode settled, from a 5 us power-down (us) | 0.59, 0.51, 0.47 | 0.71, 0.62, 0.57 | 0.68, 0.58, 0.53 | 0.51, 0.44, 0.41 | |
 
 The wake-up from the outputs held high misses its 5 us at both slow corners and stands in signoff/pending (doc/notes/powerdown-wakeup-high.md). The figures above do not cover a wake-up after a long power-down, such as between packets.
@@ -94,9 +94,9 @@ SIDEBAND changes the sign of the Q path in its feedback cell, behind the input c
 
 | figure (chain_lsb bench, CI run, extracted core) | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN, 2.424 GHz wanted against 2.456 GHz (dB) | 34.27 | 34.26 | 34.24 | 36.11 | at least 25 |
-| conversion gain (dB) | 6.48 | 7.26 | 5.66 | 7.15 | at least 0 |
-| I/Q phase error at the amplifier outputs (degrees) | +1.74 | +2.34 | +2.33 | +1.38 | |
+| IRR at IFP/IFN, 2.424 GHz wanted against 2.456 GHz (dB) | 34.31 | 34.30 | 34.30 | 36.10 | at least 25 |
+| conversion gain (dB) | 5.96 | 6.64 | 4.92 | 6.83 | at least 0 |
+| I/Q phase error at the amplifier outputs (degrees) | +1.74 | +2.36 | +2.35 | +1.37 | |
 
 After SIDEBAND rises, the IF output's amplitude at the wanted tone is within 0.1 dB of its final value 117.5 ns after the edge, measured in windows of one IF cycle (`signoff sim signoff/sulharmix.toml sideband_settling --corner tt --samples 0`, extracted core, doc/notes/sideband-select.md). In test mode and in the observe state with SIDEBAND set, every Q reading at TEST changes sign.
 
@@ -108,14 +108,14 @@ The gain trim is five binary branches in parallel with each Rin, each a poly seg
 
 | figure (trim_steps bench, CI run) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain step, mean (dB) | 0.0378 | 0.0388 | 0.0365 | 0.0376 |
-| gain step, smallest and largest over the mean | 0.89, 1.13 | 0.89, 1.14 | 0.87, 1.16 | 0.89, 1.12 |
-| gain range, code +15 against -16 (dB) | 1.17 | 1.20 | 1.13 | 1.17 |
-| phase step, mean (degrees of Q delay) | 0.312 | 0.410 | 0.401 | 0.228 |
-| phase step, smallest and largest over the mean | 0.92, 1.07 | 0.90, 1.10 | 0.87, 1.12 | 0.96, 1.04 |
-| phase range, code +15 against -16 (degrees) | 9.68 | 12.7 | 12.4 | 7.07 |
-| Q delay over the gain range (degrees) | 0.61 | 0.74 | 1.45 | -0.60 |
-| Q gain over the phase range (dB) | -0.67 | -0.91 | -1.12 | -0.35 |
+| gain step, mean (dB) | 0.0355 | 0.0363 | 0.0337 | 0.0362 |
+| gain step, smallest and largest over the mean | 0.89, 1.14 | 0.88, 1.15 | 0.87, 1.16 | 0.89, 1.12 |
+| gain range, code +15 against -16 (dB) | 1.10 | 1.12 | 1.04 | 1.12 |
+| phase step, mean (degrees of Q delay) | 0.298 | 0.392 | 0.381 | 0.221 |
+| phase step, smallest and largest over the mean | 0.93, 1.07 | 0.90, 1.09 | 0.89, 1.12 | 0.96, 1.04 |
+| phase range, code +15 against -16 (degrees) | 9.25 | 12.2 | 11.8 | 6.85 |
+| Q delay over the gain range (degrees) | 0.47 | 0.52 | 1.06 | -0.57 |
+| Q gain over the phase range (dB) | -0.65 | -0.86 | -1.04 | -0.36 |
 
 The trim_steps bench drives both amplifiers with their feedback cells, the combiner and the open mux through 300 ohm and the mixer shunts, and steps each code with the other at 0 in an .ac at 16 MHz (schematic cells). At ff_cold the poly runs 16% low and the small MIM units 20% low, so the phase range is smallest there.
 
@@ -142,16 +142,16 @@ meas/trim.tcl subtracts the readings of each output pair coherently, so I and Q 
 | o_g, o_p, combiner residue, upper sideband | -0.19589 dB, +0.0164 degrees | trim search at tt with its untrimmed windows, commit a52c29b |
 | o_g, o_p, combiner residue, lower sideband | -0.19218 dB, -0.0064 degrees | trim_lower search at tt with its untrimmed windows, commit a52c29b |
 
-The combiner's residue is the correction that nulls the image at tt beyond what the readings ask for. The trim search finds it in place from the untrimmed chain, where the wanted and the image window give the combiner's two input responses with its real loads. The trim_steps bench on the present cells reads a, b, c and d within 0.0011 dB and 0.0014 degrees a code of the constants at tt (`signoff sim signoff/sulharmix.toml trim_steps --corner tt --samples 0`).
+The combiner's residue is the correction that nulls the image at tt beyond what the readings ask for. The trim search finds it in place from the untrimmed chain, where the wanted and the image window give the combiner's two input responses with its real loads. The constants were taken before the Miller nulling resistor was raised to 2.4 kohm, which lowered the loop gain's lag at 16 MHz. The trim_steps bench of the CI run reads a, b, c and d at tt as 0.0355 dB, -0.0210 dB, -0.0152 degrees and -0.298 degrees a code, within 0.0023 dB and 0.014 degrees a code of the constants, and the search scales each trim by the step that it reads back on the part.
 
 ### Trimmed image rejection
 
 | run (tt, core extracted) | IRR untrimmed | IRR trimmed | codes, gain and phase | gain trimmed |
 |---|---|---|---|---|
-| upper sideband without mismatch (the CI run) | 33.74 dB (chain) | 51.42 dB | -4, +6 | 6.35 dB |
-| lower sideband without mismatch (the CI run) | 34.27 dB (chain_lsb) | 44.48 dB | -11, -5 | 6.33 dB |
-| upper sideband with the untrimmed windows (commit a52c29b) | 33.75 dB | 65.72 dB | -3, +6 | 6.37 dB |
-| lower sideband with the untrimmed windows (commit a52c29b) | 34.11 dB | 44.48 dB | -11, -5 | 6.33 dB |
+| upper sideband without mismatch (the CI run) | 33.73 dB (chain) | 54.69 dB | -4, +6 | 5.83 dB |
+| lower sideband without mismatch (the CI run) | 34.31 dB (chain_lsb) | 44.22 dB | -11, -5 | 5.81 dB |
+| upper sideband with the untrimmed windows (commit a52c29b, before the 2.4 kohm nulling resistor) | 33.75 dB | 65.72 dB | -3, +6 | 6.37 dB |
+| lower sideband with the untrimmed windows (commit a52c29b, before the 2.4 kohm nulling resistor) | 34.11 dB | 44.48 dB | -11, -5 | 6.33 dB |
 | 24 mismatch samples with single-ended readings, upper sideband, worst (`make trim-montecarlo`, commit 4f371ea) | 29.86 dB (sample 12) | 38.33 dB (sample 11) | -8 to +2, +3 to +10 | 6.19 dB |
 | the same 24 samples, mean and standard deviation | 34.17 dB, 1.98 dB | 48.11 dB, 5.44 dB | | 6.32 dB |
 
@@ -163,80 +163,80 @@ The I/Q phase error of the untrimmed chain averages -1.72 degrees at the mixer n
 
 ## Performance
 
-Every figure in this section comes from one run of .ci/run on a clean clone of commit 9b035f9 with an empty HOME (the CI run), unless the text names another run. In that run the configuration sulharmix met 34 of its 35 rows and failed on wakeup_outputs_high, which stands in signoff/pending, and the core's configuration, run on its own on a clean clone of commit 495faf5 with the same circuits, ended in SIGNOFF PASS. The plots of the corners, the loop, the test mode and the model's two tones are those of the previous release, drawn by `make datasheet` on commit 6a3581f, and were not drawn again for this one. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row runs with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows.
+Every figure in this section comes from one run of .ci/run on a clean clone of commit 447f09a with an empty HOME (the CI run), unless the text names another run. In that run the configuration sulharmix met 34 of its 35 rows and ended in SIGNOFF OPEN, with wakeup_outputs_high unmet and listed in signoff/pending, and the core's configuration ended in SIGNOFF PASS. The plots of the corners, the loop, the test mode and the model's two tones were drawn by `make datasheet` in the clone of that run. "Extracted core" means the drawn core's extracted netlist (capacitance only) with the other analog cells as schematics with estimated wire loads, "schematic" means schematic netlists alone, and "model" means the real-number model with its parameters from block benches at the same corner, the core extracted. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.9 V, -40 C, low). Mismatch rows take 12 fixed seeds at tt. Every row runs with EN high, the trims at reset and the upper sideband, but for the power-down and lower-sideband rows.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.74 dB | tt | extracted core | chain |
-| IRR at IFP/IFN (irr) | at least 25 dB | 33.73 dB | ss_cold | extracted core | chain |
-| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 32.52 dB | tt, sample 6 | extracted core | chain |
-| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.00 dB | ss_cold | extracted core | core, in the core's own configuration |
+| IRR at IFP/IFN, tt (function_tt) | at least 25 dB | 33.73 dB | tt | extracted core | chain |
+| IRR at IFP/IFN (irr) | at least 25 dB | 33.69 dB | ss_cold | extracted core | chain |
+| IRR on a mismatch sample (irr_mismatch) | at least 22 dB | 32.51 dB | tt, sample 6 | extracted core | chain |
+| IRR of the drawn core alone (core_irr) | at least 25 dB | 34.01 dB | ss_cold | extracted core | core, in the core's own configuration |
 | LO amplitude at the gates, smallest of eight (gate_swing) | at least 0.30 V | 0.354 V | ss_hot | extracted core | core, in the core's own configuration |
-| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain |
+| conversion gain, balun output to IFP/IFN (gain) | at least 0 dB | 4.92 dB | ss_hot | extracted core | chain |
 | IF output offset (offset) | at most 40 mV | 1.18 mV | tt, sample 10 | extracted core | idle |
 | LO leakage at the RF port, below +10 dBm (lo_leakage) | at least 25 dB | 100.1 dB | ss_hot | extracted core | idle |
 | amplifier output common mode from VCM after the supply ramp (startup) | at most 50 mV | 5.64 mV | ss_cold | extracted core | idle |
 | supply power (power) | at most 5 mW | 4.15 mW | tt | extracted core | idle |
 | test-pin mismatch against the small-signal reference (test_agreement) | at most 0.2 dB | 0.087 dB | tt, sample 5 | extracted core | testmode |
-| differential loop phase margin (stability_dm) | at least 45 degrees | 74.4 degrees | ff_cold | schematic | loop |
-| common-mode loop phase margin (stability_cm) | at least 45 degrees | 60.3 degrees | ff_cold | schematic | loop |
-| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.38 dB | tt | model against extracted core | model |
-| IRR on the model (irr_model) | at least 25 dB | 33.77 dB | ss_hot | model | model |
-| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.54 dB | ss_hot | model against extracted core | model |
-| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | 0.21 dB | ss_hot | model against extracted core | model |
+| differential loop phase margin, the lower of the two source states (stability_dm) | at least 45 degrees | 59.6 degrees | ff_cold, no mixer switch conducting | schematic | loop |
+| common-mode loop phase margin, the lower of the two source states (stability_cm) | at least 45 degrees | 83.0 degrees | ff_cold | schematic | loop |
+| model IRR against the transistor chain (model_agreement) | at most 2 dB | 0.41 dB | tt | model against extracted core | model |
+| IRR on the model (irr_model) | at least 25 dB | 33.70 dB | ss_hot | model | model |
+| model IRR against the chain at 14 and 18 MHz (model_channel_irr) | at most 2 dB | 0.65 dB | ss_hot | model against extracted core | model |
+| model gain against the chain at 14 and 18 MHz (model_channel_gain) | at most 0.5 dB | 0.19 dB | ss_hot | model against extracted core | model |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | | RTL and model, Icarus | sequencer |
 | routing and DRC violations of the sequencer (flow_violations) | 0 | 0 | | stock flow layout | flow |
 | setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 11.66 ns | slow | stock flow layout | flow |
 | hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.107 ns | fast | stock flow layout | flow |
-| trim gain range, code +15 against -16 (trim_gain_range) | at least 1.0 dB | 1.11 dB | ss_hot | schematic | trim_steps |
-| trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 7.06 degrees | ff_cold | schematic | trim_steps |
+| trim gain range, code +15 against -16 (trim_gain_range) | at least 1.0 dB | 1.04 dB | ss_hot | schematic | trim_steps |
+| trim phase range, code +15 against -16 (trim_phase_range) | at least 6 degrees | 6.85 degrees | ff_cold | schematic | trim_steps |
 | smallest and largest gain step over the mean (trim_gain_monotonic, trim_gain_no_missing_code) | above 0, at most 2 | 0.87, 1.16 | ss_hot | schematic | trim_steps |
-| smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.87, 1.13 | ss_hot | schematic | trim_steps |
-| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | 51.42 dB | tt, no mismatch | extracted core | trim |
-| IRR after the two-point trim in the lower sideband (trimmed_irr_lower) | at least 40 dB | 44.48 dB | tt, no mismatch | extracted core | trim_lower |
-| IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | 34.24 dB | ss_hot | extracted core | chain_lsb |
-| conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | 5.66 dB | ss_hot | extracted core | chain_lsb |
+| smallest and largest phase step over the mean (trim_phase_monotonic, trim_phase_no_missing_code) | above 0, at most 2 | 0.89, 1.12 | ss_hot | schematic | trim_steps |
+| IRR after the two-point trim, mux open (trimmed_irr) | at least 40 dB | 54.69 dB | tt, no mismatch | extracted core | trim |
+| IRR after the two-point trim in the lower sideband (trimmed_irr_lower) | at least 40 dB | 44.22 dB | tt, no mismatch | extracted core | trim_lower |
+| IRR in the lower sideband (irr_lower_sideband) | at least 25 dB | 34.30 dB | ss_cold | extracted core | chain_lsb |
+| conversion gain in the lower sideband (gain_lower_sideband) | at least 0 dB | 4.92 dB | ss_hot | extracted core | chain_lsb |
 | supply current with EN low (powerdown_current) | at most 1 uA | 0.023 uA | ss_hot | schematic | powerdown |
-| wake-up from a 5 us power-down (wakeup) | at most 5 us | 2.08 us | ss_hot | schematic | powerdown |
-| wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | 5.44 us, unmet and listed in signoff/pending | ss_hot | schematic | powerdown |
-| VCM against a third of VDD (vcm, vcm_mismatch) | within 2% | -1.37% | ss_cold | extracted core | idle |
+| wake-up from a 5 us power-down (wakeup) | at most 5 us | 2.07 us | ss_hot | schematic | powerdown |
+| wake-up from the outputs held high (wakeup_outputs_high) | at most 5 us | 5.42 us, unmet and listed in signoff/pending | ss_hot | schematic | powerdown |
+| VCM against a third of VDD (vcm, vcm_mismatch) | within 2% | -1.38% | ss_cold | extracted core | idle |
 
 The rows gate_swing, model_channel_irr, model_channel_gain, the trim rows, the lower-sideband rows, the power-down rows and the VCM rows are the project's own, beyond the specification.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | view |
 |---|---|---|---|---|---|
-| IRR at IFP/IFN (dB) | 33.74 | 33.73 | 33.84 | 36.39 | extracted core |
-| IRR in the lower sideband (dB) | 34.27 | 34.26 | 34.24 | 36.11 | extracted core |
-| IRR of the core alone (dB) | 36.34 | 34.00 | 34.05 | 38.76 | extracted core |
-| IRR on the model (dB) | 34.12 | 33.98 | 33.77 | 36.22 | model |
-| model against the chain (dB) | 0.38 | 0.25 | 0.07 | 0.16 | model |
-| conversion gain (dB) | 6.48 | 7.26 | 5.66 | 7.15 | extracted core |
-| conversion gain in the lower sideband (dB) | 6.48 | 7.26 | 5.66 | 7.15 | extracted core |
+| IRR at IFP/IFN (dB) | 33.73 | 33.69 | 33.77 | 36.38 | extracted core |
+| IRR in the lower sideband (dB) | 34.31 | 34.30 | 34.30 | 36.10 | extracted core |
+| IRR of the core alone (dB) | 36.35 | 34.01 | 34.10 | 38.77 | extracted core |
+| IRR on the model (dB) | 34.14 | 33.99 | 33.70 | 36.16 | model |
+| model against the chain (dB) | 0.41 | 0.30 | 0.07 | 0.21 | model |
+| conversion gain (dB) | 5.96 | 6.64 | 4.92 | 6.83 | extracted core |
+| conversion gain in the lower sideband (dB) | 5.96 | 6.64 | 4.92 | 6.83 | extracted core |
 | LO leakage (dB) | 101.6 | 101.0 | 100.1 | 102.3 | extracted core |
 | startup (mV) | 4.66 | 5.64 | 3.76 | 4.46 | extracted core |
-| VCM against a third of VDD (%) | -0.77 | -1.37 | -0.94 | -0.71 | extracted core |
+| VCM against a third of VDD (%) | -0.77 | -1.38 | -0.94 | -0.71 | extracted core |
 | supply power (mW) | 4.15 | 3.77 | 3.86 | 4.46 | extracted core |
-| differential loop margin (degrees) | 76.5 | 80.9 | 78.9 | 74.4 | schematic |
-| common-mode loop margin (degrees) | 62.8 | 70.1 | 65.1 | 60.3 | schematic |
-| supply current with EN low (uA) | 0.011 | 0.005 | 0.023 | 0.006 | schematic |
-| wake-up from a 5 us power-down, from outputs high (us) | 1.85, 3.85 | 2.04, 5.17 | 2.08, 5.44 | 1.63, 2.52 | schematic |
-| in-band IIP3 on the model (dBm) | -3.25 | -3.29 | -3.37 | -2.69 | model |
+| differential loop margin, mixer source driven and no mixer switch conducting (degrees) | 96.8, 63.5 | 109.0, 79.1 | 100.9, 68.6 | 93.6, 59.6 | schematic |
+| common-mode loop margin, the lower state (degrees) | 86.4 | 99.3 | 89.6 | 83.0 | schematic |
+| supply current with EN low (uA) | 0.011 | 0.005 | 0.023 | 0.005 | schematic |
+| wake-up from a 5 us power-down, from outputs high (us) | 1.85, 3.83 | 2.03, 5.16 | 2.07, 5.42 | 1.62, 2.52 | schematic |
+| in-band IIP3 on the model (dBm) | -3.29 | -3.32 | -3.42 | -2.68 | model |
 | DSB noise figure, estimate (dB) | 22.2 | 21.8 | 22.5 | 22.1 | extracted core |
 
 ![IRR and gain at the corners and crossings](corners.png)
 
-The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.80 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 17.20 dB, and the combiner passes the wanted sequence at -2.92 dB. The I/Q error at the amplifier outputs is 0.024 dB and -1.74 degrees (IRR expression 36.32 dB), and the combiner rejects the unwanted sequence by 38.9 dB at 16 MHz.
+The conversion gain comes from the mixer, the amplifiers and the combiner in turn. At tt in the chain bench, MIP - MIN reads -7.71 dB against RFP - RFN with the mixer loaded by the amplifier's input resistor and its series capacitor, the amplifier adds 16.58 dB, and the combiner passes the wanted sequence at -2.92 dB. The I/Q error at the amplifier outputs is 0.023 dB and -1.74 degrees (IRR expression 36.33 dB), and the combiner rejects the unwanted sequence by 38.9 dB at 16 MHz.
 
-The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.02 and 34.63 dB at tt, 32.57 and 32.58 dB at ss_cold, 33.12 and 30.67 dB at ss_hot, and 28.96 and 38.19 dB at ff_cold (the model bench's channel run, extracted core).
+The image rejection holds across the channel. At 14 and 18 MHz above twice the LO the transistor chain reads 35.02 and 34.61 dB at tt, 32.56 and 32.55 dB at ss_cold, 33.10 and 30.64 dB at ss_hot, and 28.95 and 38.18 dB at ff_cold (the model bench's channel run, extracted core).
 
-Each amplifier's differential loop crosses unity at 36.1 MHz at tt with 76.5 degrees of margin, with the half-scale trim capacitor across each Rf and the sideband switches at its inputs. Its tail source keeps at least 383 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
+The loop bench takes each amplifier's loops with the mixer source driven through 300 ohm and with no mixer switch conducting, as with the LO off or on a Q state in test mode, where the feedback factor is highest. At tt the differential loop crosses unity at 39.2 MHz with 96.8 degrees of margin in the first state and at 45.6 MHz with 63.5 degrees in the second, with the half-scale trim capacitor across each Rf and the sideband switches at its inputs. The Miller nulling resistor of 2.4 kohm puts a zero near 80 MHz, which gives the second state its margin (doc/notes/ifamp-open-source-margin.md). Its tail source keeps at least 383 mV above its saturation voltage (ss_cold), and the amplifier draws 1.02 mA at tt. A 30 pF capacitor in series with each 1 kohm input resistor sets a high-pass corner near 4 MHz and takes the amplifier's DC noise gain to one.
 
 ![loop gain of the I amplifier](loop.png)
 
 ### Mismatch
 
-A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin. On the present design the 12 samples of the CI run read 32.52 to 37.81 dB, and the trim's Monte Carlo record (doc/records/trim_montecarlo.txt) gives each sample's untrimmed IRR beside its trimmed one. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
+A run of the chain on 200 mismatch samples at tt (`make montecarlo`, schematic, commit 5945f2c, seeds 1 to 200) read an IRR of 32.93 dB mean with a standard deviation of 2.01 dB and 28.38 dB at worst (sample 93), and a gain of 7.36 dB at worst. That run was made on the design before the quieter amplifiers and the DC-decoupled Rin. On the present design the 12 samples of the CI run read 32.51 to 37.94 dB, and the trim's Monte Carlo record (doc/records/trim_montecarlo.txt) gives each sample's untrimmed IRR beside its trimmed one. The per-sample figures of the 200-sample run are in doc/records/montecarlo.txt, and doc/montecarlo.md describes the run.
 
 ![IRR over 200 mismatch samples](montecarlo.png)
 
@@ -248,18 +248,18 @@ The supply and temperature ranges also allow ss at -40 C and 1.7 V with low resi
 
 ![test mode readings of one sample](testmode.png)
 
-The plot shows TEST through the eight states of one mismatch sample at tt (`signoff sim signoff/sulharmix.toml testmode --corner tt --samples 2`, sample 1, extracted core, commit 6a3581f with only the plots changed), with the sequencer in d_cosim at 8 MHz, mux code 6 and 16 clocks a state, and a 40 mV differential tone at 1 MHz. The I/Q mismatch read at TEST agrees with the .ac reference of the same sample within 0.004 dB.
+The plot shows TEST through the eight states of one mismatch sample at tt (`signoff sim signoff/sulharmix.toml testmode --corner tt --samples 2`, sample 1, extracted core, commit 447f09a with only the plots changed), with the sequencer in d_cosim at 8 MHz, mux code 6 and 16 clocks a state, and a 40 mV differential tone at 1 MHz. The I/Q mismatch read at TEST agrees with the .ac reference of the same sample within 0.003 dB.
 
 ### Noise and linearity
 
 | row | limit | figure | where | view |
 |---|---|---|---|---|
-| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | -3.37 to -2.69 dBm | ss_hot to ff_cold | model |
+| in-band IIP3, available power at the balun input (iip3) | at least +5 dBm | -3.42 to -2.68 dBm | ss_hot to ff_cold | model |
 | DSB noise figure, an estimate from .noise at static LO states (noise_figure) | at most 15 dB | 21.8 to 22.5 dB | ss_cold to ss_hot | extracted core |
 
-Both stretch rows are unmet, marked out of reach by the lock after their three recorded attempts, and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 32.1% of the output noise in Rin, 48.7% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.6% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
+Both stretch rows are unmet, marked out of reach by the lock after their three recorded attempts, and stand in signoff/pending. The noise figure is an estimate, because ngspice has no periodic noise analysis (doc/notes/noise-estimate.md). At tt the noise bench puts 32.0% of the output noise in Rin, 48.5% in the amplifiers' input pairs with their loads, 7.6% in Rf and 7.6% in the switches and the rest of the core. A transistor two-tone run of the chain at tt (`make twotone`, -20 dBm a tone at 15 and 17 MHz above twice the LO, extracted core, the cells of commit 18900e8) read third-order products of -55.7 dBc at the RF nodes, -36.2 dBc at the mixer nodes and -35.3 dBc at IFP/IFN, an IIP3 of -2.36 dBm, so the products arise in the switches. Three levers were tried and two were taken into this design, which is 3.9 dB quieter and 0.8 dB more linear than the one before them (doc/notes/noise-linearity-budget.md). Every binding row is met.
 
-Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails the common-mode margin (8.1 to 25.2 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.6 to 20.1 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.1 to 25.4 dB, below 25 dB at three of the four corners, through the combiner's own bench. A state counter that skips state 3 gives 1213934 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1378. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
+Five planted faults are run in CI. A tenfold cut of the Miller capacitors fails the common-mode margin (13.9 to 31.8 degrees), while the half-scale trim capacitor across each Rf keeps the differential margin (doc/notes/ifamp-miller-fault-row.md). PH2 taken round the core as a met1 ring drops the core's IRR to 19.6 to 20.3 dB. A first-stage combiner resistor drawn at the second stage's length drops the model's IRR to 21.1 to 25.5 dB, below 25 dB at three of the four corners, through the combiner's own bench. A state counter that skips state 3 gives 1213934 failed checks in the sequencer bench, and a register that decodes GAIN_TRIM and PHASE_TRIM in each other's place gives 1378. A sixth, the tester's phase correction with the wrong sign (tests/faults/trim_phase_sign.patch), is applied by tests/trim.test to a copy of meas/trim.tcl, where every key case returns wrong codes.
 
 ## Real-number model
 
@@ -269,39 +269,39 @@ The model tracks the LO phase from the rising zero crossings of LOP - LON. With 
 
 The Q amplifier's output then passes a trim section before its tanh. It stands for the switched capacitor across the Q amplifier's Rf, whose pole moves with the code, and for the gain segments, and it is the ratio of the feedback at the loaded codes to that at code zero, where the amplifier is fitted. At 16 MHz it moves the Q path by trim_gain_step_db per gain code and trim_phase_gain_db per phase code in gain, and by trim_phase_step_deg per phase code and trim_gain_phase_deg per gain code in phase. At code zero the section is passed by, so the Q path is exactly the fitted amplifier's.
 
-Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt of the previous release; this release's run at tt reads core gains of 0.4071 and 0.4083 and a Q phase of 88.26 degrees. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
+Each parameter is named after the block bench that gives it. The model bench (benches/model.tcl) runs those benches through signoff's header and netlist at each corner, so every corner gets its own models and the drawn core's extraction, writes the parameters into model_parameters.svh, runs the model, and runs the transistor chain at the same corner. The defaults in the model are the bench's figures at tt on this design. A chip simulation at another corner passes the model the define line that the bench writes for that corner (model_parameters.svh in the bench's run folder), as benches/model_tb.sv does.
 
 | parameter | block bench | tt |
 |---|---|---|
-| core_i_gain, core_q_gain | core bench (benches/core.sp, the drawn core loaded by both amplifiers, the combiner and the bias block), MIP - MIN and MQP - MQN over RFP - RFN at 16 MHz, wanted tone at -30 dBm | 0.4026, 0.4038 |
+| core_i_gain, core_q_gain | core bench (benches/core.sp, the drawn core loaded by both amplifiers, the combiner and the bias block), MIP - MIN and MQP - MQN over RFP - RFN at 16 MHz, wanted tone at -30 dBm | 0.4114, 0.4126 |
 | core_q_phase_deg | the same run, phase of Q against I at 16 MHz | 88.26 degrees |
-| core_i_op1db_v, core_q_op1db_v | the core bench again at -15 dBm, mixer output where a tanh that loses the same gain there is 1 dB compressed | 0.0681 V, 0.0685 V |
-| core_offset_v, core_output_cm_v, core_vbias_v | the first core run, mean of IFP - IFN, (IFP + IFN) / 2 and VBIAS over the window | -6 uV, 0.587 V, 1.129 V |
-| ifamp_i_dc_gain, _zero1_hz, _zero2_hz, _pole1_hz, _pole2_hz, _pair_hz, _pair_q, and the same for Q | benches/model_blocks.sp, both amplifiers with their feedback cells, the combiner and the IF load, driven through 300 ohm and the IF shunts, .ac from the mixer node over 1 to 40 MHz, fitted within 0.036 dB and 0.18 degrees at tt | zeros at 5.2 kHz and 2.2 GHz, a pole at 121 MHz and a pair at 14.5 MHz of Q 0.35 |
-| ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.732 V, 0.733 V |
-| combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.00 kohm and 3.99 pF in the first stage, 4.00 kohm and 3.06 pF in the second |
+| core_i_op1db_v, core_q_op1db_v | the core bench again at -15 dBm, mixer output where a tanh that loses the same gain there is 1 dB compressed | 0.0690 V, 0.0694 V |
+| core_offset_v, core_output_cm_v, core_vbias_v | the first core run, mean of IFP - IFN, (IFP + IFN) / 2 and VBIAS over the window | -6 uV, 0.586 V, 1.128 V |
+| ifamp_i_dc_gain, _zero1_hz, _zero2_hz, _pole1_hz, _pole2_hz, _pair_hz, _pair_q, and the same for Q | benches/model_blocks.sp, both amplifiers with their feedback cells, the combiner and the IF load, driven through 300 ohm and the IF shunts, .ac from the mixer node over 1 to 40 MHz, fitted within 0.028 dB and 0.15 degrees at tt | zeros at 4.3 kHz in the right half plane and 135 MHz, poles at 6.0 and 21 MHz and a pair at 219 MHz of Q 0.76 |
+| ifamp_i_op1db_v, ifamp_q_op1db_v | the same deck, differential output at 1 dB compression from an eleven-step level sweep at 16 MHz | 0.705 V, 0.707 V |
+| combiner_r10_ohm to combiner_cd_f | the same deck, the combiner alone with its load, driven from one input at a time, fitted arm by arm | 2.02 kohm and 4.02 pF in the first stage, 3.99 kohm and 3.05 pF in the second |
 | testmode_switch_gain | benches/channel.sp, mixer node over the RF pins at 1 MHz with one gate fully on, the mean over the eight test states | 0.990 |
-| trim_gain_step_db, trim_phase_gain_db, trim_phase_step_deg, trim_gain_phase_deg | the trim_steps circuit at the bench's corner, four .ac runs at 16 MHz with each trim at +15 and -16 (benches/model_trim.sp), Q against I per gain code and per phase code | 0.0378 dB, -0.0217 dB, -0.312 degrees, -0.0196 degrees |
+| trim_gain_step_db, trim_phase_gain_db, trim_phase_step_deg, trim_gain_phase_deg | the trim_steps circuit at the bench's corner, four .ac runs at 16 MHz with each trim at +15 and -16 (benches/model_trim.sp), Q against I per gain code and per phase code | 0.0355 dB, -0.0210 dB, -0.298 degrees, -0.0152 degrees |
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| IRR on the model at 14, 16 and 18 MHz (dB) | 35.19, 34.12, 34.89 | 32.77, 33.98, 32.26 | 33.36, 33.77, 30.13 | 28.92, 36.22, 37.88 |
-| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.02, 33.74, 34.63 | 32.57, 33.73, 32.58 | 33.12, 33.84, 30.67 | 28.96, 36.39, 38.19 |
-| gain on the model at 14, 16 and 18 MHz (dB) | 6.56, 6.47, 6.21 | 7.36, 7.23, 6.95 | 5.87, 5.64, 5.25 | 7.05, 7.14, 7.05 |
-| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.45, 6.48, 6.36 | 7.28, 7.26, 7.09 | 5.70, 5.66, 5.46 | 7.03, 7.15, 7.12 |
-| model IM3 at -20 dBm a tone (dBc) | -33.5 | -33.4 | -33.3 | -34.6 |
-| model IIP3 (dBm) | -3.25 | -3.29 | -3.37 | -2.69 |
-| mixer output at 1 dB compression, I (V) | 0.0686 | 0.0726 | 0.0690 | 0.0703 |
-| amplifier output at 1 dB compression, I (V) | 0.721 | 0.721 | 0.757 | 0.679 |
-| trim steps, gain per gain code (dB) and phase per phase code (degrees) | 0.0373, -0.312 | 0.0382, -0.411 | 0.0357, -0.400 | 0.0374, -0.228 |
+| IRR on the model at 14, 16 and 18 MHz (dB) | 35.20, 34.14, 34.91 | 32.81, 33.99, 32.18 | 33.45, 33.70, 29.98 | 28.89, 36.16, 37.70 |
+| IRR of the transistor chain at 14, 16 and 18 MHz (dB) | 35.02, 33.73, 34.61 | 32.56, 33.69, 32.55 | 33.10, 33.77, 30.64 | 28.95, 36.38, 38.18 |
+| gain on the model at 14, 16 and 18 MHz (dB) | 6.15, 5.93, 5.56 | 6.86, 6.61, 6.21 | 5.26, 4.89, 4.39 | 6.81, 6.81, 6.62 |
+| gain of the transistor chain at 14, 16 and 18 MHz (dB) | 6.04, 5.96, 5.71 | 6.78, 6.64, 6.35 | 5.10, 4.92, 4.58 | 6.78, 6.83, 6.71 |
+| model IM3 at -20 dBm a tone (dBc) | -33.4 | -33.4 | -33.2 | -34.6 |
+| model IIP3 (dBm) | -3.29 | -3.32 | -3.42 | -2.68 |
+| mixer output at 1 dB compression, I (V) | 0.0690 | 0.0730 | 0.0693 | 0.0707 |
+| amplifier output at 1 dB compression, I (V) | 0.705 | 0.695 | 0.738 | 0.669 |
+| trim steps, gain per gain code (dB) and phase per phase code (degrees) | 0.0355, -0.298 | 0.0363, -0.392 | 0.0337, -0.381 | 0.0362, -0.221 |
 
-These figures are from the model bench in the CI run. A lone run at tt took 389 s of user and system time before the trim cells (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, the model's own commits), within the plan's 7 CPU-minutes a corner. A run at tt on this release's cells took 1723 s while other simulations shared a slower machine (doc/notes/model-trim-steps.md), so the model bench's budget is not shown on this release.
+These figures are from the model bench in the CI run. A lone run at tt took 389 s of user and system time before the trim cells (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, the model's own commits), within the plan's 7 CPU-minutes a corner. In the CI run a model run took about 633 s from its first file to its last, with eight runs sharing eight cores, so the plan's 7 CPU-minutes a corner is not met on this design.
 
-Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone` on the cells of commit 18900e8, extracted core), so the model's IIP3 of -3.22 dBm was 0.9 dB below the transistors' -2.36 dBm. The CI run reads -33.5 dBc and -3.25 dBm on the model with the trim and mode cells, and the two-tone run of the transistors was not repeated. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
+Before the trim cells, the model's IM3 at tt of -33.6 dBc at -20 dBm a tone lay 1.7 dB above the transistor chain's -35.3 dBc at the same level (`make twotone` on the cells of commit 18900e8, extracted core), so the model's IIP3 of -3.22 dBm was 0.9 dB below the transistors' -2.36 dBm. The CI run reads -33.4 dBc and -3.29 dBm on the model with the trim and mode cells, and the two-tone run of the transistors was not repeated. The model takes its compression from single-tone level runs of the core and of each amplifier, and on this design that puts its products 1.7 dB above the transistors'. The earlier design's model was 0.5 dB above.
 
 ![two-tone output of the model](twotone.png)
 
-The spectrum is IFP - IFN of the model at tt with two tones of -20 dBm at 15 and 17 MHz above twice the LO (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, commit 6a3581f with only the plots changed).
+The spectrum is IFP - IFN of the model at tt with two tones of -20 dBm at 15 and 17 MHz above twice the LO (`signoff sim signoff/sulharmix.toml model --corner tt --samples 0`, commit 447f09a with only the plots changed).
 
 ## Drawn core
 
