@@ -378,18 +378,22 @@ proc model::check_fit {block worstDb worstDeg} {
     }
 }
 
-# gain (1 + j f / zero1) (1 + j f / zero2) / ((1 + j f / pole1) (1 + j f / pole2) (1 - (f / pair)^2 + j f / (q pair)))
+# (1 + j f / pole1) (1 + j f / pole2) (1 - (f / pair)^2 + j f / (q pair))
+proc model::denominator {pole1 pole2 pair q f} {
+    set realRe [expr {1.0 - $f * $f / ($pole1 * $pole2)}]
+    set realIm [expr {$f / $pole1 + $f / $pole2}]
+    set pairRe [expr {1.0 - ($f / $pair) ** 2}]
+    set pairIm [expr {$f / ($q * $pair)}]
+    return [list [expr {$realRe * $pairRe - $realIm * $pairIm}] [expr {$realRe * $pairIm + $realIm * $pairRe}]]
+}
+
+# gain (1 + j f / zero1) (1 + j f / zero2) over the denominator above
 proc model::amplifier_response {parameters frequency} {
     dict with parameters {}
     set f $frequency
     set numRe [expr {1.0 - $f * $f / ($zero1_hz * $zero2_hz)}]
     set numIm [expr {$f / $zero1_hz + $f / $zero2_hz}]
-    set realRe [expr {1.0 - $f * $f / ($pole1_hz * $pole2_hz)}]
-    set realIm [expr {$f / $pole1_hz + $f / $pole2_hz}]
-    set pairRe [expr {1.0 - ($f / $pair_hz) ** 2}]
-    set pairIm [expr {$f / ($pair_q * $pair_hz)}]
-    set denRe [expr {$realRe * $pairRe - $realIm * $pairIm}]
-    set denIm [expr {$realRe * $pairIm + $realIm * $pairRe}]
+    lassign [denominator $pole1_hz $pole2_hz $pair_hz $pair_q $f] denRe denIm
     set size [expr {$denRe * $denRe + $denIm * $denIm}]
     return [list [expr {$dc_gain * ($numRe * $denRe + $numIm * $denIm) / $size}] \
         [expr {$dc_gain * ($numIm * $denRe - $numRe * $denIm) / $size}]]
@@ -527,18 +531,17 @@ proc model::fit_amplifier {frequencies response} {
     }
 
     lassign [stable_poles $a1 $a2 $a3 $a4] first second u v
+    set pole1 [expr {-$first * $intermediate}]
+    set pole2 [expr {-$second * $intermediate}]
+    set pair [expr {$intermediate * sqrt($v)}]
+    set q [expr {sqrt($v) / $u}]
 
     # numerator by linear least squares over the band, against the denominator with unit DC value
     set rows {}
     set targets {}
     foreach f $frequencies h $response {
         set w [expr {$f / $intermediate}]
-        set realRe [expr {1.0 - $w * $w / ($first * $second)}]
-        set realIm [expr {-$w / $first - $w / $second}]
-        set pairRe [expr {1.0 - $w * $w / $v}]
-        set pairIm [expr {$u * $w / $v}]
-        set denRe [expr {$realRe * $pairRe - $realIm * $pairIm}]
-        set denIm [expr {$realRe * $pairIm + $realIm * $pairRe}]
+        lassign [denominator $pole1 $pole2 $pair $q $f] denRe denIm
         set size [expr {$denRe * $denRe + $denIm * $denIm}]
         # s^k / D for k = 0, 1, 2, with s = jw
         set inverseRe [expr {$denRe / $size}]
@@ -566,8 +569,7 @@ proc model::fit_amplifier {frequencies response} {
 
     set parameters [dict create dc_gain $b0 \
         zero1_hz [expr {$intermediate / $t}] zero2_hz [expr {$intermediate / $t2}] \
-        pole1_hz [expr {-$first * $intermediate}] pole2_hz [expr {-$second * $intermediate}] \
-        pair_hz [expr {$intermediate * sqrt($v)}] pair_q [expr {sqrt($v) / $u}]]
+        pole1_hz $pole1 pole2_hz $pole2 pair_hz $pair pair_q $q]
     set fitted {}
     foreach f $frequencies {
         lappend fitted [amplifier_response $parameters $f]

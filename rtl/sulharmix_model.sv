@@ -147,7 +147,8 @@ module sulharmix_model #(
     integer k;
 
     // Each amplifier is a first-order section (zero1, pole1), a second-order section (zero2, pair) and an
-    // all-pole first-order section (pole2), each stepped by the trapezoidal rule, which is the bilinear transform s = (2 / step_s) (1 - 1/z) / (1 + 1/z).
+    // all-pole first-order section (pole2), each stepped by the trapezoidal rule, which is the bilinear
+    // transform s = (2 / step_s) (1 - 1/z) / (1 + 1/z).
     // Icarus steps scalars about ten times faster than array elements, so every state and coefficient
     // read in the time step is a scalar of its own.
     real first_b0_i, first_b1_i, first_a1_i, first_in_i, first_out_i;
@@ -216,7 +217,7 @@ module sulharmix_model #(
         p2 = k_s / (2.0 * pi * pole2_hz);
         pc = k_s / (2.0 * pi * pair_hz);
 
-        // dc_gain (1 + s / wz1) / (1 + s / wp)
+        // dc_gain (1 + s / wz1) / (1 + s / wp1)
         norm = 1.0 + p1;
         first_b0 = dc_gain * (1.0 + z1) / norm;
         first_b1 = dc_gain * (1.0 - z1) / norm;
