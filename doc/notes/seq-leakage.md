@@ -7,4 +7,4 @@ The sequencer draws only leakage once its clock stops, and no transient of the I
 | slow | sky130_fd_sc_hd__ss_100C_1v60 | 2.407 µW |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | 0.169 µW |
 
-The slow corner leaks most because it is the hot one. Both are from `signoff sim signoff/sulharmix.toml flow --out /work/runs/logic/flow2` on the 20-bit register (397 cells), which also read 0 violations, 11.659 ns of setup slack and 0.107 ns of hold slack. The flow's corners are those that close timing, so the hot fast case, where leakage is largest (the power-down row's ff 85 °C crossing), has no flow figure. The kit's sky130_fd_sc_hd__ff_100C_1v95 Liberty covers it and was not run.
+The slow corner leaks most because it is the hot one. Both are from `signoff sim signoff/sulharmix.toml flow` on the 20-bit register (397 cells), which also read 0 violations, 11.659 ns of setup slack and 0.107 ns of hold slack. The flow's corners are those that close timing, so the hot fast case, where leakage is largest (the power-down row's ff 85 °C crossing), has no flow figure. The kit's sky130_fd_sc_hd__ff_100C_1v95 Liberty covers it and was not run.

@@ -42,5 +42,5 @@ With SIDEBAND set the Q path's sign changes ahead of its amplifier, so every Q r
 | model, wanted over image with the LO running (50 MHz LO, 16 MHz IF) | 34.03 dB upper, 33.97 dB lower |
 | model, test-mode and observe Q readings with SIDEBAND set | sign reversed, I readings unchanged |
 
-The figures are from `signoff sim signoff/sulharmix.toml sequencer --out /work/runs/logic/sequencer1`, which runs in Icarus at no corner.
+The figures are from `signoff sim signoff/sulharmix.toml sequencer`, which runs in Icarus at no corner.
 

@@ -28,7 +28,7 @@ Each feedback cell now holds 48 MOS devices instead of 24: four crossing switche
 
 ## Figures
 
-Every figure below is from `signoff sim signoff/sulharmix.toml BENCH --corner CORNER --samples 0 --out /work/runs/sideband/FOLDER` on the cells of this change, with the core extracted and the other cells as schematics (chain benches), or all schematic (loop and trim_steps). The reference figures are those of the README's CI run.
+Every figure below is from `signoff sim signoff/sulharmix.toml BENCH --corner CORNER --samples 0` on the cells of this change, with the core extracted and the other cells as schematics (chain benches), or all schematic (loop and trim_steps). The reference figures are those of the README's CI run.
 
 | figure | before | with the switches |
 |---|---|---|
